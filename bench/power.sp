@@ -1,0 +1,88 @@
+anglefeed output power and PAE at the OP1dB drive and 6 dB below
+.include spice/anglefeed.spice
+
+* supplies through bump and pad
+Vvcc vdd_vcc 0 {vdd}
+Lvcc vdd_vcc vcc_bump 0.5n
+Rvcc vcc_bump vcc 0.3
+Vvccb vdd_vccb 0 {vdd}
+Lvccb vdd_vccb vccb_bump 0.5n
+Rvccb vccb_bump vccb 0.3
+
+* reference current, 100 kohm source resistance
+Vref vdd_ref 0 {vdd}
+Iref vdd_ref iref 200u
+Rref vdd_ref iref 100k
+
+* ports and pad estimates
+Vin rfin 0 dc 0 ac 1 portnum 1 z0 50 sin(0 0 28e9)
+Cpad_in rfin 0 35f
+Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
+Cpad_out rfout 0 35f
+
+Xpa rfin rfout vcc vccb iref 0 anglefeed
+
+.param periods=40
+.csparam periods={periods}
+.option method=gear reltol=1e-4
+
+.control
+* drive from the small-signal gain
+sp lin 1 28e9 28e9
+let gain = db(mag(s_2_1))
+let pin_dbm = 7 - (gain - 1)
+let vpk = sqrt(8*50*1e-3*10^(pin_dbm/10))
+let tstep = 1/(28e9*100)
+let tstop = $&periods/28e9
+let vpk_backoff = vpk/2
+set gain_db = $&gain
+set vpk = $&vpk
+set vpk_backoff = $&vpk_backoff
+set tstep = $&tstep
+set tstop = $&tstop
+echo "f0_hz 28e9" > drive.txt
+echo "gain_db $gain_db" >> drive.txt
+echo "vpk $vpk" >> drive.txt
+echo "vpk_backoff $vpk_backoff" >> drive.txt
+echo "z0_ohm 50" >> drive.txt
+echo "periods $&periods" >> drive.txt
+echo "window 10" >> drive.txt
+
+* OP1dB drive
+save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+alter @Vin[sin] = [ 0 $vpk 28e9 ]
+tran $tstep $tstop 0 $tstep
+let vdd_v = v(vdd_ref)[0]
+echo "vdd_v $&vdd_v" >> drive.txt
+let vout = v(rfout)
+let ivcc = -i(Vvcc)
+let ivccb = -i(Vvccb)
+let iref = -i(Vref)
+let vcb = v(xpa.cb)
+let vbase = v(xpa.base)
+let ib_upper = @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib]
+let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+linearize vout ivcc ivccb iref vcb vbase ib_upper iclamp
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata op1db.dat vout ivcc ivccb iref vcb vbase ib_upper iclamp
+
+* 6 dB below
+reset
+save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+alter @Vin[sin] = [ 0 $vpk_backoff 28e9 ]
+tran $tstep $tstop 0 $tstep
+let vout = v(rfout)
+let ivcc = -i(Vvcc)
+let ivccb = -i(Vvccb)
+let iref = -i(Vref)
+let vcb = v(xpa.cb)
+let vbase = v(xpa.base)
+let ib_upper = @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib]
+let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+linearize vout ivcc ivccb iref vcb vbase ib_upper iclamp
+wrdata backoff.dat vout ivcc ivccb iref vcb vbase ib_upper iclamp
+
+.endc
+.end

@@ -1,0 +1,66 @@
+"""Device voltage peaks and bias shifts of the vswr bench over the four load phases."""
+
+import sys
+
+import numpy as np
+
+from measure.waveform import read_drive, read_run, run, window_mean, window_peak
+
+PHASES = [0, 90, 180, 270]
+DRIVE_KEYS = ["f0_hz", "periods", "window"]
+VCB_COLUMNS = [f"vcb_{level}{unit}" for level in ("upper", "lower") for unit in range(1, 5)]
+VCE_COLUMNS = [f"vce_lower{unit}" for unit in range(1, 5)]
+COLUMNS = [*VCB_COLUMNS, *VCE_COLUMNS, "vcb", "ib_upper", "iclamp"]
+
+# Figure name and how the worst phase is picked
+WORST = {
+    "vcb_peak_v": max,
+    "vce_lower_peak_v": max,
+    "cb_shift_mv": max,
+    "ib_upper_ua": lambda values: max(values, key=abs),
+    "clamp_peak_ua": max,
+}
+
+
+def phase_figures(waveform, drive):
+    f0 = drive["f0_hz"]
+    window = drive["window"]
+    time = waveform["time"]
+
+    def peak(names):
+        return max(window_peak(time, waveform[name], f0, window) for name in names)
+
+    vcb = waveform["vcb"]
+    return {
+        "vcb_peak_v": peak(VCB_COLUMNS),
+        "vce_lower_peak_v": peak(VCE_COLUMNS),
+        "cb_shift_mv": abs(window_mean(time, vcb, f0, window) - vcb[0]) * 1e3,
+        "ib_upper_ua": window_mean(time, waveform["ib_upper"], f0, window) * 1e6,
+        "clamp_peak_ua": window_peak(time, np.abs(waveform["iclamp"]), f0, window) * 1e6,
+    }
+
+
+def worst_figures(per_phase):
+    return {name: pick([figures[name] for figures in per_phase.values()])
+            for name, pick in WORST.items()}
+
+
+def measure(folder):
+    drive = read_drive(folder, DRIVE_KEYS)
+    per_phase = {phase: phase_figures(read_run(folder / f"load{phase}.dat", COLUMNS, drive), drive)
+                 for phase in PHASES}
+
+    figures = worst_figures(per_phase)
+    for phase, values in per_phase.items():
+        for name, value in values.items():
+            stem, unit = name.rsplit("_", 1)
+            figures[f"{stem}_load{phase}_{unit}"] = value
+    return figures
+
+
+def main(argv=None):
+    return run("measure.vswr", measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

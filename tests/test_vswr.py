@@ -1,0 +1,89 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure import vswr
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "vswr"
+
+
+def copy_case(tmp_path):
+    return Path(shutil.copytree(CASE, tmp_path / "run"))
+
+
+def test_known_case():
+    figures = vswr.measure(CASE)
+    expected = {
+        "vcb_peak_v": 3.10, "vce_lower_peak_v": 1.40, "cb_shift_mv": 60.0,
+        "ib_upper_ua": -120.0, "clamp_peak_ua": 0.9,
+        "vcb_peak_load0_v": 3.10, "vce_lower_peak_load0_v": 1.20, "cb_shift_load0_mv": 50.0,
+        "ib_upper_load0_ua": 40.0, "clamp_peak_load0_ua": 0.3,
+        "vcb_peak_load90_v": 2.60, "vce_lower_peak_load90_v": 1.25, "cb_shift_load90_mv": 30.0,
+        "ib_upper_load90_ua": -120.0, "clamp_peak_load90_ua": 0.2,
+        "vcb_peak_load180_v": 2.80, "vce_lower_peak_load180_v": 1.10, "cb_shift_load180_mv": 60.0,
+        "ib_upper_load180_ua": 90.0, "clamp_peak_load180_ua": 0.9,
+        "vcb_peak_load270_v": 2.90, "vce_lower_peak_load270_v": 1.40, "cb_shift_load270_mv": 10.0,
+        "ib_upper_load270_ua": -10.0, "clamp_peak_load270_ua": 0.6,
+    }
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01), name
+
+
+SMALL = {"vcb_peak_v": 1.0, "vce_lower_peak_v": 0.5, "cb_shift_mv": 1.0,
+         "ib_upper_ua": 2.0, "clamp_peak_ua": 0.01}
+
+
+def phases(first, last):
+    return {0: first, 90: SMALL, 180: SMALL, 270: last}
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_worst_over_phases_in_either_order(order):
+    worst = {"vcb_peak_v": 3.2, "vce_lower_peak_v": 1.45, "cb_shift_mv": 70.0,
+             "ib_upper_ua": -150.0, "clamp_peak_ua": 0.8}
+    milder = {"vcb_peak_v": 3.0, "vce_lower_peak_v": 1.30, "cb_shift_mv": 40.0,
+              "ib_upper_ua": 120.0, "clamp_peak_ua": 0.5}
+    per_phase = phases(worst, milder) if order == "worst_first" else phases(milder, worst)
+    assert vswr.worst_figures(per_phase) == worst
+
+
+def test_largest_upper_base_current_keeps_its_sign():
+    per_phase = phases({**SMALL, "ib_upper_ua": 150.0}, {**SMALL, "ib_upper_ua": -120.0})
+    assert vswr.worst_figures(per_phase)["ib_upper_ua"] == 150.0
+
+
+def test_missing_phase_fails_as_command(tmp_path):
+    folder = copy_case(tmp_path)
+    (folder / "load180.dat").unlink()
+    result = subprocess.run([sys.executable, "-m", "measure.vswr", str(folder)], cwd=ROOT,
+                            capture_output=True, text=True, check=False)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.count("\n") == 1 and "load180.dat missing" in result.stderr
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    folder = copy_case(tmp_path)
+    path = folder / "load90.dat"
+    path.write_text(path.read_text().replace("vce_lower3", "vce_lower5"))
+    assert vswr.main([str(folder)]) != 0
+    assert "column vce_lower3 missing" in capsys.readouterr().err
+
+
+def test_short_run_fails(tmp_path, capsys):
+    folder = copy_case(tmp_path)
+    path = folder / "load270.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:100]) + "\n")
+    assert vswr.main([str(folder)]) != 0
+    assert "shorter than the 10-period window" in capsys.readouterr().err
+
+
+def test_no_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert vswr.main([]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

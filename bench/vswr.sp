@@ -1,0 +1,89 @@
+anglefeed peak junction voltages into a 3.6:1 load at four phases
+.include spice/anglefeed.spice
+
+* supplies through bump and pad
+Vvcc vdd_vcc 0 {vdd}
+Lvcc vdd_vcc vcc_bump 0.5n
+Rvcc vcc_bump vcc 0.3
+Vvccb vdd_vccb 0 {vdd}
+Lvccb vdd_vccb vccb_bump 0.5n
+Rvccb vccb_bump vccb 0.3
+
+* reference current, 100 kohm source resistance
+Vref vdd_ref 0 {vdd}
+Iref vdd_ref iref 200u
+Rref vdd_ref iref 100k
+
+* input port and pad estimates
+Vin rfin 0 dc 0 ac 1 portnum 1 z0 50 sin(0 0 28e9)
+Cpad_in rfin 0 35f
+Cpad_out rfout 0 35f
+
+* mismatched load: 130 ohm plus the 50 ohm port behind a lossless 50 ohm line
+* The line is 180 degrees longer than the nominal 0 to 135 degrees, so the
+* deck needs no zero-length line; the load is the same at every harmonic of
+* 28 GHz. rx is near zero for the 50 ohm drive search.
+.param rx=1m line_delay=17.857p
+Tline rfout 0 line_end 0 z0=50 td={line_delay}
+Rx line_end port_node {rx}
+Vout port_node 0 dc 0 ac 0 portnum 2 z0 50
+
+Xpa rfin rfout vcc vccb iref 0 anglefeed
+
+.param periods=40
+.csparam periods={periods}
+.option method=gear reltol=1e-4
+
+.control
+* drive from the small-signal gain into 50 ohm
+sp lin 1 28e9 28e9
+let gain = db(mag(s_2_1))
+let pin_dbm = 7 - (gain - 1)
+let vpk = sqrt(8*50*1e-3*10^(pin_dbm/10))
+let tstep = 1/(28e9*100)
+let tstop = $&periods/28e9
+set gain_db = $&gain
+set vpk = $&vpk
+set tstep = $&tstep
+set tstop = $&tstop
+echo "f0_hz 28e9" > drive.txt
+echo "gain_db $gain_db" >> drive.txt
+echo "vpk $vpk" >> drive.txt
+echo "z0_ohm 50" >> drive.txt
+echo "periods $&periods" >> drive.txt
+echo "window 10" >> drive.txt
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* four load phases, 0 is the high-impedance one
+foreach phase 0 90 180 270
+  let delay = (180 + $phase/2)/(360*28e9)
+  set delay = $&delay
+  alterparam rx = 130
+  alterparam line_delay = $delay
+  reset
+  alter @Vin[sin] = [ 0 $vpk 28e9 ]
+  save v(xpa.col) v(xpa.base) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.xcore.xunit1.mid) v(xpa.xcore.xunit2.mid) v(xpa.xcore.xunit3.mid) v(xpa.xcore.xunit4.mid) @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+  tran $tstep $tstop 0 $tstep
+  let vcb_upper1 = v(xpa.col) - v(xpa.xcore.cb1)
+  let vcb_upper2 = v(xpa.col) - v(xpa.xcore.cb2)
+  let vcb_upper3 = v(xpa.col) - v(xpa.xcore.cb3)
+  let vcb_upper4 = v(xpa.col) - v(xpa.xcore.cb4)
+  let vcb_lower1 = v(xpa.xcore.xunit1.mid) - v(xpa.base)
+  let vcb_lower2 = v(xpa.xcore.xunit2.mid) - v(xpa.base)
+  let vcb_lower3 = v(xpa.xcore.xunit3.mid) - v(xpa.base)
+  let vcb_lower4 = v(xpa.xcore.xunit4.mid) - v(xpa.base)
+  let vce_lower1 = v(xpa.xcore.xunit1.mid)
+  let vce_lower2 = v(xpa.xcore.xunit2.mid)
+  let vce_lower3 = v(xpa.xcore.xunit3.mid)
+  let vce_lower4 = v(xpa.xcore.xunit4.mid)
+  let vcb = v(xpa.cb)
+  let ib_upper = @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib]
+  let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+  linearize vcb_upper1 vcb_upper2 vcb_upper3 vcb_upper4 vcb_lower1 vcb_lower2 vcb_lower3 vcb_lower4 vce_lower1 vce_lower2 vce_lower3 vce_lower4 vcb ib_upper iclamp
+  wrdata load{$phase}.dat vcb_upper1 vcb_upper2 vcb_upper3 vcb_upper4 vcb_lower1 vcb_lower2 vcb_lower3 vcb_lower4 vce_lower1 vce_lower2 vce_lower3 vce_lower4 vcb ib_upper iclamp
+end
+.endc
+.end

@@ -25,7 +25,7 @@ Ikick 0 xpa.col dc 0 pulse(0 10m 0.2n 0.2p 0.2p 0.8p 1)
 
 Xpa rfin rfout vcc vccb iref 0 anglefeed
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 .control
 save v(xpa.col)

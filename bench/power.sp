@@ -24,7 +24,7 @@ Xpa rfin rfout vcc vccb iref 0 anglefeed
 
 .param periods=40
 .csparam periods={periods}
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 .control
 * drive from the small-signal gain

@@ -9,24 +9,26 @@ Xunit4 base cb4 col gnd cascode_unit
 
 * upper base resistors
 * Kept near 10 ohm because more base resistance raises the feedback through
-* the upper Cbc and took Rollett K below 1 at 65 ohm.
-XRcb1 cb cb1 gnd rsil w=2e-6 l=1.6e-6
-XRcb2 cb cb2 gnd rsil w=2e-6 l=1.6e-6
-XRcb3 cb cb3 gnd rsil w=2e-6 l=1.6e-6
-XRcb4 cb cb4 gnd rsil w=2e-6 l=1.6e-6
-
-* cb bypass
-XCcb cb gnd cap_cmim w=52e-6 l=52e-6
+* the upper Cbc, and 65 ohm took Rollett K below 1.
+XRcb1 cb cb1 gnd rsil w=2e-6 l=1.6e-6 $ 10 ohm
+XRcb2 cb cb2 gnd rsil w=2e-6 l=1.6e-6 $ 10 ohm
+XRcb3 cb cb3 gnd rsil w=2e-6 l=1.6e-6 $ 10 ohm
+XRcb4 cb cb4 gnd rsil w=2e-6 l=1.6e-6 $ 10 ohm
+XCcb cb gnd cap_cmim w=52e-6 l=52e-6 $ 4 pF cb bypass
 
 * base stabilising shunt
-* 60 ohm sets the gain near 12 dB at tt and holds K above 1.7 at every corner
-XRst base bst gnd rsil w=2e-6 l=16e-6
-XCst bst gnd cap_cmim w=36e-6 l=36e-6
+XRst base bst gnd rsil w=2e-6 l=16e-6 $ 60 ohm sets gain and K
+XCst bst gnd cap_cmim w=36e-6 l=36e-6 $ 1.9 pF, 3 ohm at 28 GHz
+
+* collector trim
+* The transformer is sized for about 100 fF at the collector and the four
+* units bring only 60 fF, so a small MIM makes up the rest.
+XCcol col gnd cap_cmim w=5.2e-6 l=5.2e-6 $ 40 fF
 
 * vcc decoupling
-XCdec vcc gnd cap_cmim w=50e-6 l=50e-6
-XCdmp vcc dmp cap_cmim w=70e-6 l=70e-6
-XRdmp dmp gnd gnd rsil w=4e-6 l=4e-6
+XCdec vcc gnd cap_cmim w=50e-6 l=50e-6 $ 3.8 pF RF return
+XCdmp vcc dmp cap_cmim w=70e-6 l=70e-6 $ 7.4 pF damped
+XRdmp dmp gnd gnd rsil w=4e-6 l=4e-6 $ 9 ohm, damps the bump at 3 GHz
 
 Xclamp rfout vcc gnd esd_clamp
 .ends pa_core

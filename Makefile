@@ -27,7 +27,7 @@ sim:
 
 # 30 ns steady state at the OP1dB drive and the four VSWR loads
 rugged-long:
-	$(PYTHON) tools/rugged_long.py --output runs/rugged-long.csv
+	PYTHONPATH=. $(PYTHON) tools/rugged_long.py --output runs/rugged-long.csv
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ echo "periods $&periods" >> drive.txt
 echo "window 10" >> drive.txt
 
 * OP1dB drive
-save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
 alter @Vin[sin] = [ 0 $vpk 28e9 ]
 tran $tstep $tstop 0 $tstep
 let vdd_v = v(vdd_ref)[0]
@@ -60,7 +60,9 @@ let ivccb = -i(Vvccb)
 let iref = -i(Vref)
 let vcb = v(xpa.cb)
 let vbase = v(xpa.base)
-let ib_upper = @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib]
+* Upper base current from the drop across the 10 ohm base resistors,
+* because the VBIC instance's own ib leaves out part of the terminal current.
+let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/10
 let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
 linearize vout ivcc ivccb iref vcb vbase ib_upper iclamp
 set wr_singlescale
@@ -70,7 +72,7 @@ wrdata op1db.dat vout ivcc ivccb iref vcb vbase ib_upper iclamp
 
 * 6 dB below
 reset
-save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
 alter @Vin[sin] = [ 0 $vpk_backoff 28e9 ]
 tran $tstep $tstop 0 $tstep
 let vout = v(rfout)
@@ -79,7 +81,7 @@ let ivccb = -i(Vvccb)
 let iref = -i(Vref)
 let vcb = v(xpa.cb)
 let vbase = v(xpa.base)
-let ib_upper = @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib]
+let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/10
 let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
 linearize vout ivcc ivccb iref vcb vbase ib_upper iclamp
 wrdata backoff.dat vout ivcc ivccb iref vcb vbase ib_upper iclamp

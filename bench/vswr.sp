@@ -67,7 +67,7 @@ foreach phase 0 90 180 270
   alterparam line_delay = $delay
   reset
   alter @Vin[sin] = [ 0 $vpk 28e9 ]
-  save v(xpa.col) v(xpa.base) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.xcore.xunit1.mid) v(xpa.xcore.xunit2.mid) v(xpa.xcore.xunit3.mid) v(xpa.xcore.xunit4.mid) @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+  save v(xpa.col) v(xpa.base) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.xcore.xunit1.mid) v(xpa.xcore.xunit2.mid) v(xpa.xcore.xunit3.mid) v(xpa.xcore.xunit4.mid) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   tran $tstep $tstop 0 $tstep
   let vcb_upper1 = v(xpa.col) - v(xpa.xcore.cb1)
   let vcb_upper2 = v(xpa.col) - v(xpa.xcore.cb2)
@@ -82,7 +82,9 @@ foreach phase 0 90 180 270
   let vce_lower3 = v(xpa.xcore.xunit3.mid)
   let vce_lower4 = v(xpa.xcore.xunit4.mid)
   let vcb = v(xpa.cb)
-  let ib_upper = @q.xpa.xcore.xunit1.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit2.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit3.xqupper.qnpn13g2[ib] + @q.xpa.xcore.xunit4.xqupper.qnpn13g2[ib]
+  * Upper base current from the drop across the 10 ohm base resistors,
+  * because the VBIC instance's own ib leaves out part of the terminal current.
+  let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/10
   let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   linearize vcb_upper1 vcb_upper2 vcb_upper3 vcb_upper4 vcb_lower1 vcb_lower2 vcb_lower3 vcb_lower4 vce_lower1 vce_lower2 vce_lower3 vce_lower4 vcb ib_upper iclamp
   wrdata load{$phase}.dat vcb_upper1 vcb_upper2 vcb_upper3 vcb_upper4 vcb_lower1 vcb_lower2 vcb_lower3 vcb_lower4 vce_lower1 vce_lower2 vce_lower3 vce_lower4 vcb ib_upper iclamp

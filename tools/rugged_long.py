@@ -31,8 +31,9 @@ def run_case(bench, corner):
         figures = MEASURE[bench](folders[-1])
     except MeasureError as error:
         return " ".join(command), {}, f"measurement failed: {error}"
-    # signoff sim also exits 1 when a row is not measured, which op1db_mismatch
-    # never is here, so its code is recorded and the figures stand on their own.
+    # signoff sim exits 1 whenever one of the bench's rows gets no value here
+    # (op1db_mismatch without samples, the VSWR rows away from fast_cold), so
+    # its code is only recorded and the figures stand on their own.
     return " ".join(command), figures, f"signoff sim exit {result.returncode}"
 
 

@@ -80,8 +80,24 @@ Follower standing current
    the 0.3 mA target, because rppd is 10% high at wcs. Icq and droop still
    meet their targets, so the extra 45 uA at tt was not spent.
 
+cb sag in the steady state
+   The 30 ns record (make rugged-long, schematic) shows cb sagging by 156 mV
+   at fast_cold and 205 mV at tt at the high-impedance VSWR phase, against a
+   plan target of 50 mV. The saturated upper devices draw 0.15 to 0.2 mA of
+   base current through the 1 kohm divider. A 600 ohm divider, tried in a
+   scratch copy, cut the short-run shift only from 62 to 53 mV, because the
+   1.4 ns run ends well inside the divider's time constant with the 4 pF
+   bypass, and it costs 0.35 mA. The divider stays at 1 kohm. The peak Vcb
+   in the steady state is 3.24 V at fast_cold, inside the 3.5 V limit.
+
 Benches
 -------
+
+Upper base current read low
+   The VBIC instance's own ``ib`` did not match the current through the
+   10 ohm upper base resistors (6 uA against 42 uA per unit in a 3 ns run at
+   the high-impedance phase, and a wrong sign at the operating point). The
+   benches take the upper base current from those resistor drops instead.
 
 Clamp current included the junction capacitance
    ngspice's diode ``id`` carries the capacitive current, which read 2.5 mA

@@ -61,7 +61,9 @@ the plan, where nothing was simulated.
        upper bases. The benches print the cb shift and the signed upper base
        current, and a 30 ns run records the steady state.
      - vswr bench (``cb_shift_mv``, ``ib_upper_ua``), row ``cb_shift``, and
-       ``make rugged-long`` (runs/rugged-long.csv).
+       ``make rugged-long`` (runs/rugged-long.csv). The 30 ns record shows a
+       156 mV sag at fast_cold, above the 50 mV target, with the peak Vcb
+       at 3.24 V, inside its limit.
    * - R6
      - Near 56 GHz the trap hides the collector from both ports, so Rollett K
        can pass while the collector oscillates.

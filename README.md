@@ -28,7 +28,56 @@ through the winding.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is extracted yet) in
+`signoff run signoff/anglefeed.toml`, the run that CI makes, over the corners
+tt (2.4 V, 27 C), slow_hot (ss, 2.3 V, 85 C), slow_cold (ss, 2.3 V, -20 C) and
+fast_cold (ff, 2.5 V, -20 C). Each is the worst over the corners that the row
+names. The last line of that run is `SIGNOFF OPEN`: the rows that judge the
+behavioural model are not built yet and stand in `signoff/pending`, so the
+design is not signed off.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 8.96 dBm | tt | met |
+| OP1dB at 28 GHz | at least 7 dBm | 7.75 dBm | slow_cold | met |
+| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.67 dBm | tt, sample 8 | met |
+| PAE at the OP1dB drive | at least 15% | 19.3% | slow_cold | met |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 12.2 dB | slow_hot | met |
+| Rollett K, 1 to 60 GHz | above 1 | 3.54 | slow_hot | met |
+| Start-up, collector current error 2 us after the ramp | at most 5% | 0.0% | every corner | met |
+| Peak Vcb, 3.6:1 VSWR, four phases | at most 3.5 V | 3.03 V | fast_cold | met |
+| Peak lower Vce, 3.6:1 VSWR, four phases | at most 1.5 V | 0.99 V | fast_cold | met |
+| Quiescent power | at most 30 mW | 14.1 mW | tt | met |
+| Model against transistors | at most 0.5 dB | none | | pending, model not built |
+| 64-QAM EVM (model) | at most -25 dB | none | | pending, model not built |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -12.8 dB | slow_cold | met |
+| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 7.6% | slow_cold | missed |
+
+The project's own rows, from the design review, in the same run:
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Clamp conduction current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold |
+| Clamp conduction current, 3.6:1 VSWR | at most 1 uA | 4.4 pA | fast_cold |
+| Base bias droop at the OP1dB drive | at most 20 mV | 6.9 mV | slow_hot |
+| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 46.6 mV | fast_cold |
+| Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.7 dB | fast_cold |
+| Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.9 dB | slow_cold |
+| iref headroom | at least 0.35 V | 0.59 V | slow_cold |
+| Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner |
+
+The 1.4 ns transients do not reach the steady state of the cb node and of
+self-heating. `make rugged-long` repeats the OP1dB drive and the four VSWR
+loads for 30 ns at tt and fast_cold on the schematic and records every
+figure in `runs/rugged-long.csv`. In that steady state the peak Vcb at
+fast_cold rises to 3.24 V and the lower Vce stays at 1.0 V, inside the
+specification's limits. The cb node sags by 156 mV at fast_cold and 205 mV at
+tt at the high-impedance phase, because the saturated upper devices draw about
+0.15 to 0.2 mA through the 1 kohm divider. That is above the plan's 50 mV
+target, which the short run only just meets, and it is the reason the peak
+Vcb lies 40 mV above its 3.2 V design target in the steady state. At the OP1dB
+drive into 50 ohm the steady state gives 9.16 dBm and 22.3% PAE at tt.
 
 ## Running it
 

@@ -48,43 +48,35 @@ echo "z0_ohm 50" >> drive.txt
 echo "periods $&periods" >> drive.txt
 echo "window 10" >> drive.txt
 
-* OP1dB drive
-save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
-alter @Vin[sin] = [ 0 $vpk 28e9 ]
-tran $tstep $tstop 0 $tstep
-let vdd_v = v(vdd_ref)[0]
-echo "vdd_v $&vdd_v" >> drive.txt
-let vout = v(rfout)
-let ivcc = -i(Vvcc)
-let ivccb = -i(Vvccb)
-let iref = -i(Vref)
-let vcb = v(xpa.cb)
-let vbase = v(xpa.base)
-* Upper base current from the drop across the 10 ohm base resistors,
-* because the VBIC instance's own ib leaves out part of the terminal current.
-let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/10
-let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
-linearize vout ivcc ivccb iref vcb vbase ib_upper iclamp
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata op1db.dat vout ivcc ivccb iref vcb vbase ib_upper iclamp
 
-* 6 dB below
-reset
-save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
-alter @Vin[sin] = [ 0 $vpk_backoff 28e9 ]
-tran $tstep $tstop 0 $tstep
-let vout = v(rfout)
-let ivcc = -i(Vvcc)
-let ivccb = -i(Vvccb)
-let iref = -i(Vref)
-let vcb = v(xpa.cb)
-let vbase = v(xpa.base)
-let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/10
-let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
-linearize vout ivcc ivccb iref vcb vbase ib_upper iclamp
-wrdata backoff.dat vout ivcc ivccb iref vcb vbase ib_upper iclamp
-
+* OP1dB drive, then 6 dB below
+set runs = ( op1db backoff )
+set amplitudes = ( $vpk $vpk_backoff )
+foreach index 1 2
+  set name = $runs[$index]
+  set amplitude = $amplitudes[$index]
+  reset
+  save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+  alter @Vin[sin] = [ 0 $amplitude 28e9 ]
+  tran $tstep $tstop 0 $tstep
+  let supply = v(vdd_ref)[0]
+  set vdd_v = $&supply
+  let vout = v(rfout)
+  let ivcc = -i(Vvcc)
+  let ivccb = -i(Vvccb)
+  let iref = -i(Vref)
+  let vcb = v(xpa.cb)
+  let vbase = v(xpa.base)
+  * Upper base current from the drop across the 10 ohm base resistors,
+  * because the VBIC instance's own ib leaves out part of the terminal current.
+  let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/10
+  let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+  linearize vout ivcc ivccb iref vcb vbase ib_upper iclamp
+  wrdata {$name}.dat vout ivcc ivccb iref vcb vbase ib_upper iclamp
+end
+echo "vdd_v $vdd_v" >> drive.txt
 .endc
 .end

@@ -1,8 +1,5 @@
 import math
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -65,21 +62,18 @@ def test_shift_signs():
     assert figures["ib_upper_ua"] == pytest.approx(1000.0, rel=1e-6)
 
 
-def test_command_reads_signoff_dir():
-    environment = {**os.environ, "SIGNOFF_DIR": str(CASE)}
-    result = subprocess.run([sys.executable, "-m", "measure.power"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, check=False)
+def test_command_reads_signoff_dir(run_module):
+    result = run_module("measure.power", environment={"SIGNOFF_DIR": str(CASE)})
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["pae_pct"]) == pytest.approx(30.0, abs=0.01)
     assert len(figures) == 12
 
 
-def test_missing_file_fails_as_command(tmp_path):
+def test_missing_file_fails_as_command(tmp_path, run_module):
     folder = copy_case(tmp_path)
     (folder / "backoff.dat").unlink()
-    result = subprocess.run([sys.executable, "-m", "measure.power", str(folder)], cwd=ROOT,
-                            capture_output=True, text=True, check=False)
+    result = run_module("measure.power", str(folder))
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.count("\n") == 1 and "backoff.dat missing" in result.stderr

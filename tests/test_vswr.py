@@ -1,6 +1,4 @@
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -57,11 +55,10 @@ def test_largest_upper_base_current_keeps_its_sign():
     assert vswr.worst_figures(per_phase)["ib_upper_ua"] == 150.0
 
 
-def test_missing_phase_fails_as_command(tmp_path):
+def test_missing_phase_fails_as_command(tmp_path, run_module):
     folder = copy_case(tmp_path)
     (folder / "load180.dat").unlink()
-    result = subprocess.run([sys.executable, "-m", "measure.vswr", str(folder)], cwd=ROOT,
-                            capture_output=True, text=True, check=False)
+    result = run_module("measure.vswr", str(folder))
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.count("\n") == 1 and "load180.dat missing" in result.stderr

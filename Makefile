@@ -3,11 +3,30 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= power
 CORNER ?= tt
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: signoff test pytest sim rugged-long clean
+.PHONY: signoff test pytest sim rugged-long clean layout extract layout-png
+
+# drawn core and its extracted netlist
+layout:
+	klayout -zz -r layout/pa_core.py
+
+build/layout/pa_core.gds: layout/pa_core.py
+	klayout -zz -r layout/pa_core.py
+
+extract: build/layout/pa_core.extracted.spice
+
+build/layout/pa_core.extracted.spice: build/layout/pa_core.gds layout/extract_core.py spice/pa_core.spice
+	$(PYTHON) layout/extract_core.py build/layout/pa_core.gds spice/pa_core.spice $@
+
+# doc/pa_core_layout.png is drawn by
+#   python3 layout/render_core.py build/layout/pa_core.gds doc/pa_core_layout.png
+layout-png: build/layout/pa_core.gds
+	$(PYTHON) layout/render_core.py build/layout/pa_core.gds doc/pa_core_layout.png
 
 # whole sign-off on every configuration
-signoff:
+signoff: build/layout/pa_core.extracted.spice
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -22,11 +41,11 @@ pytest:
 	exit $$status
 
 # one bench at one corner while designing
-sim:
+sim: build/layout/pa_core.extracted.spice
 	signoff sim signoff/anglefeed.toml $(BENCH) --corner $(CORNER)
 
 # 30 ns steady state at the OP1dB drive and the four VSWR loads
-rugged-long:
+rugged-long: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/rugged_long.py --output runs/rugged-long.csv
 
 clean:

@@ -25,10 +25,6 @@ XCst bst gnd cap_cmim w=36e-6 l=36e-6 $ 1.9 pF, 3 ohm at 28 GHz
 * units bring only 60 fF, so a small MIM and the wiring make up the rest.
 XCcol col gnd cap_cmim w=4.1e-6 l=4.1e-6 $ 25 fF
 
-* estimated wire loads, removed once the core is extracted
-Cwire_col col gnd 15f $ collector bus to the transformer
-Cwire_base base gnd 10f $ base bus across four units
-
 * vcc decoupling
 XCdec vcc gnd cap_cmim w=50e-6 l=50e-6 $ 3.8 pF RF return
 XCdmp vcc dmp cap_cmim w=70e-6 l=70e-6 $ 7.4 pF damped

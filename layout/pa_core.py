@@ -1,0 +1,257 @@
+# pa_core layout from the kit's PCells, run as: klayout -zz -r layout/pa_core.py
+import os
+
+import pya
+
+# device sizes (w, l), as in spice/pa_core.spice
+NPN_NX = 6
+SIZES = {
+    "XRcb": ("2u", "1.6u"),     # each of XRcb1..4
+    "XRst": ("2u", "16u"),
+    "XRdmp": ("4u", "4u"),
+    "XCcb": ("52u", "52u"),
+    "XCst": ("36u", "36u"),
+    "XCcol": ("4.1u", "4.1u"),
+    "XCdec": ("50u", "50u"),
+    "XCdmp": ("70u", "70u"),
+}
+
+# floorplan
+PITCH = 25.0            # about 14 um of ground plane between devices, for heat
+UPPER = 8.0             # upper device above the lower one
+PLANE_BOTTOM = -1.2
+MARGIN_BOTTOM = -12.0   # outer plane edges reach down for the MIM returns
+BUS = 1.0               # base comb on Metal3
+COMB = 2.0              # collector comb on TopMetal1
+
+OUTPUT = "build/layout/pa_core.gds"
+
+
+def um(text):
+    return float(text.rstrip("u"))
+
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pa_core")
+
+LAYERS = {
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def label(name, text, x, y):
+    number = LAYERS[name][0]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, x, y))
+
+
+def via_array(name, x1, y1, x2, y2):
+    # Array spacing (V1.b1) is used everywhere, so large arrays need no second rule.
+    size, space, inset = (0.42, 0.42, 0.45) if name == "TopVia1" else (0.19, 0.29, 0.1)
+    pitch = size + space
+    columns = int((x2 - x1 - 2 * inset - size) / pitch + 1e-6) + 1
+    rows = int((y2 - y1 - 2 * inset - size) / pitch + 1e-6) + 1
+    assert columns > 0 and rows > 0, (name, x1, y1, x2, y2)
+    left = (x1 + x2 - (columns - 1) * pitch - size) / 2
+    bottom = (y1 + y2 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+            rect(name, x, y, x + size, y + size)
+
+
+def stack(x1, y1, x2, y2, low="Metal1", high="TopMetal1"):
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last + 1):
+        rect(METALS[level], x1, y1, x2, y2)
+    for level in range(first, last):
+        via_array(VIAS[level], x1, y1, x2, y2)
+
+
+def place(pcell, params, x, y):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def resistor(name, x, y):
+    place("rsil", {"w": SIZES[name][0], "l": SIZES[name][1]}, x, y)
+
+
+def mim(name, x, y):
+    place("cmim", {"w": SIZES[name][0], "l": SIZES[name][1]}, x, y)
+
+
+def size(name):
+    return um(SIZES[name][0]), um(SIZES[name][1])
+
+
+# npn13G2 strips, collector and base on Metal1, emitter on Metal2
+emitter_right = 1.85 * (NPN_NX - 1) + 0.925
+strip_right = emitter_right + 0.05
+center = (emitter_right - 0.925) / 2
+pwell_right = emitter_right + 2.425     # pSD edge of the PCell
+units = [i * PITCH for i in range(4)]
+
+rcb_w, rcb_l = size("XRcb")
+rcb_x = pwell_right + 0.6               # EXTBlock keeps 0.31 um from the npn pSD
+rcb_y = UPPER - 1.33 - rcb_l            # top head meets the upper base strip
+cb_top = rcb_y - 0.07
+cb_bottom = cb_top - 1.5
+plane_top = cb_bottom - 0.6
+tap = plane_top - PLANE_BOTTOM - 0.6
+assert tap >= 1.0, "XRcb is too long for the space between the devices: raise UPPER"
+
+# cascode units
+# Metal is sized for 3 mA mean per unit from the maximum current densities of the
+# SG13G2 process specification (2.15, 105 C): Metal1 1 mA/um, Metal2 to Metal5
+# 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via up to Via4 and 1.4 mA a TopVia1.
+# Inner nets carry the schematic's names so that benches can probe the extracted core.
+for unit, x in enumerate(units, 1):
+    place("npn13G2", {"Nx": NPN_NX}, x, 0)
+    place("npn13G2", {"Nx": NPN_NX}, x, UPPER)
+
+    # lower collector to upper emitter
+    via_array("Via1", x - 0.8, 1.02, x + emitter_right - 0.1, 1.46)
+    rect("Metal2", x - 0.925, 1.02, x + emitter_right, UPPER + 0.77)
+    label("Metal2", "xunit%d.mid" % unit, x + center, 4.0)
+
+    # upper base through its own resistor to the cb bus
+    resistor("XRcb", x + rcb_x, rcb_y)
+    rect("Metal1", x + strip_right - 0.3, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER - 1.0)
+    rect("Metal1", x + strip_right + 0.2, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER + 0.3)
+    stack(x + rcb_x + 0.02, cb_bottom, x + rcb_x + rcb_w - 0.02, cb_top, high="Metal3")
+    label("Metal1", "cb%d" % unit, x + strip_right + 1.0, UPPER)
+
+    # upper collector, widened on Metal1 and stacked up at the centre
+    rect("Metal1", x - 0.925, UPPER + 1.02, x + emitter_right, UPPER + 2.8)
+    stack(x + center - 2.0, UPPER + 1.6, x + center + 2.0, UPPER + 3.4)
+
+    # lower base down to Metal3
+    rect("Metal1", x + center - 1.5, -2.6, x + center + 1.5, -1.02)
+    stack(x + center - 1.5, -2.6, x + center + 1.5, -1.6, high="Metal3")
+
+# ground plane between and beside the units, Metal1 and Metal2 stitched by Via1
+for x in [units[0] - PITCH] + units:
+    left, right = x + strip_right + 1.0, x + PITCH - 0.975 - 1.0
+    bottom = PLANE_BOTTOM if units[0] < x < units[3] else MARGIN_BOTTOM
+    rect("Metal1", left, bottom, right, plane_top)
+    rect("Metal2", left, bottom, right, plane_top)
+    for i in range(int((right - left - 1.0) / 1.0)):
+        for j in range(int((plane_top - bottom - 1.0) / 1.0)):
+            vx, vy = left + 0.6 + i * 1.0, bottom + 0.6 + j * 1.0
+            rect("Via1", vx, vy, vx + 0.19, vy + 0.19)
+    place("ptap1", {"w": "3u", "l": "%.2fu" % min(tap, 3.0)}, x + 15.0, PLANE_BOTTOM + 0.3)
+label("Metal2", "gnd", units[0] - 8.0, 0.0)
+
+# emitter straps into the plane on both sides of each unit
+for x in units:
+    rect("Metal2", x - 2.5, -0.785, x + emitter_right + 1.6, 0.77)
+
+# cb bus on Metal3 over every unit, so each mid node sees the same load
+cb_right = units[3] + PITCH - 1.5
+rect("Metal3", -1.5, cb_bottom, cb_right, cb_top)
+label("Metal3", "cb", -1.0, (cb_top + cb_bottom) / 2)
+
+# base comb on Metal3 below the ground plane, fed at the centre
+half = BUS / 2
+centers = [x + center for x in units]
+middle = (centers[0] + centers[3]) / 2
+rect("Metal3", centers[0] - 1.5, -2.6, centers[3] + 1.5, -2.6 + BUS)
+rect("Metal3", middle - half, -7.0, middle + half, -2.6)
+stack(middle - 1.0, -7.0, middle + 1.0, -5.5, high="Metal3")
+label("Metal3", "base", middle, -6.0)
+
+# collector comb on TopMetal1 over the unit stacks, fed at the centre
+comb_top = UPPER + 1.6 + COMB
+rect("TopMetal1", centers[0] - 2.0, UPPER + 1.6, centers[3] + 2.0, comb_top)
+root_top = comb_top + 5.0
+rect("TopMetal1", middle - COMB / 2, comb_top, middle + COMB / 2, root_top)
+label("TopMetal1", "col", middle, root_top - 0.5)
+
+# collector trim MIM beside the root, its bottom plate strapped to the cb bypass
+ccol_w, ccol_l = size("XCcol")
+ccol_x, ccol_y = middle + COMB / 2 + 2.0, comb_top + 2.0
+mim("XCcol", ccol_x, ccol_y)
+rect("TopMetal1", middle, ccol_y + 0.2, ccol_x + 1.0, ccol_y + 2.2)
+
+# base stabilising shunt below the base root
+rst_w, rst_l = size("XRst")
+rst_x, rst_y = middle - rst_w / 2, -6.8 - 0.33 - rst_l
+resistor("XRst", rst_x, rst_y)
+stack(rst_x - 0.5, rst_y - 2.5, rst_x + rst_w + 0.5, rst_y - 0.07)
+label("Metal1", "bst", middle, rst_y - 1.0)
+cst_w, cst_l = size("XCst")
+cst_x, cst_y = units[0] - 13.4, rst_y - 0.5 - cst_l
+mim("XCst", cst_x, cst_y)
+rect("TopMetal1", cst_x + cst_w - 2.0, rst_y - 2.5, rst_x + rst_w + 0.5, rst_y - 0.07)
+
+# Cst return up the left edge into the ground plane
+left_plane = units[0] - PITCH + strip_right + 1.0
+stack(left_plane + 0.3, MARGIN_BOTTOM + 0.2, units[0] - 2.5, plane_top - 0.2, low="Metal2", high="Metal5")
+rect("Metal5", cst_x - 0.6, cst_y + cst_l, units[0] - 3.0, MARGIN_BOTTOM + 0.2)
+
+# cb bypass beside the array
+ccb_w, ccb_l = size("XCcb")
+ccb_x, ccb_y = cb_right + 2.1, cb_top - ccb_l / 2
+mim("XCcb", ccb_x, ccb_y)
+stack(cb_right - 3.0, cb_bottom, cb_right, cb_top, low="Metal3")
+rect("TopMetal1", cb_right - 3.0, cb_bottom - 0.25, ccb_x + 1.0, cb_top + 0.25)
+
+# cb bypass return from the right plane edge
+right_plane = units[3] + strip_right + 1.0
+stack(right_plane + 5.0, MARGIN_BOTTOM + 0.2, cb_right - 1.0, plane_top - 0.2, low="Metal2", high="Metal5")
+rect("Metal5", right_plane + 5.0, MARGIN_BOTTOM + 0.2, ccb_x, plane_top - 0.2)
+
+# Ccol return to the cb bypass bottom plate
+ccb_top = ccb_y + ccb_l
+rect("Metal5", ccol_x + ccol_w - 0.5, ccol_y, ccb_x + 2.5, ccol_y + 3.0)
+
+# vcc decoupling beside the cb bypass, bottom plates joined
+cdec_w, cdec_l = size("XCdec")
+cdec_x, cdec_y = ccb_x + ccb_w + 2.2, ccb_y
+mim("XCdec", cdec_x, cdec_y)
+rect("Metal5", ccb_x + ccb_w, ccb_y, cdec_x, ccb_y + 10.0)
+
+# damped decoupling above, its damping resistor at its right corner
+cdmp_w, cdmp_l = size("XCdmp")
+rdmp_w, rdmp_l = size("XRdmp")
+cdec_top = cdec_y + cdec_l
+cdmp_x, cdmp_y = cdec_x + 8.0 - cdmp_w, max(ccb_top + 8.5, cdec_top + rdmp_l + 6.0)
+mim("XCdmp", cdmp_x, cdmp_y)
+rect("TopMetal1", cdec_x + 1.0, cdec_top - 1.0, cdec_x + 6.0, cdmp_y + 1.0)
+rdmp_x, rdmp_y = cdmp_x + cdmp_w + 3.0, cdmp_y - rdmp_l - 2.5
+resistor("XRdmp", rdmp_x, rdmp_y)
+stack(rdmp_x + 0.02, rdmp_y - 2.5, rdmp_x + rdmp_w - 0.02, rdmp_y - 0.07, high="Metal5")
+rect("Metal5", rdmp_x - 1.0, cdec_top - 0.5, rdmp_x + rdmp_w + 1.0, rdmp_y - 0.07)
+stack(rdmp_x + 0.02, rdmp_y + rdmp_l + 0.07, rdmp_x + rdmp_w - 0.02, cdmp_y, high="Metal5")
+rect("Metal5", cdmp_x + cdmp_w - 1.0, cdmp_y - 1.5, rdmp_x + rdmp_w - 0.02, cdmp_y)
+label("Metal5", "dmp", rdmp_x + rdmp_w / 2, cdmp_y - 0.7)
+
+# output clamp, diodevdd_2kv from rfout to vcc
+esd_x, esd_y = cdec_x + cdec_w + 5.0, cdec_y
+place("esd", {"model": "diodevdd_2kv"}, esd_x, esd_y)
+label("Metal2", "rfout", esd_x - 0.3, esd_y + 18.5)
+stack(esd_x + 7.5, esd_y + 5.0, esd_x + 10.8, esd_y + 32.0, low="Metal2")
+rect("TopMetal1", cdec_x + cdec_w - 2.0, esd_y + 28.0, esd_x + 10.8, esd_y + 32.0)
+label("TopMetal1", "vcc", esd_x + 9.0, esd_y + 30.0)
+rect("Metal1", esd_x, esd_y - 3.0, esd_x + 9.72, esd_y + 1.0)
+stack(esd_x, esd_y - 3.0, esd_x + 9.72, esd_y - 0.2, high="Metal5")
+rect("Metal5", cdec_x + cdec_w - 2.0, esd_y - 3.0, esd_x + 9.72, esd_y - 0.2)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+print("pa_core: %.1f x %.1f um" % (top.dbbox().width(), top.dbbox().height()))

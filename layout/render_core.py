@@ -1,0 +1,15 @@
+"""Draw a PNG of the pa_core layout with the kit's layer colours."""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.set_config("grid-visible", "false")
+view.set_config("background-color", "#ffffff")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1000, 730)

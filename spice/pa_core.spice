@@ -22,8 +22,9 @@ XCst bst gnd cap_cmim w=36e-6 l=36e-6 $ 1.9 pF, 3 ohm at 28 GHz
 
 * collector trim
 * The transformer is sized for about 100 fF at the collector and the four
-* units bring only 60 fF, so a small MIM and the wiring make up the rest.
-XCcol col gnd cap_cmim w=4.1e-6 l=4.1e-6 $ 25 fF
+* units bring only 60 fF. The drawn collector comb adds 25 fF, so this MIM
+* makes up the rest. Resize it with any change to the collector wiring.
+XCcol col gnd cap_cmim w=2.8e-6 l=2.8e-6 $ 12 fF
 
 * vcc decoupling
 XCdec vcc gnd cap_cmim w=50e-6 l=50e-6 $ 3.8 pF RF return

@@ -1,4 +1,4 @@
-anglefeed peak junction voltages into a 3.6:1 load at four phases
+anglefeed peak junction voltages into a 3.6:1 load at eight phases
 .include spice/anglefeed.spice
 
 * supplies through bump and pad
@@ -20,7 +20,7 @@ Cpad_in rfin 0 35f
 Cpad_out rfout 0 35f
 
 * mismatched load: 130 ohm plus the 50 ohm port behind a lossless 50 ohm line
-* The line is 180 degrees longer than the nominal 0 to 135 degrees, so the
+* The line is 180 degrees longer than the nominal 0 to 157.5 degrees, so the
 * deck needs no zero-length line; the load is the same at every harmonic of
 * 28 GHz. rx is near zero for the 50 ohm drive search.
 .param rx=1m line_delay=17.857p
@@ -30,11 +30,13 @@ Vout port_node 0 dc 0 ac 0 portnum 2 z0 50
 
 Xpa rfin rfout vcc vccb iref 0 anglefeed
 
-.param periods=40
+* Halving the T/200 step moves every peak and the cb shift by under 6 mV at
+* fast_cold. reltol=1e-3 moved them by up to 40 mV.
+.param periods=40 steps=200 phase=-1
 .csparam periods={periods}
-* Upper devices saturate hard at the high-impedance phase, and reltol=1e-4
-* stalls there at some corners; 1e-3 moves the peaks by under 10 mV.
-.option method=trap reltol=1e-3
+.csparam steps={steps}
+.csparam phase={phase}
+.option method=gear reltol=1e-4
 
 .control
 * drive from the small-signal gain into 50 ohm
@@ -42,7 +44,7 @@ sp lin 1 28e9 28e9
 let gain = db(mag(s_2_1))
 let pin_dbm = 7 - (gain - 1)
 let vpk = sqrt(8*50*1e-3*10^(pin_dbm/10))
-let tstep = 1/(28e9*100)
+let tstep = 1/(28e9*$&steps)
 let tstop = $&periods/28e9
 set gain_db = $&gain
 set vpk = $&vpk
@@ -53,19 +55,44 @@ echo "gain_db $gain_db" >> drive.txt
 echo "vpk $vpk" >> drive.txt
 echo "z0_ohm 50" >> drive.txt
 echo "periods $&periods" >> drive.txt
+echo "steps $&steps" >> drive.txt
+echo "phase $&phase" >> drive.txt
 echo "window 10" >> drive.txt
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* four load phases, 0 is the high-impedance one
-foreach phase 0 90 180 270
+* ngspice 45 loads the VBIC epi charge (qco) without its companion term. In
+* deep saturation that adds a false base-collector current of Vbcx times
+* dQbcx/dVbcx over the step, which grows as the step shrinks and stops runs
+* with 'timestep too small'. We zero qco on every npn13G2 after each reset,
+* found in the expanded listing because the extracted core renames devices.
+* The kit's 1e-18 C carries at most about 13 uA of real current.
+listing e > listing.txt
+set hbts = ( `grep -io '[^ ]*:npn13g2_nx_vbic' listing.txt | sort -u` )
+set found = `grep -ic ':npn13g2_nx_vbic' listing.txt`
+if $found = 0
+  echo "Error: no npn13G2 model in listing.txt"
+  quit 1
+end
+
+* load phase in 45 degree steps, 0 is the high-impedance one
+* A phase of 0 or more, as in --at phase=45, runs that load alone.
+if $&phase < 0
+  set phases = ( 0 45 90 135 180 225 270 315 )
+else
+  set phases = ( $&phase )
+end
+foreach phase $phases
   let delay = (180 + $phase/2)/(360*28e9)
   set delay = $&delay
   alterparam rx = 130
   alterparam line_delay = $delay
   reset
+  foreach model $hbts
+    altermod @{$model}[qco]=0
+  end
   alter @Vin[sin] = [ 0 $vpk 28e9 ]
   save v(xpa.col) v(xpa.base) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.xcore.xunit1.mid) v(xpa.xcore.xunit2.mid) v(xpa.xcore.xunit3.mid) v(xpa.xcore.xunit4.mid) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   tran $tstep $tstop 0 $tstep

@@ -1,12 +1,12 @@
-"""Device voltage peaks and bias shifts of the vswr bench over the four load phases."""
+"""Device voltage peaks and bias shifts of the vswr bench over the load phases."""
 
 import sys
 
 import numpy as np
 
-from measure.waveform import read_drive, read_run, run, window_mean, window_peak
+from measure.waveform import MeasureError, read_drive, read_run, run, window_mean, window_peak
 
-PHASES = [0, 90, 180, 270]
+PHASES = list(range(0, 360, 45))
 DRIVE_KEYS = ["f0_hz", "periods", "window"]
 VCB_COLUMNS = [f"vcb_{level}{unit}" for level in ("upper", "lower") for unit in range(1, 5)]
 VCE_COLUMNS = [f"vce_lower{unit}" for unit in range(1, 5)]
@@ -45,10 +45,20 @@ def worst_figures(per_phase):
             for name, pick in WORST.items()}
 
 
+def phases_run(drive):
+    """The whole sweep, or the one load that the deck's phase parameter picked."""
+    chosen = drive.get("phase", -1)
+    if chosen < 0:
+        return PHASES
+    if chosen not in PHASES:
+        raise MeasureError(f"drive.txt: phase {chosen:g} is not one of {PHASES}")
+    return [int(chosen)]
+
+
 def measure(folder):
     drive = read_drive(folder, DRIVE_KEYS)
     per_phase = {phase: phase_figures(read_run(folder / f"load{phase}.dat", COLUMNS, drive), drive)
-                 for phase in PHASES}
+                 for phase in phases_run(drive)}
 
     figures = worst_figures(per_phase)
     for phase, values in per_phase.items():

@@ -88,9 +88,13 @@ def power_case(folder):
 # settled vcb, mean upper base current and clamp spike
 VSWR_PHASES = {
     0: ("vcb_upper2", 3.10, "vce_lower1", 1.20, 1.45, 40e-6, 0.3e-6),
+    45: ("vcb_upper3", 2.70, "vce_lower4", 1.15, 1.48, 25e-6, 0.4e-6),
     90: ("vcb_lower3", 2.60, "vce_lower2", 1.25, 1.53, -120e-6, 0.2e-6),
+    135: ("vcb_lower1", 2.40, "vce_lower1", 1.05, 1.53, -60e-6, 0.1e-6),
     180: ("vcb_upper4", 2.80, "vce_lower4", 1.10, 1.44, 90e-6, 0.9e-6),
+    225: ("vcb_upper1", 2.50, "vce_lower3", 1.30, 1.46, 70e-6, -0.5e-6),
     270: ("vcb_upper1", 2.90, "vce_lower3", 1.40, 1.51, -10e-6, -0.6e-6),
+    315: ("vcb_upper4", 3.00, "vce_lower2", 1.35, 1.55, -100e-6, 0.7e-6),
 }
 
 

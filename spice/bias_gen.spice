@@ -15,7 +15,7 @@ XRballast ballast gnd gnd rppd w=5e-6 l=1.45e-6 $ 82 ohm ballast
 
 * follower
 XQfollower vccb iref follower gnd npn13G2 Nx=3 $ 0.1 mA per emitter
-XRstanding follower gnd gnd rppd w=2e-6 l=20.8e-6 $ 0.3 mA standing current
+XRstanding follower gnd gnd rppd w=2e-6 l=17.0e-6 $ 0.3 mA standing current at slow_hot
 XCbypass follower gnd cap_cmim w=30e-6 l=30e-6 $ 4 ohm at 28 GHz
 XRfeed follower base gnd rppd w=4e-6 l=1.3e-6 $ 93 ohm, stiff against class-AB droop
 .ends bias_gen

@@ -9,11 +9,13 @@ Xunit4 base cb4 col gnd cascode_unit
 
 * upper base resistors
 * Kept near 10 ohm because more base resistance raises the feedback through
-* the upper Cbc, and 65 ohm took Rollett K below 1.
-XRcb1 cb cb1 gnd rsil w=2e-6 l=1.6e-6 $ 10 ohm
-XRcb2 cb cb2 gnd rsil w=2e-6 l=1.6e-6 $ 10 ohm
-XRcb3 cb cb3 gnd rsil w=2e-6 l=1.6e-6 $ 10 ohm
-XRcb4 cb cb4 gnd rsil w=2e-6 l=1.6e-6 $ 10 ohm
+* the upper Cbc, and 65 ohm took Rollett K below 1. Each carries up to 7 mA rms
+* at the worst VSWR phase at 85 C, so the width is set by the contact bars at
+* its ends.
+XRcb1 cb cb1 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
+XRcb2 cb cb2 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
+XRcb3 cb cb3 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
+XRcb4 cb cb4 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
 XCcb cb gnd cap_cmim w=52e-6 l=52e-6 $ 4 pF cb bypass
 
 * base stabilising shunt

@@ -44,7 +44,7 @@ pytest:
 sim: build/layout/pa_core.extracted.spice
 	signoff sim signoff/anglefeed.toml $(BENCH) --corner $(CORNER)
 
-# 30 ns steady state at the OP1dB drive and the four VSWR loads
+# 30 ns steady state at the OP1dB drive and over the VSWR load phase
 rugged-long: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/rugged_long.py --output runs/rugged-long.csv
 

@@ -1,64 +1,115 @@
-"""Steady state at the OP1dB drive and the four VSWR loads, 30 ns runs."""
+"""Settled figures at the OP1dB drive and over the VSWR load-phase sweep, from 30 ns runs."""
 
 import argparse
 import csv
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 from measure import power, vswr
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read_drive, read_run
 
-PERIODS = 840  # 30 ns at 28 GHz
-CASES = [("power", "tt"), ("power", "fast_cold"), ("vswr", "tt"), ("vswr", "fast_cold")]
-MEASURE = {"power": power.measure, "vswr": vswr.measure}
 CONFIG = "signoff/anglefeed.toml"
+PERIODS = 840  # 30 ns at 28 GHz
+CORNERS = ["tt", "fast_cold"]
+PHASES = [22.5 * step for step in range(16)]  # finer than the bench, the worst lies near 292.5
+OUTPUT = Path("build/rugged-long")
 
 
-def run_case(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "--at", f"periods={PERIODS}"]
+def simulate(bench, settings, cores):
+    """One signoff sim over both corners; each point runs in its own folder."""
+    out = OUTPUT / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0",
+               "-j", str(cores), "--out", str(out)]
+    for name, values in settings.items():
+        command += ["--at", f"{name}={','.join(f'{value:g}' for value in values)}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    pattern = f"anglefeed.sim.{bench}/spec/{bench}/{corner}_periods_*"
-    folders = [path for path in Path("build/signoff").glob(pattern) if "sample" not in path.name]
-    if not folders:
-        return " ".join(command), {}, f"no run folder (signoff sim exit {result.returncode})"
-    log = (folders[-1] / "run.log").read_text(errors="replace")
-    errors = [line.strip() for line in log.splitlines() if "rror" in line or "too small" in line]
-    if errors:
-        return " ".join(command), {}, f"ngspice: {errors[0]}"
-    try:
-        figures = MEASURE[bench](folders[-1])
-    except MeasureError as error:
-        return " ".join(command), {}, f"measurement failed: {error}"
-    # signoff sim exits 1 whenever one of the bench's rows gets no value here
-    # (op1db_mismatch without samples, the VSWR rows away from fast_cold), so
-    # its code is only recorded and the figures stand on their own.
-    return " ".join(command), figures, f"signoff sim exit {result.returncode}"
+    lines = result.stdout.strip().splitlines()
+    netlist = lines[-1] if lines else f"signoff sim printed nothing (exit {result.returncode})"
+    return " ".join(command), netlist, sorted((out / "spec" / bench).glob("*"))
+
+
+def point_of(folder):
+    """Corner and load phase from a run folder's name (tt_periods_840_phase_45)."""
+    corner = next((name for name in CORNERS if folder.name.startswith(name + "_")), None)
+    match = re.search(r"_phase_(\d+(?:\.\d+)?)", folder.name)
+    return corner, float(match[1]) if match else None
+
+
+def ngspice_status(folder):
+    log = folder / "run.log"
+    if not log.exists():
+        return "no run.log"
+    for line in log.read_text(errors="replace").splitlines():
+        if re.search(r"error|too small|Transient op", line, re.IGNORECASE):
+            return line.strip()
+    return "ok"
+
+
+def measure_power(folder, phase):
+    return power.measure(folder)
+
+
+def measure_vswr(folder, phase):
+    drive = read_drive(folder, vswr.DRIVE_KEYS)
+    waveform = read_run(folder / f"load{phase:g}.dat", vswr.COLUMNS, drive)
+    return vswr.phase_figures(waveform, drive)
+
+
+MEASURE = {"power": measure_power, "vswr": measure_vswr}
+
+
+def rows_of(bench, folders):
+    rows = []
+    for folder in folders:
+        corner, phase = point_of(folder)
+        if corner is None or (bench == "vswr") != (phase is not None):
+            continue
+        status = ngspice_status(folder)
+        try:
+            figures = MEASURE[bench](folder, phase)
+            measured = "ok"
+        except MeasureError as error:
+            figures, measured = {}, str(error)
+        phase = "" if phase is None else f"{phase:g}"
+        if not figures:
+            rows.append([bench, corner, phase, "", "", status, measured])
+        for name, value in figures.items():
+            rows.append([bench, corner, phase, name, f"{value:.6g}", status, measured])
+    return rows
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default="runs/rugged-long.csv")
+    parser.add_argument("--cores", type=int, default=6)
     args = parser.parse_args()
 
-    rows = []
-    for bench, corner in CASES:
-        command, figures, status = run_case(bench, corner)
-        print(f"{bench} {corner}: {status}", file=sys.stderr)
-        if not figures:
-            rows.append([bench, corner, "", "", status, command])
-        for name, value in figures.items():
-            rows.append([bench, corner, name, f"{value:.6g}", status, command])
+    runs = [("power", {"periods": [PERIODS]}),
+            ("vswr", {"periods": [PERIODS], "phase": PHASES})]
+    header, rows = [], []
+    for bench, settings in runs:
+        command, netlist, folders = simulate(bench, settings, args.cores)
+        found = rows_of(bench, folders)
+        expected = len(CORNERS) * len(settings.get("phase", [None]))
+        points = {(row[1], row[2]) for row in found}
+        if len(points) != expected:
+            found.append([bench, "", "", "", "", f"{len(points)} of {expected} runs found", ""])
+        header += [f"# {command}", f"# {netlist}"]
+        rows += found
+        print(f"{bench}: {len(points)} runs, "
+              f"{sum(row[5] != 'ok' or row[6] != 'ok' for row in found)} rows failed", file=sys.stderr)
 
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     with output.open("w", newline="") as handle:
-        handle.write("# generated by tools/rugged_long.py (make rugged-long); schematic, 30 ns runs\n")
+        handle.write("# generated by tools/rugged_long.py (make rugged-long), 30 ns runs\n")
+        handle.write("\n".join(header) + "\n")
         writer = csv.writer(handle)
-        writer.writerow(["bench", "corner", "figure", "value", "run", "command"])
+        writer.writerow(["bench", "corner", "phase_deg", "figure", "value", "ngspice", "measurement"])
         writer.writerows(rows)
-    return 0 if all(row[2] for row in rows) else 1
+    return 0 if rows and all(row[5] == "ok" and row[6] == "ok" for row in rows) else 1
 
 
 if __name__ == "__main__":

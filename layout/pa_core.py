@@ -3,22 +3,22 @@ import os
 
 import pya
 
-# device sizes (w, l), as in spice/pa_core.spice
+# devices (PCell, w, l), as in spice/pa_core.spice
 NPN_NX = 6
-SIZES = {
-    "XRcb": ("2u", "1.6u"),     # each of XRcb1..4
-    "XRst": ("2u", "16u"),
-    "XRdmp": ("4u", "4u"),
-    "XCcb": ("52u", "52u"),
-    "XCst": ("36u", "36u"),
-    "XCcol": ("2.8u", "2.8u"),
-    "XCdec": ("50u", "50u"),
-    "XCdmp": ("70u", "70u"),
+DEVICES = {
+    "XRcb": ("rsil", "8u", "10.1u"),    # each of XRcb1..4
+    "XRst": ("rsil", "2u", "16u"),
+    "XRdmp": ("rsil", "4u", "4u"),
+    "XCcb": ("cmim", "52u", "52u"),
+    "XCst": ("cmim", "36u", "36u"),
+    "XCcol": ("cmim", "2.8u", "2.8u"),
+    "XCdec": ("cmim", "50u", "50u"),
+    "XCdmp": ("cmim", "70u", "70u"),
 }
 
 # floorplan
 PITCH = 25.0            # about 14 um of ground plane between devices, for heat
-UPPER = 8.0             # upper device above the lower one
+PLANE_TOP = 2.9
 PLANE_BOTTOM = -1.2
 MARGIN_BOTTOM = -12.0   # outer plane edges reach down for the MIM returns
 BUS = 1.0               # base comb on Metal3
@@ -87,16 +87,13 @@ def place(pcell, params, x, y):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
-def resistor(name, x, y):
-    place("rsil", {"w": SIZES[name][0], "l": SIZES[name][1]}, x, y)
-
-
-def mim(name, x, y):
-    place("cmim", {"w": SIZES[name][0], "l": SIZES[name][1]}, x, y)
+def device(name, x, y):
+    pcell, w, l = DEVICES[name]
+    place(pcell, {"w": w, "l": l}, x, y)
 
 
 def size(name):
-    return um(SIZES[name][0]), um(SIZES[name][1])
+    return um(DEVICES[name][1]), um(DEVICES[name][2])
 
 
 # npn13G2 strips, collector and base on Metal1, emitter on Metal2
@@ -106,14 +103,17 @@ center = (emitter_right - 0.925) / 2
 pwell_right = emitter_right + 2.425     # pSD edge of the PCell
 units = [i * PITCH for i in range(4)]
 
+# The upper base resistor stands in the gap beside its upper device, centred
+# between the pSD edges of the two units (EXTB.c wants 0.31 um), and the upper
+# device is raised until the resistor fits between the cb bus and its base strip.
 rcb_w, rcb_l = size("XRcb")
-rcb_x = pwell_right + 0.6               # EXTBlock keeps 0.31 um from the npn pSD
-rcb_y = UPPER - 1.33 - rcb_l            # top head meets the upper base strip
-cb_top = rcb_y - 0.07
-cb_bottom = cb_top - 1.5
-plane_top = cb_bottom - 0.6
-tap = plane_top - PLANE_BOTTOM - 0.6
-assert tap >= 1.0, "XRcb is too long for the space between the devices: raise UPPER"
+rcb_x = (pwell_right + PITCH - 3.35 - rcb_w) / 2
+assert rcb_x - 0.2 - pwell_right >= 0.31, "XRcb is too wide for the gap between units: raise PITCH"
+cb_bottom = PLANE_TOP + 0.6
+cb_top = cb_bottom + 1.5
+rcb_y = cb_top + 0.07                   # bottom head on the cb bus
+UPPER = rcb_y + rcb_l + 1.33            # top head meets the upper base strip
+tap = PLANE_TOP - PLANE_BOTTOM - 0.6
 
 # cascode units
 # Metal is sized for 3 mA mean per unit from the maximum current densities of the
@@ -125,12 +125,17 @@ for unit, x in enumerate(units, 1):
     place("npn13G2", {"Nx": NPN_NX}, x, UPPER)
 
     # lower collector to upper emitter
+    # The strap is slotted down its middle because at full width it counts as
+    # wide metal (M2.f), which would need 0.6 um to the lower emitter strip.
     via_array("Via1", x - 0.8, 1.02, x + emitter_right - 0.1, 1.46)
-    rect("Metal2", x - 0.925, 1.02, x + emitter_right, UPPER + 0.77)
-    label("Metal2", "xunit%d.mid" % unit, x + center, 4.0)
+    rect("Metal2", x - 0.925, 1.02, x + emitter_right, 2.0)
+    rect("Metal2", x - 0.925, 1.02, x + center - 0.3, UPPER + 0.77)
+    rect("Metal2", x + center + 0.3, 1.02, x + emitter_right, UPPER + 0.77)
+    rect("Metal2", x - 0.925, UPPER - 1.5, x + emitter_right, UPPER + 0.77)
+    label("Metal2", "xunit%d.mid" % unit, x + center - 2.0, 4.0)
 
     # upper base through its own resistor to the cb bus
-    resistor("XRcb", x + rcb_x, rcb_y)
+    device("XRcb", x + rcb_x, rcb_y)
     rect("Metal1", x + strip_right - 0.3, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER - 1.0)
     rect("Metal1", x + strip_right + 0.2, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER + 0.3)
     stack(x + rcb_x + 0.02, cb_bottom, x + rcb_x + rcb_w - 0.02, cb_top, high="Metal3")
@@ -148,10 +153,10 @@ for unit, x in enumerate(units, 1):
 for x in [units[0] - PITCH] + units:
     left, right = x + strip_right + 1.0, x + PITCH - 0.975 - 1.0
     bottom = PLANE_BOTTOM if units[0] < x < units[3] else MARGIN_BOTTOM
-    rect("Metal1", left, bottom, right, plane_top)
-    rect("Metal2", left, bottom, right, plane_top)
+    rect("Metal1", left, bottom, right, PLANE_TOP)
+    rect("Metal2", left, bottom, right, PLANE_TOP)
     for i in range(int((right - left - 1.0) / 1.0)):
-        for j in range(int((plane_top - bottom - 1.0) / 1.0)):
+        for j in range(int((PLANE_TOP - bottom - 1.0) / 1.0)):
             vx, vy = left + 0.6 + i * 1.0, bottom + 0.6 + j * 1.0
             rect("Via1", vx, vy, vx + 0.19, vy + 0.19)
     place("ptap1", {"w": "3u", "l": "%.2fu" % min(tap, 3.0)}, x + 15.0, PLANE_BOTTOM + 0.3)
@@ -161,9 +166,11 @@ label("Metal2", "gnd", units[0] - 8.0, 0.0)
 for x in units:
     rect("Metal2", x - 2.5, -0.785, x + emitter_right + 1.6, 0.77)
 
-# cb bus on Metal3 over every unit, so each mid node sees the same load
+# cb bus over every unit, so each mid node sees the same load
+# Metal4 doubles the Metal3 bus because its right end carries the RF base
+# current of all four units on the way to the bypass.
 cb_right = units[3] + PITCH - 1.5
-rect("Metal3", -1.5, cb_bottom, cb_right, cb_top)
+stack(-1.5, cb_bottom, cb_right - 3.0, cb_top, low="Metal3", high="Metal4")
 label("Metal3", "cb", -1.0, (cb_top + cb_bottom) / 2)
 
 # base comb on Metal3 below the ground plane, fed at the centre
@@ -185,36 +192,36 @@ label("TopMetal1", "col", middle, root_top - 0.5)
 # collector trim MIM beside the root, its bottom plate strapped to the cb bypass
 ccol_w, ccol_l = size("XCcol")
 ccol_x, ccol_y = middle + COMB / 2 + 2.0, comb_top + 2.0
-mim("XCcol", ccol_x, ccol_y)
+device("XCcol", ccol_x, ccol_y)
 rect("TopMetal1", middle, ccol_y + 0.2, ccol_x + 1.0, ccol_y + 2.2)
 
 # base stabilising shunt below the base root
 rst_w, rst_l = size("XRst")
 rst_x, rst_y = middle - rst_w / 2, -6.8 - 0.33 - rst_l
-resistor("XRst", rst_x, rst_y)
+device("XRst", rst_x, rst_y)
 stack(rst_x - 0.5, rst_y - 2.5, rst_x + rst_w + 0.5, rst_y - 0.07)
 label("Metal1", "bst", middle, rst_y - 1.0)
 cst_w, cst_l = size("XCst")
 cst_x, cst_y = units[0] - 13.4, rst_y - 0.5 - cst_l
-mim("XCst", cst_x, cst_y)
+device("XCst", cst_x, cst_y)
 rect("TopMetal1", cst_x + cst_w - 2.0, rst_y - 2.5, rst_x + rst_w + 0.5, rst_y - 0.07)
 
 # Cst return up the left edge into the ground plane
 left_plane = units[0] - PITCH + strip_right + 1.0
-stack(left_plane + 0.3, MARGIN_BOTTOM + 0.2, units[0] - 2.5, plane_top - 0.2, low="Metal2", high="Metal5")
+stack(left_plane + 0.3, MARGIN_BOTTOM + 0.2, units[0] - 2.5, PLANE_TOP - 0.2, low="Metal2", high="Metal5")
 rect("Metal5", cst_x - 0.6, cst_y + cst_l, units[0] - 3.0, MARGIN_BOTTOM + 0.2)
 
 # cb bypass beside the array
 ccb_w, ccb_l = size("XCcb")
 ccb_x, ccb_y = cb_right + 2.1, cb_top - ccb_l / 2
-mim("XCcb", ccb_x, ccb_y)
+device("XCcb", ccb_x, ccb_y)
 stack(cb_right - 3.0, cb_bottom, cb_right, cb_top, low="Metal3")
 rect("TopMetal1", cb_right - 3.0, cb_bottom - 0.25, ccb_x + 1.0, cb_top + 0.25)
 
 # cb bypass return from the right plane edge
 right_plane = units[3] + strip_right + 1.0
-stack(right_plane + 5.0, MARGIN_BOTTOM + 0.2, cb_right - 1.0, plane_top - 0.2, low="Metal2", high="Metal5")
-rect("Metal5", right_plane + 5.0, MARGIN_BOTTOM + 0.2, ccb_x, plane_top - 0.2)
+stack(right_plane + 5.0, MARGIN_BOTTOM + 0.2, cb_right - 1.0, PLANE_TOP - 0.2, low="Metal2", high="Metal5")
+rect("Metal5", right_plane + 5.0, MARGIN_BOTTOM + 0.2, ccb_x, PLANE_TOP - 0.2)
 
 # Ccol return to the cb bypass bottom plate
 ccb_top = ccb_y + ccb_l
@@ -223,7 +230,7 @@ rect("Metal5", ccol_x + ccol_w - 0.5, ccol_y, ccb_x + 2.5, ccol_y + 3.0)
 # vcc decoupling beside the cb bypass, bottom plates joined
 cdec_w, cdec_l = size("XCdec")
 cdec_x, cdec_y = ccb_x + ccb_w + 2.2, ccb_y
-mim("XCdec", cdec_x, cdec_y)
+device("XCdec", cdec_x, cdec_y)
 rect("Metal5", ccb_x + ccb_w, ccb_y, cdec_x, ccb_y + 10.0)
 
 # damped decoupling above, its damping resistor at its right corner
@@ -231,10 +238,10 @@ cdmp_w, cdmp_l = size("XCdmp")
 rdmp_w, rdmp_l = size("XRdmp")
 cdec_top = cdec_y + cdec_l
 cdmp_x, cdmp_y = cdec_x + 8.0 - cdmp_w, max(ccb_top + 8.5, cdec_top + rdmp_l + 6.0)
-mim("XCdmp", cdmp_x, cdmp_y)
+device("XCdmp", cdmp_x, cdmp_y)
 rect("TopMetal1", cdec_x + 1.0, cdec_top - 1.0, cdec_x + 6.0, cdmp_y + 1.0)
 rdmp_x, rdmp_y = cdmp_x + cdmp_w + 3.0, cdmp_y - rdmp_l - 2.5
-resistor("XRdmp", rdmp_x, rdmp_y)
+device("XRdmp", rdmp_x, rdmp_y)
 stack(rdmp_x + 0.02, rdmp_y - 2.5, rdmp_x + rdmp_w - 0.02, rdmp_y - 0.07, high="Metal5")
 rect("Metal5", rdmp_x - 1.0, cdec_top - 0.5, rdmp_x + rdmp_w + 1.0, rdmp_y - 0.07)
 stack(rdmp_x + 0.02, rdmp_y + rdmp_l + 0.07, rdmp_x + rdmp_w - 0.02, cdmp_y, high="Metal5")

@@ -56,17 +56,22 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* ngspice 45 loads the VBIC epi charge (qco) without its companion term. In
-* deep saturation that adds a false base-collector current of Vbcx times
-* dQbcx/dVbcx over the step, which grows as the step shrinks and stops runs
-* with 'timestep too small'. We zero qco on every npn13G2 after each reset,
-* found in the expanded listing because the extracted core renames devices.
-* The kit's 1e-18 C carries at most about 13 uA of real current.
+* In ngspice 45 the npn13G2 epi charge (qco) adds a false base current in
+* deep saturation that grows as the step shrinks, and it stops such runs with
+* 'timestep too small'. We zero qco on every npn13G2 model after each reset.
+* The kit's 1e-18 C carries at most about 13 uA of real current. Models are
+* found in the expanded listing because the extracted core renames devices,
+* and ngspice gives each instance its own model.
 listing e > listing.txt
 set hbts = ( `grep -io '[^ ]*:npn13g2_nx_vbic' listing.txt | sort -u` )
-set found = `grep -ic ':npn13g2_nx_vbic' listing.txt`
-if $found = 0
+set models = `grep -ic '^ *[0-9]* : \.model [^ ]*:npn13g2_nx_vbic' listing.txt`
+set instances = `grep -ic '^ *[0-9]* : q[^ ]* .*:npn13g2_nx_vbic' listing.txt`
+if $models = 0
   echo "Error: no npn13G2 model in listing.txt"
+  quit 1
+end
+if $models <> $instances
+  echo "Error: $models npn13G2 models for $instances instances in listing.txt"
   quit 1
 end
 
@@ -79,10 +84,20 @@ foreach index 1 2
   reset
   foreach model $hbts
     altermod @{$model}[qco]=0
+    let qco = @{$model}[qco]
+    if qco <> 0
+      echo "Error: qco of $model reads $&qco after altermod"
+      quit 1
+    end
   end
   save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   alter @Vin[sin] = [ 0 $amplitude 28e9 ]
   tran $tstep $tstop 0 $tstep
+  let last = time[length(time) - 1]
+  if last < $tstop*(1 - 1e-6)
+    echo "Error: $name transient stopped at $&last s"
+    quit 1
+  end
   let supply = v(vdd_ref)[0]
   set vdd_v = $&supply
   let vout = v(rfout)

@@ -1,4 +1,4 @@
-anglefeed peak junction voltages into a 3.6:1 load at eight phases
+anglefeed peak junction voltages into a 3.6:1 load over the load phase
 .include spice/anglefeed.spice
 
 * supplies through bump and pad
@@ -20,7 +20,7 @@ Cpad_in rfin 0 35f
 Cpad_out rfout 0 35f
 
 * mismatched load: 130 ohm plus the 50 ohm port behind a lossless 50 ohm line
-* The line is 180 degrees longer than the nominal 0 to 157.5 degrees, so the
+* The line is 180 degrees longer than the nominal 0 to 168.75 degrees, so the
 * deck needs no zero-length line; the load is the same at every harmonic of
 * 28 GHz. rx is near zero for the 50 ohm drive search.
 .param rx=1m line_delay=17.857p
@@ -32,10 +32,11 @@ Xpa rfin rfout vcc vccb iref 0 anglefeed
 
 * Halving the T/200 step moves every peak and the cb shift by under 6 mV at
 * fast_cold. reltol=1e-3 moved them by up to 40 mV.
-.param periods=40 steps=200 phase=-1
+.param periods=40 steps=200 phase=-1 phase_step=22.5
 .csparam periods={periods}
 .csparam steps={steps}
 .csparam phase={phase}
+.csparam phase_step={phase_step}
 .option method=gear reltol=1e-4
 
 .control
@@ -57,30 +58,41 @@ echo "z0_ohm 50" >> drive.txt
 echo "periods $&periods" >> drive.txt
 echo "steps $&steps" >> drive.txt
 echo "phase $&phase" >> drive.txt
+echo "phase_step $&phase_step" >> drive.txt
 echo "window 10" >> drive.txt
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* ngspice 45 loads the VBIC epi charge (qco) without its companion term. In
-* deep saturation that adds a false base-collector current of Vbcx times
-* dQbcx/dVbcx over the step, which grows as the step shrinks and stops runs
-* with 'timestep too small'. We zero qco on every npn13G2 after each reset,
-* found in the expanded listing because the extracted core renames devices.
-* The kit's 1e-18 C carries at most about 13 uA of real current.
+* In ngspice 45 the npn13G2 epi charge (qco) adds a false base current in
+* deep saturation that grows as the step shrinks, and it stops such runs with
+* 'timestep too small'. We zero qco on every npn13G2 model after each reset.
+* The kit's 1e-18 C carries at most about 13 uA of real current. Models are
+* found in the expanded listing because the extracted core renames devices,
+* and ngspice gives each instance its own model.
 listing e > listing.txt
 set hbts = ( `grep -io '[^ ]*:npn13g2_nx_vbic' listing.txt | sort -u` )
-set found = `grep -ic ':npn13g2_nx_vbic' listing.txt`
-if $found = 0
+set models = `grep -ic '^ *[0-9]* : \.model [^ ]*:npn13g2_nx_vbic' listing.txt`
+set instances = `grep -ic '^ *[0-9]* : q[^ ]* .*:npn13g2_nx_vbic' listing.txt`
+if $models = 0
   echo "Error: no npn13G2 model in listing.txt"
   quit 1
 end
+if $models <> $instances
+  echo "Error: $models npn13G2 models for $instances instances in listing.txt"
+  quit 1
+end
 
-* load phase in 45 degree steps, 0 is the high-impedance one
-* A phase of 0 or more, as in --at phase=45, runs that load alone.
+* load phase in steps of phase_step, 0 is the high-impedance one
+* A phase of 0 or more, as in --at phase=292.5, runs that load alone.
 if $&phase < 0
-  set phases = ( 0 45 90 135 180 225 270 315 )
+  set phases = ( )
+  let phase_value = 0
+  while phase_value < 360
+    set phases = ( $phases $&phase_value )
+    let phase_value = phase_value + phase_step
+  end
 else
   set phases = ( $&phase )
 end
@@ -92,10 +104,20 @@ foreach phase $phases
   reset
   foreach model $hbts
     altermod @{$model}[qco]=0
+    let qco = @{$model}[qco]
+    if qco <> 0
+      echo "Error: qco of $model reads $&qco after altermod"
+      quit 1
+    end
   end
   alter @Vin[sin] = [ 0 $vpk 28e9 ]
   save v(xpa.col) v(xpa.base) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.xcore.xunit1.mid) v(xpa.xcore.xunit2.mid) v(xpa.xcore.xunit3.mid) v(xpa.xcore.xunit4.mid) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   tran $tstep $tstop 0 $tstep
+  let last = time[length(time) - 1]
+  if last < $tstop*(1 - 1e-6)
+    echo "Error: transient at load $phase stopped at $&last s"
+    quit 1
+  end
   let vcb_upper1 = v(xpa.col) - v(xpa.xcore.cb1)
   let vcb_upper2 = v(xpa.col) - v(xpa.xcore.cb2)
   let vcb_upper3 = v(xpa.col) - v(xpa.xcore.cb3)

@@ -46,25 +46,35 @@ def worst_figures(per_phase):
 
 
 def phases_run(drive):
-    """The whole sweep, or the one load that the deck's phase parameter picked."""
+    """The sweep in steps of phase_step (45 degrees unless drive.txt gives one), or the one load that the deck's phase parameter picked."""
+    step = drive.get("phase_step", PHASES[1])
+    count = 360 / step if step > 0 else 0
+    if count < 1 or abs(count - round(count)) > 1e-9:
+        raise MeasureError(f"drive.txt: phase_step {step:g} does not divide 360 degrees")
+    sweep = [step * index for index in range(round(count))]
     chosen = drive.get("phase", -1)
     if chosen < 0:
-        return PHASES
-    if chosen not in PHASES:
-        raise MeasureError(f"drive.txt: phase {chosen:g} is not one of {PHASES}")
-    return [int(chosen)]
+        return sweep
+    if not any(abs(chosen - phase) < 1e-9 for phase in sweep):
+        raise MeasureError(f"drive.txt: phase {chosen:g} is not one of {', '.join(f'{phase:g}' for phase in sweep)}")
+    return [chosen]
+
+
+def label(phase):
+    """22.5 degrees as 22p5, so that figure names keep to letters, digits and underscores."""
+    return f"{phase:g}".replace(".", "p")
 
 
 def measure(folder):
     drive = read_drive(folder, DRIVE_KEYS)
-    per_phase = {phase: phase_figures(read_run(folder / f"load{phase}.dat", COLUMNS, drive), drive)
+    per_phase = {phase: phase_figures(read_run(folder / f"load{phase:g}.dat", COLUMNS, drive), drive)
                  for phase in phases_run(drive)}
 
     figures = worst_figures(per_phase)
     for phase, values in per_phase.items():
         for name, value in values.items():
             stem, unit = name.rsplit("_", 1)
-            figures[f"{stem}_load{phase}_{unit}"] = value
+            figures[f"{stem}_load{label(phase)}_{unit}"] = value
     return figures
 
 

@@ -174,3 +174,50 @@ def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert vswr.main([]) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def fine_case(tmp_path):
+    """The known case swept in 22.5-degree steps, each new load a copy of the one 22.5 degrees before."""
+    folder = copy_case(tmp_path)
+    with (folder / "drive.txt").open("a") as handle:
+        handle.write("phase_step 22.5\n")
+    for phase in vswr.PHASES:
+        shutil.copy(folder / f"load{phase}.dat", folder / f"load{phase + 22.5:g}.dat")
+    return folder
+
+
+def test_fine_sweep_finds_the_worst_between_coarse_phases(tmp_path):
+    folder = fine_case(tmp_path)
+    set_sample(folder / "load292.5.dat", "vcb_upper3", 80, 3.47)
+    figures = vswr.measure(folder)
+    assert figures["vcb_peak_v"] == pytest.approx(3.47, abs=1e-6)
+    assert figures["vcb_peak_load292p5_v"] == pytest.approx(3.47, abs=1e-6)
+    assert figures["vcb_peak_load270_v"] == pytest.approx(2.90, abs=0.01)
+    assert len([name for name in figures if name.startswith("vcb_peak_load")]) == 16
+
+
+def test_fine_sweep_missing_a_load_fails(tmp_path, capsys):
+    folder = fine_case(tmp_path)
+    (folder / "load337.5.dat").unlink()
+    assert vswr.main([str(folder)]) != 0
+    assert "load337.5.dat missing" in capsys.readouterr().err
+
+
+def test_fine_single_phase_run(tmp_path):
+    folder = fine_case(tmp_path)
+    with (folder / "drive.txt").open("a") as handle:
+        handle.write("phase 292.5\n")
+    figures = vswr.measure(folder)
+    assert figures["vcb_peak_v"] == pytest.approx(2.90, abs=0.01)
+    assert list(figures)[5:] == [f"{name}_load292p5_{unit}" for name, unit in
+                                 (("vcb_peak", "v"), ("vce_lower_peak", "v"), ("cb_shift", "mv"),
+                                  ("ib_upper", "ua"), ("clamp_peak", "ua"))]
+
+
+@pytest.mark.parametrize("step", ["50", "0", "-22.5", "720"])
+def test_phase_step_that_does_not_divide_the_circle_fails(tmp_path, capsys, step):
+    folder = copy_case(tmp_path)
+    with (folder / "drive.txt").open("a") as handle:
+        handle.write(f"phase_step {step}\n")
+    assert vswr.main([str(folder)]) != 0
+    assert "phase_step" in capsys.readouterr().err

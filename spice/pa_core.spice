@@ -16,7 +16,15 @@ XRcb1 cb cb1 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
 XRcb2 cb cb2 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
 XRcb3 cb cb3 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
 XRcb4 cb cb4 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
-XCcb cb gnd cap_cmim w=52e-6 l=52e-6 $ 4 pF cb bypass
+
+* cb bypass, one MIM at each unit
+* The bypass is split and drawn beside each upper base resistor, because
+* 25 pH in series with one shared bypass took Rollett K from 3.8 to 1.5 at
+* slow_cold, and 50 pH took it below 1.
+XCcb1 cb gnd cap_cmim w=20e-6 l=34e-6 $ 1 pF
+XCcb2 cb gnd cap_cmim w=20e-6 l=34e-6 $ 1 pF
+XCcb3 cb gnd cap_cmim w=20e-6 l=34e-6 $ 1 pF
+XCcb4 cb gnd cap_cmim w=20e-6 l=34e-6 $ 1 pF
 
 * base stabilising shunt
 XRst base bst gnd rsil w=2e-6 l=16e-6 $ 60 ohm sets gain and K

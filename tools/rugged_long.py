@@ -12,8 +12,9 @@ from measure.waveform import MeasureError, read_drive, read_run
 
 CONFIG = "signoff/anglefeed.toml"
 PERIODS = 840  # 30 ns at 28 GHz
-CORNERS = ["tt", "fast_cold"]
-PHASES = [22.5 * step for step in range(16)]  # finer than the bench, the worst lies near 292.5
+CORNERS = ["tt", "slow_hot", "fast_cold"]
+# The bench's 22.5-degree sweep, refined to 5 degrees around the worst phase
+PHASES = sorted({22.5 * step for step in range(16)} | set(range(275, 315, 5)))
 OUTPUT = Path("build/rugged-long")
 
 

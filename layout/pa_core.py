@@ -9,7 +9,7 @@ DEVICES = {
     "XRcb": ("rsil", "8u", "10.1u"),    # each of XRcb1..4
     "XRst": ("rsil", "2u", "16u"),
     "XRdmp": ("rsil", "4u", "4u"),
-    "XCcb": ("cmim", "52u", "52u"),
+    "XCcb": ("cmim", "20u", "34u"),     # each of XCcb1..4
     "XCst": ("cmim", "36u", "36u"),
     "XCcol": ("cmim", "2.8u", "2.8u"),
     "XCdec": ("cmim", "50u", "50u"),
@@ -21,6 +21,7 @@ PITCH = 25.0            # about 14 um of ground plane between devices, for heat
 PLANE_TOP = 2.9
 PLANE_BOTTOM = -1.2
 MARGIN_BOTTOM = -12.0   # outer plane edges reach down for the MIM returns
+WIDE_SPACE = 0.6        # Mn.f space next to metal wider than 10 um
 BUS = 1.0               # base comb on Metal3
 COMB = 2.0              # collector comb on TopMetal1
 
@@ -115,6 +116,14 @@ rcb_y = cb_top + 0.07                   # bottom head on the cb bus
 UPPER = rcb_y + rcb_l + 1.33            # top head meets the upper base strip
 tap = PLANE_TOP - PLANE_BOTTOM - 0.6
 
+# The cb bypass MIMs hang below the cb bus, each centred under its resistor.
+# The top plate lands on Metal5 over the bus, and the bottom plate ends the
+# wide-metal space below that landing.
+ccb_w, ccb_l = size("XCcb")
+ccb_x = rcb_x + rcb_w / 2 - ccb_w / 2
+island_bottom = cb_top - 2.2
+ccb_y = island_bottom - WIDE_SPACE - 0.6 - ccb_l
+
 # cascode units
 # Metal is sized for 3 mA mean per unit from the maximum current densities of the
 # SG13G2 process specification (2.15, 105 C): Metal1 1 mA/um, Metal2 to Metal5
@@ -140,6 +149,16 @@ for unit, x in enumerate(units, 1):
     rect("Metal1", x + strip_right + 0.2, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER + 0.3)
     stack(x + rcb_x + 0.02, cb_bottom, x + rcb_x + rcb_w - 0.02, cb_top, high="Metal3")
     label("Metal1", "cb%d" % unit, x + strip_right + 1.0, UPPER)
+
+    # cb bypass right under the resistor's cb head
+    # Series inductance between the bypass and the upper base lowers Rollett K,
+    # so each unit has its own MIM. The top plate drops straight onto the head
+    # and the bottom plate onto the plane finger below it.
+    device("XCcb", x + ccb_x, ccb_y)
+    via_array("Via4", x + ccb_x + 0.6, cb_bottom, x + ccb_x + ccb_w - 0.6, cb_top)
+    stack(x + ccb_x + 0.6, island_bottom, x + ccb_x + ccb_w - 0.6, cb_top, low="Metal5")
+    rect("TopMetal1", x + ccb_x + 0.6, ccb_y + ccb_l - 1.0, x + ccb_x + ccb_w - 0.6, island_bottom)
+    stack(x + strip_right + 1.3, PLANE_BOTTOM + 0.2, x + PITCH - 2.3, ccb_y + ccb_l + 0.3, low="Metal2", high="Metal5")
 
     # upper collector, widened on Metal1 and stacked up at the centre
     rect("Metal1", x - 0.925, UPPER + 1.02, x + emitter_right, UPPER + 2.8)
@@ -167,10 +186,7 @@ for x in units:
     rect("Metal2", x - 2.5, -0.785, x + emitter_right + 1.6, 0.77)
 
 # cb bus over every unit, so each mid node sees the same load
-# Metal4 doubles the Metal3 bus because its right end carries the RF base
-# current of all four units on the way to the bypass.
-cb_right = units[3] + PITCH - 1.5
-stack(-1.5, cb_bottom, cb_right - 3.0, cb_top, low="Metal3", high="Metal4")
+stack(-1.5, cb_bottom, units[3] + ccb_x + ccb_w - 0.6, cb_top, low="Metal3", high="Metal4")
 label("Metal3", "cb", -1.0, (cb_top + cb_bottom) / 2)
 
 # base comb on Metal3 below the ground plane, fed at the centre
@@ -189,7 +205,7 @@ root_top = comb_top + 5.0
 rect("TopMetal1", middle - COMB / 2, comb_top, middle + COMB / 2, root_top)
 label("TopMetal1", "col", middle, root_top - 0.5)
 
-# collector trim MIM beside the root, its bottom plate strapped to the cb bypass
+# collector trim MIM beside the root
 ccol_w, ccol_l = size("XCcol")
 ccol_x, ccol_y = middle + COMB / 2 + 2.0, comb_top + 2.0
 device("XCcol", ccol_x, ccol_y)
@@ -199,45 +215,42 @@ rect("TopMetal1", middle, ccol_y + 0.2, ccol_x + 1.0, ccol_y + 2.2)
 rst_w, rst_l = size("XRst")
 rst_x, rst_y = middle - rst_w / 2, -6.8 - 0.33 - rst_l
 device("XRst", rst_x, rst_y)
-stack(rst_x - 0.5, rst_y - 2.5, rst_x + rst_w + 0.5, rst_y - 0.07)
+stack(rst_x - 0.5, rst_y - 2.5, rst_x + rst_w + 0.5, rst_y - 0.07, high="Metal4")
 label("Metal1", "bst", middle, rst_y - 1.0)
+
+# bst runs on Metal4 under the cb bypass plates and comes up below them
+bst_top = ccb_y - 0.6 - 2.5
+bst_bottom = bst_top - 2.5
+rect("Metal4", rst_x - 0.5, bst_bottom, rst_x + rst_w + 0.5, rst_y - 0.07)
+stack(rst_x - 0.5, bst_bottom, rst_x + rst_w + 0.5, bst_top, low="Metal4")
 cst_w, cst_l = size("XCst")
-cst_x, cst_y = units[0] - 13.4, rst_y - 0.5 - cst_l
+cst_x, cst_y = units[0] - 13.4, bst_top + 0.5 - cst_l
 device("XCst", cst_x, cst_y)
-rect("TopMetal1", cst_x + cst_w - 2.0, rst_y - 2.5, rst_x + rst_w + 0.5, rst_y - 0.07)
+rect("TopMetal1", cst_x + cst_w - 2.0, bst_bottom, rst_x + rst_w + 0.5, bst_top)
 
 # Cst return up the left edge into the ground plane
 left_plane = units[0] - PITCH + strip_right + 1.0
 stack(left_plane + 0.3, MARGIN_BOTTOM + 0.2, units[0] - 2.5, PLANE_TOP - 0.2, low="Metal2", high="Metal5")
 rect("Metal5", cst_x - 0.6, cst_y + cst_l, units[0] - 3.0, MARGIN_BOTTOM + 0.2)
 
-# cb bypass beside the array
-ccb_w, ccb_l = size("XCcb")
-ccb_x, ccb_y = cb_right + 2.1, cb_top - ccb_l / 2
-device("XCcb", ccb_x, ccb_y)
-stack(cb_right - 3.0, cb_bottom, cb_right, cb_top, low="Metal3")
-rect("TopMetal1", cb_right - 3.0, cb_bottom - 0.25, ccb_x + 1.0, cb_top + 0.25)
-
-# cb bypass return from the right plane edge
+# right plane edge up to the last cb bypass plate
 right_plane = units[3] + strip_right + 1.0
-stack(right_plane + 5.0, MARGIN_BOTTOM + 0.2, cb_right - 1.0, PLANE_TOP - 0.2, low="Metal2", high="Metal5")
-rect("Metal5", right_plane + 5.0, MARGIN_BOTTOM + 0.2, ccb_x, PLANE_TOP - 0.2)
+stack(right_plane + 5.0, MARGIN_BOTTOM + 0.2, units[3] + PITCH - 2.5, PLANE_BOTTOM - 0.5, low="Metal2", high="Metal5")
 
-# Ccol return to the cb bypass bottom plate
-ccb_top = ccb_y + ccb_l
-rect("Metal5", ccol_x + ccol_w - 0.5, ccol_y, ccb_x + 2.5, ccol_y + 3.0)
-
-# vcc decoupling beside the cb bypass, bottom plates joined
+# vcc decoupling beside the last cb bypass, bottom plates abutting
 cdec_w, cdec_l = size("XCdec")
-cdec_x, cdec_y = ccb_x + ccb_w + 2.2, ccb_y
+cdec_x, cdec_y = units[3] + ccb_x + ccb_w + 1.2, cb_top - 26.0
 device("XCdec", cdec_x, cdec_y)
-rect("Metal5", ccb_x + ccb_w, ccb_y, cdec_x, ccb_y + 10.0)
+rect("Metal5", cdec_x - 1.2, cdec_y, cdec_x, ccb_y + ccb_l)
+
+# Ccol return to the decoupling bottom plate
+rect("Metal5", ccol_x + ccol_w - 0.5, ccol_y, cdec_x + 2.5, ccol_y + 3.0)
 
 # damped decoupling above, its damping resistor at its right corner
 cdmp_w, cdmp_l = size("XCdmp")
 rdmp_w, rdmp_l = size("XRdmp")
 cdec_top = cdec_y + cdec_l
-cdmp_x, cdmp_y = cdec_x + 8.0 - cdmp_w, max(ccb_top + 8.5, cdec_top + rdmp_l + 6.0)
+cdmp_x, cdmp_y = cdec_x + 8.0 - cdmp_w, cdec_top + rdmp_l + 6.5
 device("XCdmp", cdmp_x, cdmp_y)
 rect("TopMetal1", cdec_x + 1.0, cdec_top - 1.0, cdec_x + 6.0, cdmp_y + 1.0)
 rdmp_x, rdmp_y = cdmp_x + cdmp_w + 3.0, cdmp_y - rdmp_l - 2.5

@@ -18,7 +18,7 @@ XRcb3 cb cb3 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
 XRcb4 cb cb4 gnd rsil w=8e-6 l=10.1e-6 $ 10 ohm, 8 um for the RF current
 
 * cb bypass, one MIM at each unit
-* The bypass is split and drawn beside each upper base resistor, because
+* Each MIM is drawn at the cb end of its unit's upper base resistor, because
 * 25 pH in series with one shared bypass took Rollett K from 3.8 to 1.5 at
 * slow_cold, and 50 pH took it below 1.
 XCcb1 cb gnd cap_cmim w=20e-6 l=34e-6 $ 1 pF

@@ -1,9 +1,11 @@
 Design notes
 ============
 
-These are the failures met while designing the first schematic, each with
-its cause and the fix. Figures come from ``signoff sim`` on the schematic
-(bench and corner named) unless a line says otherwise.
+These are the failures met while designing and drawing anglefeed, each with
+its cause and the fix. Figures come from ``signoff sim`` on the netlist that
+is named (the schematic, or the extracted core once it was drawn), with the
+bench and corner given. A scratch run is a copy of a project deck run by hand
+with one thing changed, and says so.
 
 Core and matching
 -----------------
@@ -64,11 +66,12 @@ Bias
 ----
 
 Bias current
-   The first bias cut drew 1.27 mA with a cb ratio of 0.66. A new divider
-   (1.435 k over 3.30 k rppd) gives 0.695 at tt and about 1.0 kohm
-   Thevenin. The total of 1.0 mA for follower, divider and reference is
-   still missed by 2% at tt (1.023 mA), because the 1 kohm divider and the
-   0.3 mA standing current together need that much.
+   The first bias cut drew 1.27 mA with a cb ratio of 0.66. The 1 kohm
+   divider that followed (ratio 0.695) brought follower, divider and
+   reference to 1.023 mA at tt, 2% over the 1.0 mA budget. The divider was
+   later stiffened for ruggedness (below), and the three now draw 1.61 mA at
+   tt, which supersedes that budget. It costs about 0.9 points of PAE at the
+   OP1dB drive, and PAE is still above 20% at the slow corners.
 
 Beta compensation
    A 9 kohm base resistor with an rsil ballast overcompensated beta (Icq of
@@ -76,19 +79,165 @@ Beta compensation
    scaled base resistor flatten it.
 
 Follower standing current
-   The standing current is 0.26 mA at slow_hot and 0.295 mA at slow_cold, below
-   the 0.3 mA target, because rppd is 10% high at wcs. Icq and droop still
-   meet their targets, so the extra 45 uA at tt was not spent.
+   The standing current was 0.26 mA at slow_hot and 0.295 mA at slow_cold,
+   below the 0.3 mA target, because rppd is 10% high at wcs. XRstanding went
+   from 20.8 um to 17.0 um, which gives 0.309 mA at slow_hot and 0.36 mA at
+   tt (quiescent bench, schematic). Icq fell from about 4.7 to 4.16 mA at tt,
+   still inside the 4 to 5 mA target, and the gain fell by about 0.9 dB.
 
-cb sag in the steady state
-   The 30 ns record (make rugged-long, schematic) shows cb sagging by 156 mV
-   at fast_cold and 205 mV at tt at the high-impedance VSWR phase, against a
-   plan target of 50 mV. The saturated upper devices draw 0.15 to 0.2 mA of
-   base current through the 1 kohm divider. A 600 ohm divider, tried in a
-   scratch copy, cut the short-run shift only from 62 to 53 mV, because the
-   1.4 ns run ends well inside the divider's time constant with the 4 pF
-   bypass, and it costs 0.35 mA. The divider stays at 1 kohm. The peak Vcb
-   in the steady state is 3.24 V at fast_cold, inside the 3.5 V limit.
+Ruggedness
+----------
+
+Step-dependent base current in saturation
+   The vswr bench's peak Vcb at fast_cold, phase 0, moved from 3.03 V at T/100
+   to 3.21 V at T/300 (T is the 28 GHz period), and runs at T/400 and near
+   phase 315 stopped with 'timestep too small'. No solver option helped:
+   gear or trapezoidal integration, reltol from 1e-3 to 1e-5, itl4, gmin,
+   chgtol, KLU and maxord=1 all stalled, most at the same time point, and
+   so did runs with self-heating off. One npn13G2 driven into saturation
+   showed the cause (scratch run). Its mean base current read 0.719, 0.660,
+   0.540, 0.333 and 0.019 mA at T/100 to T/1600 with the kit's epi charge
+   qco of 1e-18 C, and 0.7930, 0.7931 and 0.7916 mA with qco = 0. A
+   Gummel-Poon transistor in the same circuit held within 0.1%. The false
+   current flows only in deep saturation and grows as ngspice cuts the step.
+
+   The power and vswr decks now set qco = 0 on every npn13G2 model after each
+   reset, read it back, and stop if the number of models differs from the
+   number of instances in ngspice's listing. The kit's 1e-18 C carries at
+   most about 13 uA of real current per device. Where no device saturates
+   the figures are bit-identical with and without the change. The other
+   benches keep the kit's model as it is. A bench that drives the stage into
+   saturation later (the model's +3 dB drive) needs the same treatment.
+
+Most of the cb sag was the same artefact
+   The 267 mV settled sag and the settled peaks of 3.42 V (phase 0) and
+   3.76 V (phase 315) found at fast_cold before came from that false base
+   current, which read up to 1.1 mA. With qco = 0 the old 1 kohm divider
+   at a ratio of 0.697 sagged by 47 mV settled at phase 315 (300 periods,
+   T/400, schematic with the wire estimates, scratch run). The 600 ohm and
+   300 ohm dividers tried earlier had been judged under the artefact.
+
+Peak Vcb set by the cb ratio
+   With the artefact gone the old divider still gave 3.46 V settled at
+   phase 315, because the collector reaches about 5.2 V while cb sat at
+   1.74 V. The ratio is the lever, not the Thevenin resistance. Raising it
+   lowers the upper Vcb peak and raises the lower device's Vce peak about
+   one for one. The attempts below are settled figures at fast_cold (300
+   periods, T/400, schematic with the wire estimates, scratch runs of the
+   vswr deck).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Divider
+        - Peak Vcb
+        - cb sag
+        - Lower Vce
+        - PAE, slow_cold and slow_hot
+      * - 1 kohm at 0.697 (first design)
+        - 3.46 V at 315
+        - 47 mV
+        - 1.03 V
+        - 19.3% and 20.4%
+      * - 500 ohm at 0.80, phase 315 only
+        - 2.98 V
+        - 49 mV
+        - 1.33 V
+        - not run
+      * - 300 ohm at 0.82, phase 315 only
+        - 2.84 V
+        - 31 mV
+        - 1.39 V
+        - not run
+      * - 400 ohm at 0.77
+        - 3.22 V at 292.5
+        - 42 mV
+        - 1.26 V
+        - not run
+      * - 250 ohm at 0.78
+        - 3.16 V at 292.5
+        - 28 mV
+        - 1.30 V
+        - 19.3% and 20.3%
+      * - 400 ohm at 0.78 (landed)
+        - 3.19 V at 292.5
+        - 40 mV
+        - 1.29 V
+        - 20.0% and 21.1%
+
+   The landed divider is 514 ohm over 1.82 kohm of rppd. The plan aims at
+   3.2 V for the peak Vcb and 1.3 V for the lower Vce, and the ratio cannot
+   meet both, because at 3.24 V and 1.29 V their sum is already 0.03 V over.
+   The ratio holds the 3.2 V aim at T/400, and the peak drifts to 3.24 V at
+   T/3200. The 250 ohm divider holds the sag better but lowers the PAE 6 dB
+   below the OP1dB drive (a stretch row) from 7.65% to 7.19% at slow_cold,
+   so it was not taken. A lower collector peak, through a smaller
+   second-harmonic alpha in the transformer, would relieve both aims and
+   was not tried.
+
+Worst load phase between the bench's phases
+   The peak Vcb rises steeply between phases 270 and 292.5 and is worst near
+   292.5 at fast_cold (settled, scratch runs: 3.18 V at 285, 3.19 V at
+   292.5, 3.18 V at 300 and 3.09 V at 315). A 45-degree sweep read about
+   0.1 V low there. The vswr bench now steps by 22.5 degrees, and
+   ``make rugged-long`` refines to 5 degrees from 275 to 310.
+
+Inductance at the cb bypass
+   Capacitance-only extraction shows no inductance, and the cascode is
+   sensitive to it at the upper bases. In schematic scratch runs with the
+   extracted collector and base wiring added as capacitors, 25 pH in series
+   with the single 4 pF bypass took Rollett K from 3.78 to 1.52 at
+   slow_cold, 50 pH took it to -0.02, and 200 pH made the collector ring
+   grow after a kick at fast_cold. A shared bypass at the end of a 100 um
+   bus is of that order. With one 1 pF MIM at each unit, 10 pH of local
+   connection and 50 pH of bus between units kept K at 3.78. The bypass is
+   now four 1 pF MIMs, each drawn at the cb end of its unit's resistor.
+   Each MIM's cb plate reaches its resistor's contact through a TopMetal1
+   strap and an 8 um wide stack, and its gnd plate reaches the plane through
+   a via stack in that unit's plane finger. A hand estimate from the kit's
+   layer heights (loop area over width, good to a factor of two) puts the
+   whole local loop at 2 to 2.5 pH a unit, well under the 10 pH of the
+   study. Note that the study started from K = 3.78 on the schematic, while
+   the extracted core gives 2.08 at slow_cold (sparam, extracted) with
+   either bypass, because the drawn wiring couples the collector to the
+   base and mid nodes. The margin to inductance on the drawn core is
+   therefore smaller than the study shows, and it was not simulated, because
+   the extracted netlist carries no inductance.
+
+Upper base resistor current
+   At slow_hot (85 C), phases 300 and 315, each upper base resistor carries
+   6.6 mA rms, 13.9 mA peak and 0.1 mA mean (scratch run). The process
+   specification limits rsil's current through its contacts, at 0.3 mA a
+   contact (maximum current densities, 105 C). The rsil PCell draws one
+   contact bar of w - 0.14 um, counted here as one contact per 0.34 um,
+   which gives 23 contacts and 6.9 mA at w = 8 um. The 2 um resistor it
+   replaces allowed 1.5 mA. Taking the rms current against a DC figure is
+   conservative, because electromigration follows the mean current. The
+   Metal1 link from each resistor to its upper base and the PCell's base
+   strip carry the same RF current and were not judged against the process
+   specification.
+
+Resistor model warnings
+   The kit's model files set neither vmax nor jmax, so r3_cmc's defaults
+   apply (vmax 9.9e9 V, jmax 100 A/um), and no solution can reach them. At
+   85 C every vmax warning comes in the first Newton attempt of an operating
+   point, before ngspice starts dynamic gmin stepping, and never in a
+   transient. They come from wild intermediate iterations and were left
+   alone. No jmax warning appeared in any run with qco = 0. The ones seen
+   at the high-impedance phase came with the false base current.
+
+Settled figures
+   ``make rugged-long`` (runs/rugged-long.csv, extracted core, 840 periods
+   at T/200) gives the settled figures. At fast_cold the peak Vcb is
+   3.19 V at 275 degrees (3.18 V at 270 and 280, 3.13 V at 292.5), the lower
+   Vce peaks at 1.34 V near 310 to 315 degrees, and the cb sag is at most
+   41 mV (300 degrees). On the extracted core the worst phase sits near 275
+   degrees rather than the 292.5 of the schematic runs. At tt the peak Vcb
+   is 2.93 V and the sag reaches 74 mV, and at slow_hot 2.71 V and 124 mV,
+   so the plan's 50 mV sag is met only at fast_cold. The sag is largest at
+   the low supply, where the upper devices saturate deepest (0.39 mA of
+   upper base current at slow_hot against 0.09 mA at fast_cold), but the
+   peak Vcb there is lowest.
 
 Benches
 -------
@@ -111,10 +260,97 @@ Second transient stalled
    The back-off transient stopped at its first time point. A ``reset``
    before it and trapezoidal integration with reltol 1e-4 fixed it.
 
-VSWR transient stalled
-   At the high-impedance phase the saturated upper devices stalled reltol
-   1e-4 runs at slow_hot and fast_cold. The vswr deck runs at reltol 1e-3,
-   which moves the peaks by less than 10 mV where both run.
+Step and tolerance of the saturating benches
+   The power and vswr transients run at a fixed step of T/200 with gear
+   integration and reltol 1e-4. Trapezoidal integration gives the same peaks
+   within 0.5 mV at T/200, and reltol 1e-3 moved them by up to 40 mV. The
+   table below is the vswr bench at fast_cold on the extracted core at three
+   steps (40 periods, peak Vcb, peak lower Vce and cb shift at T/100, T/200
+   and T/400).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Phase (degrees)
+        - Peak Vcb (V)
+        - Peak lower Vce (V)
+        - cb shift (mV)
+      * - 0
+        - 2.505, 2.509, 2.512
+        - 1.321, 1.321, 1.321
+        - 10.5, 10.6, 10.8
+      * - 22.5
+        - 2.201, 2.205, 2.207
+        - 1.297, 1.297, 1.297
+        - 5.3, 4.7, 4.6
+      * - 45
+        - 1.827, 1.829, 1.831
+        - 1.264, 1.264, 1.264
+        - 1.9, 1.7, 1.6
+      * - 67.5
+        - 1.445, 1.447, 1.447
+        - 1.229, 1.229, 1.229
+        - 0.8, 0.7, 0.3
+      * - 90
+        - 1.175, 1.175, 1.176
+        - 1.202, 1.202, 1.202
+        - 1.1, 1.1, 0.9
+      * - 112.5
+        - 1.162, 1.164, 1.166
+        - 1.183, 1.183, 1.183
+        - 1.6, 1.6, 1.4
+      * - 135
+        - 1.244, 1.246, 1.248
+        - 1.169, 1.169, 1.169
+        - 1.8, 1.8, 1.6
+      * - 157.5
+        - 1.358, 1.360, 1.361
+        - 1.164, 1.164, 1.164
+        - 1.8, 1.8, 1.6
+      * - 180
+        - 1.516, 1.519, 1.521
+        - 1.163, 1.163, 1.164
+        - 1.7, 1.7, 1.3
+      * - 202.5
+        - 1.711, 1.714, 1.716
+        - 1.165, 1.165, 1.165
+        - 1.3, 1.3, 1.0
+      * - 225
+        - 1.952, 1.954, 1.956
+        - 1.169, 1.169, 1.169
+        - 0.5, 0.5, 0.3
+      * - 247.5
+        - 2.262, 2.264, 2.265
+        - 1.177, 1.177, 1.177
+        - 0.7, 0.7, 0.9
+      * - 270
+        - 3.053, 3.046, 3.044
+        - 1.237, 1.234, 1.233
+        - 8.3, 7.7, 7.4
+      * - 292.5
+        - 3.069, 3.075, 3.079
+        - 1.339, 1.337, 1.336
+        - 20.8, 21.5, 21.9
+      * - 315
+        - 2.901, 2.907, 2.909
+        - 1.347, 1.346, 1.346
+        - 23.5, 24.3, 24.2
+      * - 337.5
+        - 2.732, 2.737, 2.740
+        - 1.338, 1.337, 1.336
+        - 17.7, 18.2, 18.6
+
+   Halving T/200 moves no peak by more than 3.4 mV and no cb shift by more
+   than 0.6 mV. The power bench at fast_cold moves by 0.003 dB in output
+   power, 0.006 points in PAE at the OP1dB drive, 0.03 points 6 dB below it,
+   0.3 mV in cb shift and 0.03 mV in base droop (signoff sim with
+   ``--at steps=100``, 200 and 400, extracted core).
+
+A run that stops early looks complete
+   After a stall, ngspice pads the vectors to the stop time, so the written
+   waveform looked whole and the measurement accepted it. The decks now
+   compare the last time point with the stop time and quit with an error
+   when it falls short.
 
 ``ac lin 2`` gives one point
    This ngspice returns one row for two linear points, so the collector
@@ -125,3 +361,72 @@ Planted fault that was not caught
    to 1.45 (sparam, fast_cold), so it cannot stand as a stability fault. The
    planted fault is the upper base resistors drawn in rppd, which takes K to
    -0.37.
+
+Circuit fault lost on the extracted core
+   Once every row was simulated on the extracted core, a patch to the
+   schematic alone no longer reached the simulated netlist. The rppd fault
+   now changes both the schematic and the layout script, is rebuilt with
+   ``make layout extract``, passes DRC and LVS as a designer's slip would,
+   and takes K to 0.24 (tt), 0.71 (slow_hot), 0.23 (slow_cold) and -0.10
+   (fast_cold) on the extracted core (``signoff run --only faults``, before
+   the bypass was split).
+
+Layout and extraction
+---------------------
+
+Off-grid vias
+   The first DRC run failed V1.a to V4.a and the off-grid rules, because via
+   arrays centred on their metal fell off the 5 nm grid. Every coordinate
+   is now snapped to 5 nm.
+
+Emitters that Magic leaves open
+   Magic leaves each npn13G2 emitter as an unconnected node and reports one
+   emitter with le and we swapped. The extraction step labels each emitter
+   window on Metal1, finds the emitter's net through Magic's aliases, and
+   writes one npn13G2 per drawn base with Nx equal to its windows. It
+   leaves le and we out, because the kit's model scales with Nx alone. An
+   emitter label could then win a net's name, so drawn labels take
+   precedence.
+
+Resistor bodies as floating nodes
+   Magic makes each rsil body a node of its own, with capacitance and no DC
+   path. Those capacitors (about 10 fF) are dropped, because the kit's rsil
+   model already carries its body capacitance to bn. Every other capacitor
+   of Magic's is copied unchanged.
+
+Probes lost on the extracted core
+   The benches probe ``xpa.xcore.xunit1.mid`` and the clamp diode as
+   ``@d.xpa.xcore.xclamp.xdup...``. signoff renames inner nets only for a
+   drawn cell that the deck instantiates itself, and pa_core sits inside
+   anglefeed. The extracted netlist therefore keeps the schematic's dotted
+   inner names (labelled in the layout) and the diode line
+   ``Xclamp.XDup``, so one deck serves the schematic and the extracted core.
+
+Collector and base wiring above the estimate
+   The first drawing had 45.8 fF on col and 21.5 fF on base, against the
+   15 fF and 10 fF that the schematic estimated. Combs fed at the centre
+   replaced H-trees, the stacks were narrowed, and a full-width collector
+   Metal2 strip 0.25 um from the mid plate was removed, which halved the
+   collector-to-mid coupling. That left 24.8 fF on col and 16.5 fF on base.
+   The collector trim MIM went from 25 fF to 12 fF (2.8 um square), which
+   puts the collector at 59.4 + j5.7 ohm at tt (sparam, extracted) against
+   60.8 + j6.1 ohm on the schematic with the estimates.
+
+Wider upper base resistors
+   The 8 um by 10.1 um resistors no longer fit between the lower and upper
+   device. They stand beside each upper device, which moved up by 8.5 um.
+   The longer mid strap then counted as wide metal under M2.f and needed
+   0.6 um to the emitter strip, so it has a slot down its middle. The new
+   Metal3/Metal4 cb bus via array overlapped the riser stack at the bypass
+   (V3.a), so the bus stack stops 3 um short of it.
+
+Local bypass over the base comb
+   The four 20 um by 34 um MIMs hang below each resistor's cb end, over the
+   lower device and the Metal3 base comb. Their Metal5 bottom plates add
+   6.2 fF on the base, which went from 16.6 to 22.8 fF, and S11 at
+   slow_cold moved from -12.75 to -12.21 dB (sparam, extracted). K and the
+   gain did not move (2.08 and 13.57 dB at slow_cold). Crossing the comb
+   with a TopMetal1 strap alone would save about 3 fF and was not tried.
+   Two DRC slips on the way: a head stack extended to Metal4 drew a second
+   Via3 array over the bus's own (V3.a, V3.b), and the last landing's Via4
+   ran past the end of the Metal4 bus (V4.c1).

@@ -5,7 +5,13 @@ The plan was reviewed before design work by readers who had only the
 requirements and the plan. Each row below is a case they worked through by
 hand, the fix that went into the plan, and what covers it in this project now.
 Rows R1 to R13 come from that review. Row M1 comes from a second reading of
-the plan, where nothing was simulated.
+the plan, where nothing was simulated. Rows V1 to V3 come from a reading of
+the landed circuit's waveforms, rerun with only the step, the run length or
+the load phase changed. Rows C1 to C8 come from a review of the changed plan
+(the stiffer cb divider, the bench method and the drawn core) by a reader who
+had only the requirements and the changed plan. That reader worked by hand and
+on a one-unit stand-in of the reader's own, not on this project's netlists, so
+its figures show mechanisms rather than this design's values.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +67,9 @@ the plan, where nothing was simulated.
        upper bases. The benches print the cb shift and the signed upper base
        current, and a 30 ns run records the steady state.
      - vswr bench (``cb_shift_mv``, ``ib_upper_ua``), row ``cb_shift``, and
-       ``make rugged-long`` (runs/rugged-long.csv). The 30 ns record shows a
-       156 mV sag at fast_cold, above the 50 mV target, with the peak Vcb
-       at 3.24 V, inside its limit.
+       ``make rugged-long`` (runs/rugged-long.csv). Most of the sag first
+       seen was a simulator artefact (V1). The divider is now 400 ohm at a
+       ratio of 0.78 (V2).
    * - R6
      - Near 56 GHz the trap hides the collector from both ports, so Rollett K
        can pass while the collector oscillates.
@@ -130,3 +136,123 @@ the plan, where nothing was simulated.
        output peak or the +3 dB drive.
      - Not built yet. The rule is part of the model bench's description on
        the pending list.
+   * - V1
+     - The vswr bench's peak was not converged in time step: 3.03, 3.15 and
+       3.21 V at T/100, T/200 and T/300 (fast_cold, phase 0), with runs at
+       T/400 and near phase 315 stopping with 'timestep too small'. The cause
+       is the npn13G2 epi charge (qco) in ngspice 45, which adds a false base
+       current in deep saturation that grows as the step shrinks.
+     - high
+     - The power and vswr decks zero qco on every npn13G2 model after each
+       reset (1e-18 C in the kit, at most about 13 uA of real current),
+       read it back, and run at T/200 with gear and reltol 1e-4. A run whose
+       transient ends early quits with an error.
+     - Convergence table in doc/design_notes.rst (vswr bench, extracted
+       core, fast_cold, T/100 to T/400: every peak within 10 mV); rows
+       ``vswr_vcb``, ``vswr_vce`` and ``cb_shift``.
+   * - V2
+     - Settled at fast_cold, the peak Vcb was 3.42 V at phase 0 and 3.76 V
+       at phase 315, with cb 267 mV low. With V1 fixed the old 1 kohm
+       divider at 0.697 still reads 3.46 V at phase 315, because the
+       collector reaches 5.2 V while cb sits at 1.74 V, and the worst phase
+       (near 292.5 degrees) lies between the bench's four.
+     - high
+     - Divider of 400 ohm at a ratio of 0.78. The vswr bench sweeps the
+       load in 22.5-degree steps, and the long runs refine to 5 degrees near
+       the worst phase.
+     - Rows ``vswr_vcb`` and ``vswr_vce`` (16 phases at fast_cold) and
+       ``make rugged-long`` (runs/rugged-long.csv, 30 ns at tt, slow_hot and
+       fast_cold, 24 phases). The settled peak Vcb on the extracted core
+       is 3.19 V at 275 degrees at fast_cold and 2.93 V at tt.
+   * - V3
+     - Each 10 ohm upper base resistor (rsil, 2 um wide) carries about
+       6.6 mA rms at the worst VSWR phase at 85 C, and the resistor model
+       printed jmax warnings.
+     - medium
+     - rsil 8 um by 10.1 um, 23 contacts at 0.3 mA each from the process
+       specification (6.9 mA). The jmax warnings came with the false base
+       current of V1, and the vmax warnings come only from first Newton
+       iterations of an operating point.
+     - The sizing reason beside XRcb1 to XRcb4 in spice/pa_core.spice and the
+       design notes (upper base resistor current, resistor model warnings).
+   * - C1
+     - The plan's aims of 3.2 V for the peak Vcb and 1.3 V for the lower Vce
+       cannot both be met by the cb ratio, because it trades one for the
+       other and the settled figures at 0.78 are 3.19 to 3.24 V and 1.29 V.
+       The lower Vce is 0.11 V under the process specification's least
+       BVceo of 1.4 V.
+     - medium
+     - None in this phase: both stay inside the specification's 3.5 V and
+       1.5 V. The ratio sweep is recorded in the design notes, and a lower
+       second-harmonic alpha, which would lower the collector peak, was not
+       tried.
+     - Design notes (peak Vcb set by the cb ratio); rows ``vswr_vcb`` and
+       ``vswr_vce``; runs/rugged-long.csv.
+   * - C2
+     - A sweep in 45-degree steps never runs the worst phase near 292.5
+       degrees, where the peak Vcb rises steeply from 270. On the stand-in
+       the 45-degree grid read 54 mV low and a 22.5-degree grid 20 mV low.
+     - medium
+     - The vswr bench steps by 22.5 degrees, and ``make rugged-long`` adds
+       5-degree steps from 275 to 310.
+     - Rows ``vswr_vcb`` and ``vswr_vce``; runs/rugged-long.csv.
+   * - C3
+     - A model bench that runs its own transients at 3 dB above the OP1dB
+       drive saturates the devices, and with the kit's qco its output moved
+       by 0.17 dB from T/100 to T/1600 on the stand-in, half of the 0.3 dB
+       agreement aim.
+     - medium
+     - Every transient that can saturate zeroes qco in the same way, and the
+       model bench must use the same settings as the power bench.
+     - Not built yet: the model bench is on the pending list with this
+       requirement.
+   * - C4
+     - Magic does not extract the clamp diode, and the extracted netlist
+       adds the diode's line itself, so a clamp strap missing in the layout
+       could pass the simulation.
+     - medium
+     - signoff's LVS of the core runs the kit's KLayout deck, which
+       extracts diodevdd_2kv, so a missing strap fails LVS. A planted layout
+       fault leaves out the clamp's vcc via stack.
+     - Fault ``clamp_vcc_strap`` in signoff/pa_core.toml, caught by lvs.
+   * - C5
+     - Capacitance-only extraction shows no inductance. On the stand-in
+       about 90 pH between the cb bypass and the upper base made the
+       collector resistance negative near 60 GHz. In this design 25 pH in
+       series with the single 4 pF bypass took K from 3.78 to 1.52 at
+       slow_cold and 50 pH took it below 1 (schematic scratch runs).
+     - high
+     - The bypass is four 1 pF MIMs, one drawn at the cb end of each
+       unit's resistor. With 10 pH local and 50 pH of bus between units, K
+       stays at 3.78.
+     - Design notes (inductance at the cb bypass), with the drawn
+       connection's estimated inductance; rows ``stability`` and
+       ``ring_down`` on the extracted core, which cannot see inductance.
+   * - C6
+     - The check that the project's netlist holds at least half of Magic's
+       capacitance would pass a netlist that dropped the coupling
+       capacitors.
+     - low
+     - The extraction step copies every capacitor of Magic's unchanged
+       except those on rsil body nodes (about 10 fF, already in the kit's
+       resistor model), and prints its total.
+     - ``make extract`` (layout/extract_core.py); pex item of both
+       configurations.
+   * - C7
+     - The plan's 50 mV cb sag is missed at tt (75 mV settled), and the
+       sag grows as the supply falls, which no run measured.
+     - low
+     - Recorded as unmet at tt. ``make rugged-long`` runs slow_hot too.
+     - runs/rugged-long.csv (``cb_shift_mv`` at tt, slow_hot and
+       fast_cold). The settled sag on the extracted core is
+       41 mV at fast_cold, 74 mV at tt and 124 mV at slow_hot.
+   * - C8
+     - A transient that aborts can still write a waveform that looks whole,
+       and a qco guard that only fails when no model is found would pass a
+       partial change.
+     - low
+     - The decks quit unless the last time point reaches the stop time,
+       stop if the number of npn13G2 models differs from the number of
+       instances, and read qco back after each change.
+     - bench/power.sp and bench/vswr.sp; tools/rugged_long.py records
+       ngspice's status on every row.

@@ -9,7 +9,8 @@ from tools import rugged_long
     ("fast_cold_periods_840_phase_292.5", "fast_cold", 292.5),
     ("tt_periods_840_phase_0", "tt", 0.0),
     ("tt_periods_840", "tt", None),
-    ("slow_hot_periods_840", None, None),
+    ("slow_hot_periods_840_phase_275", "slow_hot", 275.0),
+    ("slow_cold_periods_840", None, None),
 ])
 def test_point_from_folder_name(name, corner, phase):
     assert rugged_long.point_of(Path(name)) == (corner, phase)

@@ -15,7 +15,8 @@ Unstable cascode
    Rollett K fell to -0.65 near 28 GHz (sparam, tt) and S22 was above 0 dB.
    More upper base resistance raises the feedback through the upper Cbc, so
    the resistors went to 10 ohm rsil, and a 60 ohm rsil shunt with a 1.9 pF
-   MIM was put at the base. K is now above 3.6 at every corner.
+   MIM was put at the base. K was then above 3.6 at every corner on the
+   schematic, and it is 2.08 at slow_cold on the extracted core.
 
 Collector load too low
    With four Nx = 4 units the collector saw 40 + j29 ohm (sparam, tt), not

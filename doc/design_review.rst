@@ -30,8 +30,9 @@ its figures show mechanisms rather than this design's values.
      - Only diodevdd_2kv from the pad to vcc, reverse-biased by 0.9 V or
        more. The grounded secondary carries discharge of either sign.
      - Rows ``clamp_current`` (power bench) and ``clamp_current_vswr`` (vswr
-       bench), at most 1 uA of conduction current. LVS of the drawn core
-       comes with the layout.
+       bench), at most 1 uA of conduction current. LVS of the drawn core in
+       signoff/pa_core.toml, which matches the diodevdd_2kv from rfout to
+       vcc and catches the planted ``clamp_vcc_strap`` fault.
    * - R2
      - Coupled coils without C12 give 1.2 dB of loss. With Q = 12 and C12
        at the 56 GHz trap the loss is 1.5 to 1.8 dB at the planned loads, so

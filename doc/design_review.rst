@@ -149,7 +149,8 @@ its figures show mechanisms rather than this design's values.
        read it back, and run at T/200 with gear and reltol 1e-4. A run whose
        transient ends early quits with an error.
      - Convergence table in doc/design_notes.rst (vswr bench, extracted
-       core, fast_cold, T/100 to T/400: every peak within 10 mV); rows
+       core, fast_cold: every peak moves by at most 3.4 mV from T/200 to
+       T/400); rows
        ``vswr_vcb``, ``vswr_vce`` and ``cb_shift``.
    * - V2
      - Settled at fast_cold, the peak Vcb was 3.42 V at phase 0 and 3.76 V

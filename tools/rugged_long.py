@@ -19,7 +19,7 @@ OUTPUT = Path("build/rugged-long")
 
 
 def simulate(bench, settings, cores):
-    """One signoff sim over both corners; each point runs in its own folder."""
+    """One signoff sim over every corner and setting, each point in its own folder."""
     out = OUTPUT / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0",
                "-j", str(cores), "--out", str(out)]

@@ -65,10 +65,14 @@ def label(phase):
     return f"{phase:g}".replace(".", "p")
 
 
+def load_figures(folder, phase, drive):
+    """Figures of the run into the load at one phase, written as load{phase}.dat."""
+    return phase_figures(read_run(folder / f"load{phase:g}.dat", COLUMNS, drive), drive)
+
+
 def measure(folder):
     drive = read_drive(folder, DRIVE_KEYS)
-    per_phase = {phase: phase_figures(read_run(folder / f"load{phase:g}.dat", COLUMNS, drive), drive)
-                 for phase in phases_run(drive)}
+    per_phase = {phase: load_figures(folder, phase, drive) for phase in phases_run(drive)}
 
     figures = worst_figures(per_phase)
     for phase, values in per_phase.items():

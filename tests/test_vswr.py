@@ -13,6 +13,11 @@ def copy_case(tmp_path):
     return Path(shutil.copytree(CASE, tmp_path / "run"))
 
 
+def add_to_drive(folder, line):
+    with (folder / "drive.txt").open("a") as handle:
+        handle.write(line + "\n")
+
+
 def test_known_case():
     figures = vswr.measure(CASE)
     expected = {
@@ -121,8 +126,7 @@ def test_missing_intermediate_phase_fails(tmp_path, capsys):
 
 def test_single_phase_run(tmp_path):
     folder = copy_case(tmp_path)
-    with (folder / "drive.txt").open("a") as handle:
-        handle.write("phase 315\n")
+    add_to_drive(folder, "phase 315")
     for phase in vswr.PHASES:
         if phase != 315:
             (folder / f"load{phase}.dat").unlink()
@@ -138,8 +142,7 @@ def test_single_phase_run(tmp_path):
 
 def test_sweep_marked_in_drive_reads_every_phase(tmp_path):
     folder = copy_case(tmp_path)
-    with (folder / "drive.txt").open("a") as handle:
-        handle.write("phase -1\n")
+    add_to_drive(folder, "phase -1")
     assert vswr.measure(folder) == vswr.measure(CASE)
 
 
@@ -147,8 +150,7 @@ def test_sweep_marked_in_drive_reads_every_phase(tmp_path):
                                            ("phase 45", "load45.dat missing")])
 def test_bad_single_phase_fails(tmp_path, capsys, text, message):
     folder = copy_case(tmp_path)
-    with (folder / "drive.txt").open("a") as handle:
-        handle.write(text + "\n")
+    add_to_drive(folder, text)
     (folder / "load45.dat").unlink()
     assert vswr.main([str(folder)]) != 0
     assert message in capsys.readouterr().err
@@ -179,8 +181,7 @@ def test_no_folder_fails(monkeypatch, capsys):
 def fine_case(tmp_path):
     """The known case swept in 22.5-degree steps, each new load a copy of the one 22.5 degrees before."""
     folder = copy_case(tmp_path)
-    with (folder / "drive.txt").open("a") as handle:
-        handle.write("phase_step 22.5\n")
+    add_to_drive(folder, "phase_step 22.5")
     for phase in vswr.PHASES:
         shutil.copy(folder / f"load{phase}.dat", folder / f"load{phase + 22.5:g}.dat")
     return folder
@@ -205,8 +206,7 @@ def test_fine_sweep_missing_a_load_fails(tmp_path, capsys):
 
 def test_fine_single_phase_run(tmp_path):
     folder = fine_case(tmp_path)
-    with (folder / "drive.txt").open("a") as handle:
-        handle.write("phase 292.5\n")
+    add_to_drive(folder, "phase 292.5")
     figures = vswr.measure(folder)
     assert figures["vcb_peak_v"] == pytest.approx(2.90, abs=0.01)
     assert list(figures)[5:] == [f"{name}_load292p5_{unit}" for name, unit in
@@ -217,7 +217,6 @@ def test_fine_single_phase_run(tmp_path):
 @pytest.mark.parametrize("step", ["50", "0", "-22.5", "720"])
 def test_phase_step_that_does_not_divide_the_circle_fails(tmp_path, capsys, step):
     folder = copy_case(tmp_path)
-    with (folder / "drive.txt").open("a") as handle:
-        handle.write(f"phase_step {step}\n")
+    add_to_drive(folder, f"phase_step {step}")
     assert vswr.main([str(folder)]) != 0
     assert "phase_step" in capsys.readouterr().err

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from measure import power, vswr
-from measure.waveform import MeasureError, read_drive, read_run
+from measure.waveform import MeasureError, read_drive
 
 CONFIG = "signoff/anglefeed.toml"
 PERIODS = 840  # 30 ns at 28 GHz
@@ -53,9 +53,8 @@ def measure_power(folder, phase):
 
 
 def measure_vswr(folder, phase):
-    drive = read_drive(folder, vswr.DRIVE_KEYS)
-    waveform = read_run(folder / f"load{phase:g}.dat", vswr.COLUMNS, drive)
-    return vswr.phase_figures(waveform, drive)
+    # The 5-degree refinement lies off the bench's sweep, so each load is read alone.
+    return vswr.load_figures(folder, phase, read_drive(folder, vswr.DRIVE_KEYS))
 
 
 MEASURE = {"power": measure_power, "vswr": measure_vswr}

@@ -82,3 +82,13 @@ def fit(g0, low, high, low_db=FIT_LOW_DB, high_db=FIT_HIGH_DB):
     excess = np.array([complex(low) / g0 - 1, complex(high) / g0 - 1])
     c1, c2 = np.linalg.solve(system, excess)
     return Amplifier(g0, complex(c1), complex(c2))
+
+
+def largest_am_pm(am_pm_by_corner):
+    """Corner whose AM-PM has the largest magnitude, either sign."""
+    if not am_pm_by_corner:
+        raise ModelError("no corner to choose from")
+    for corner, value in am_pm_by_corner.items():
+        if not math.isfinite(value):
+            raise ModelError(f"AM-PM at {corner} is not finite")
+    return max(am_pm_by_corner, key=lambda corner: abs(am_pm_by_corner[corner]))

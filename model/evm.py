@@ -83,12 +83,17 @@ def drive_for_backoff(amplifier, envelope, backoff_db=BACKOFF_DB):
     return optimize.brentq(excess, 1e-6, ceiling, xtol=1e-9)
 
 
-def evm(amplifier, symbols=SYMBOLS, seed=SEED, backoff_db=BACKOFF_DB):
-    """EVM in dB and the largest input sample relative to the OP1dB drive.
+def check_support(amplifier, largest):
+    """The fitted polynomial holds only up to its output peak and the +3 dB drive."""
+    peak = amplifier.output_peak()
+    if largest > peak:
+        raise ModelError(f"an EVM sample at x = {largest:.3f} lies beyond the fitted output peak at {peak:.3f}")
+    if largest > amplitude(FIT_HIGH_DB):
+        raise ModelError(f"an EVM sample at x = {largest:.3f} lies beyond the +3 dB drive")
 
-    Fails when a sample lies beyond the fitted output peak or the +3 dB drive,
-    where the fitted polynomial has no support.
-    """
+
+def evm(amplifier, symbols=SYMBOLS, seed=SEED, backoff_db=BACKOFF_DB):
+    """EVM in dB and the largest input sample relative to the OP1dB drive."""
     rng = np.random.default_rng(seed)
     reference = qam64(symbols, rng)
     taps = rrc_taps()
@@ -97,11 +102,7 @@ def evm(amplifier, symbols=SYMBOLS, seed=SEED, backoff_db=BACKOFF_DB):
     drive = scale * envelope
 
     largest = float(np.max(np.abs(drive)))
-    peak = amplifier.output_peak()
-    if largest > peak:
-        raise ModelError(f"an EVM sample at x = {largest:.3f} lies beyond the fitted output peak at {peak:.3f}")
-    if largest > amplitude(FIT_HIGH_DB):
-        raise ModelError(f"an EVM sample at x = {largest:.3f} lies beyond the +3 dB drive")
+    check_support(amplifier, largest)
 
     received = receive(amplifier.output(drive), symbols, taps)
     return evm_db_of_symbols(reference, received), largest

@@ -1,4 +1,4 @@
-"""Writes the synthetic power and vswr runs in tests/cases (python3 tests/cases/make_cases.py)."""
+"""Writes the synthetic power, vswr and model runs in tests/cases (python3 tests/cases/make_cases.py)."""
 
 import math
 from pathlib import Path
@@ -128,6 +128,50 @@ def vswr_case(folder):
         write_waveform(folder / f"load{phase}.dat", columns)
 
 
+# Model bench
+
+# An expanding amplifier close to the landed one at tt
+MODEL_G0 = 4 * np.exp(1j * math.radians(30))
+MODEL_C1 = 0.35 + 0.03j
+MODEL_C2 = -0.15 - 0.10j
+MODEL_VPK = 0.37
+MODEL_DRIVES = {"drive_m6": -6.0, "drive_0": 0.0, "drive_p3": 3.0}
+
+
+def write_touchstone(path, frequencies, s21):
+    lines = ["! " + STAMP[2:], "# GHz S RI R 50"]
+    for frequency in frequencies:
+        s11, s12, s22 = 0.2 + 0.1j, 0.01 - 0.02j, -0.3 + 0.05j
+        values = [s11, s21, s12, s22]
+        lines.append(f"{frequency / 1e9:g} " + " ".join(f"{v.real:.9g} {v.imag:.9g}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_case(folder):
+    folder.mkdir(exist_ok=True)
+    write_touchstone(folder / "sparam.s2p", [27e9, 28e9, 29e9], MODEL_G0)
+
+    drive = {"f0_hz": F0, "z0_ohm": 50, "periods": 11, "steps": 100, "window": 10, "vdd_v": 2.4}
+    time = time_axis(11, PERIOD / 100)
+    for name, drive_db in MODEL_DRIVES.items():
+        x = 10 ** (drive_db / 20)
+        vpk = MODEL_VPK * x
+        drive[f"vpk_{name}"] = vpk
+
+        # Output phasor G(x) Vs / 2 against the source phasor -j vpk
+        gain = MODEL_G0 * (1 + MODEL_C1 * x**2 + MODEL_C2 * x**4)
+        output = gain * (-1j * vpk) / 2
+        write_waveform(folder / f"{name}.dat", {
+            "time": time,
+            "vout": tone(time, abs(output), math.degrees(np.angle(output))) + tone(time, 0.02, 10, 2),
+            "ivcc": 10e-3 * (1 + x**2) + tone(time, 3e-3, 0),
+            "ivccb": np.full_like(time, 1.5e-3),
+            "iref": np.full_like(time, 0.2e-3),
+        })
+    write_drive(folder, drive)
+
+
 if __name__ == "__main__":
     power_case(HERE / "power")
     vswr_case(HERE / "vswr")
+    model_case(HERE / "model")

@@ -5,9 +5,9 @@ The plan was reviewed before design work by readers who had only the
 requirements and the plan. Each row below is a case they worked through by
 hand, the fix that went into the plan, and what covers it in this project now.
 Rows R1 to R13 come from that review. Row M1 comes from a second reading of
-the plan, where nothing was simulated. Rows V1 to V3 come from a reading of
-the landed circuit's waveforms, rerun with only the step, the run length or
-the load phase changed. Rows C1 to C8 come from a review of the changed plan
+the plan, where nothing was simulated. Rows V1 to V4 come from a reading of
+the landed circuit's waveforms, rerun with only the step, the run length, the
+drive or the load phase changed. Rows C1 to C8 come from a review of the changed plan
 (the stiffer cb divider, the bench method and the drawn core) by a reader who
 had only the requirements and the changed plan. That reader worked by hand and
 on a one-unit stand-in of the reader's own, not on this project's netlists, so
@@ -135,8 +135,10 @@ its figures show mechanisms rather than this design's values.
      - The model bench must require a monotonic output only up to the largest
        sample in the EVM run, and fail if any sample lies beyond the fitted
        output peak or the +3 dB drive.
-     - Not built yet. The rule is part of the model bench's description on
-       the pending list.
+     - The model bench (``model.evm.check_support``) stops with an error
+       when the largest EVM sample lies beyond the fitted output peak or the
+       +3 dB drive. tests/test_model.py trips both limits, and the planted
+       fault ``bias_ballast_width`` trips the peak limit at tt and fast_cold.
    * - V1
      - The vswr bench's peak was not converged in time step: 3.03, 3.15 and
        3.21 V at T/100, T/200 and T/300 (fast_cold, phase 0), with runs at
@@ -177,6 +179,20 @@ its figures show mechanisms rather than this design's values.
        iterations of an operating point.
      - The sizing reason beside XRcb1 to XRcb4 in spice/pa_core.spice and the
        design notes (upper base resistor current, resistor model warnings).
+   * - V4
+     - The stage expands before it compresses. On the schematic, a drive
+       sweep (40 periods, last ten) put the gain at the OP1dB drive 0.96 dB
+       above the small-signal gain at tt and 1.67 dB above it at fast_cold,
+       with only slow_cold compressed (0.25 dB), and the true 1 dB
+       compression point 4 to 6 dB higher in output power. AM-PM at 3 dB
+       above the OP1dB drive was -14 degrees at fast_cold. A model that
+       assumes compression alone misfits, and AM-AM sets most of the EVM.
+     - medium
+     - The polynomial model of R4 with the support rule of M1, fitted at
+       every corner on the extracted core, and a drive sweep to 6 dB above
+       the OP1dB drive recorded for the datasheet.
+     - Rows ``model_agreement`` and ``evm`` (model bench, every corner);
+       ``make sweep`` (runs/sweep.csv, extracted core).
    * - C1
      - The plan's aims of 3.2 V for the peak Vcb and 1.3 V for the lower Vce
        cannot both be met by the cb ratio, because it trades one for the

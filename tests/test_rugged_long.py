@@ -21,6 +21,7 @@ def test_point_from_folder_name(name, corner, phase):
     ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09\n", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"),
     ("Note: Transient op started\n", "Note: Transient op started"),
     ("Error: no npn13G2 model in listing.txt\n", "Error: no npn13G2 model in listing.txt"),
+    ("settle_error_pct = 0\n", "ok"),
 ])
 def test_ngspice_status_from_log(tmp_path, log, status):
     (tmp_path / "run.log").write_text(log)

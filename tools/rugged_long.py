@@ -43,7 +43,8 @@ def ngspice_status(folder):
     if not log.exists():
         return "no run.log"
     for line in log.read_text(errors="replace").splitlines():
-        if re.search(r"error|too small|Transient op", line, re.IGNORECASE):
+        # Whole words only, so that a figure such as settle_error_pct is no error
+        if re.search(r"\berror\b|too small|Transient op", line, re.IGNORECASE):
             return line.strip()
     return "ok"
 

@@ -431,3 +431,292 @@ Local bypass over the base comb
    Two DRC slips on the way: a head stack extended to Metal4 drew a second
    Via3 array over the bus's own (V3.a, V3.b), and the last landing's Via4
    ran past the end of the Metal4 bus (V4.c1).
+
+Crossed corners
+---------------
+
+The locked corners move the transistors and the passives together (ss with
+wcs, ff with bcs) and give each one supply and temperature. ``make crossed``
+runs the short benches once at the corners that cross them inside the
+specification's ranges (2.3 to 2.5 V, -20 to 85 C). It uses
+tools/crossed_corners.toml, which includes signoff/anglefeed.toml whole and
+adds three corners, so the rows are the same as in sign-off. The file sits
+outside signoff/ to keep these runs out of CI, and the sign-off corners are
+unchanged. Every figure of every run goes to runs/crossed-corners.csv with
+its ngspice status and the verdict of the rows that name it, and signoff's
+own line for each row is kept as a comment above the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Transistors (process, hbt)
+     - res and cap
+     - Supply
+     - Temperature
+   * - slow and cold
+     - slow_cold (locked), not run again
+     - ss, wcs
+     - wcs
+     - 2.3 V
+     - -20 C
+   * - fast and hot at the low supply
+     - fast_hot
+     - ff, bcs
+     - bcs
+     - 2.3 V
+     - 85 C
+   * - slow transistors, fast passives
+     - slow_hot_fast_rc
+     - ss, wcs
+     - bcs
+     - 2.3 V
+     - 85 C
+   * - fast transistors, slow passives
+     - fast_cold_slow_rc
+     - ff, bcs
+     - wcs
+     - 2.5 V
+     - -20 C
+
+The process key also sets the clamp diode's corner (ss or ff). The bench for
+each block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Netlist
+     - Benches
+   * - pa_core
+     - extracted (``make extract``)
+     - sparam, power, kick
+   * - input_match
+     - schematic
+     - sparam
+   * - bias_gen, cascode_bias
+     - schematic
+     - quiescent, startup
+   * - out_transformer
+     - schematic
+     - none
+
+The benches drive the whole amplifier, so each run covers every block.
+out_transformer is lumped R, L, K and C with no kit model and no temperature
+coefficient, so no corner reaches it and its transformer bench was not run.
+The vswr bench was not run, because its rows are specified at fast_cold
+alone. With ``--samples 0`` the mismatch row drops out, and the model rows
+have no bench yet.
+
+Supply and temperature of the passive crossings
+   We swept the four pairs of 2.3 or 2.5 V and -20 or 85 C at each passive
+   crossing once (signoff sim of the five benches with a scratch copy of
+   tools/crossed_corners.toml, extracted core) and kept the pair with the
+   smallest margin on a row that gates. For slow transistors that is the
+   gain at 2.3 V and 85 C, and for fast transistors the largest gain at
+   2.5 V and -20 C. Other rows are worse at other pairs, as the table shows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Transistors, passives, pair
+        - Gain (min, max)
+        - K
+        - OP1dB
+        - PAE
+        - PAE backed off
+        - iref headroom
+      * - ss, bcs, 2.3 V, -20 C
+        - 10.79, 11.08 dB
+        - 3.78
+        - 9.71 dBm
+        - 23.7%
+        - 8.45%
+        - 0.60 V
+      * - ss, bcs, 2.3 V, 85 C (kept)
+        - 8.32, 8.69 dB
+        - 3.87
+        - 10.39 dBm
+        - 24.2%
+        - 8.96%
+        - 0.80 V
+      * - ss, bcs, 2.5 V, -20 C
+        - 11.17, 11.44 dB
+        - 3.65
+        - 9.54 dBm
+        - 21.3%
+        - 7.50%
+        - 0.80 V
+      * - ss, bcs, 2.5 V, 85 C
+        - 8.75, 9.10 dB
+        - 3.69
+        - 10.27 dBm
+        - 22.2%
+        - 7.91%
+        - 0.99 V
+      * - ff, wcs, 2.3 V, -20 C
+        - 15.60, 16.23 dB
+        - 1.71
+        - 9.28 dBm
+        - 23.4%
+        - 8.05%
+        - 0.62 V
+      * - ff, wcs, 2.3 V, 85 C
+        - 13.10, 13.71 dB
+        - 1.57
+        - 9.93 dBm
+        - 25.0%
+        - 8.57%
+        - 0.83 V
+      * - ff, wcs, 2.5 V, -20 C (kept)
+        - 15.96, 16.61 dB
+        - 1.64
+        - 9.10 dBm
+        - 20.8%
+        - 7.12%
+        - 0.82 V
+      * - ff, wcs, 2.5 V, 85 C
+        - 13.48, 14.12 dB
+        - 1.49
+        - 9.80 dBm
+        - 22.6%
+        - 7.58%
+        - 1.03 V
+
+   Note that the lowest K of the fast crossing (1.49) is at 2.5 V and 85 C,
+   which ``make crossed`` does not run.
+
+Results
+   Every block works at every crossed corner, and every row that gates is
+   met. The only miss is the stretch row for PAE 6 dB below the OP1dB drive,
+   which is already missed at slow_cold in sign-off. The table gives the
+   worst figure of each row over the three crossed corners (``make
+   crossed``, runs/crossed-corners.csv, extracted core) beside the worst
+   over the locked corners (``signoff run``, extracted core, as in the
+   README). The quiescent and function_tt rows are specified at tt alone,
+   so their figures here only show the spread.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - Worst, crossed
+        - Corner
+        - Worst, locked
+        - Status
+      * - op1db, function_tt
+        - at least 7 dBm
+        - 9.09 dBm
+        - fast_cold_slow_rc
+        - 8.31 dBm
+        - met
+      * - pae
+        - at least 15%
+        - 20.8%
+        - fast_cold_slow_rc
+        - 20.2%
+        - met
+      * - gain
+        - at least 7 dB
+        - 8.32 dB
+        - slow_hot_fast_rc
+        - 11.0 dB
+        - met
+      * - stability (K)
+        - at least 1
+        - 1.64
+        - fast_cold_slow_rc
+        - 2.08
+        - met
+      * - startup
+        - at most 5%
+        - 0%
+        - every corner
+        - 0%
+        - met
+      * - quiescent (tt)
+        - at most 30 mW
+        - 17.3 mW
+        - fast_cold_slow_rc
+        - 13.8 mW
+        - met
+      * - s11 (stretch)
+        - at most -10 dB
+        - -14.8 dB
+        - slow_hot_fast_rc
+        - -12.2 dB
+        - met
+      * - pae_backoff (stretch)
+        - at least 8%
+        - 7.12%
+        - fast_cold_slow_rc
+        - 7.61%
+        - missed
+      * - clamp_current
+        - at most 1 uA
+        - 3.4 pA
+        - fast_hot
+        - 3.5 pA
+        - met
+      * - base_droop
+        - at most 20 mV
+        - 10.5 mV
+        - slow_hot_fast_rc
+        - 7.9 mV
+        - met
+      * - ring_down
+        - at least 20 dB
+        - 72.0 dB
+        - fast_cold_slow_rc
+        - 64.6 dB
+        - met
+      * - stability_mu
+        - at least 1
+        - 1.026
+        - every corner
+        - 1.026
+        - met
+      * - gain_spread
+        - at most 17 dB
+        - 16.61 dB
+        - fast_cold_slow_rc
+        - 14.0 dB
+        - met
+      * - iref_headroom
+        - at least 0.35 V
+        - 0.80 V
+        - slow_hot_fast_rc
+        - 0.59 V
+        - met
+
+   fast_hot is the easiest of the three, with 11.34 dBm and 28.3% PAE at
+   the OP1dB drive and K of 3.11.
+
+The quiescent current follows the resistors
+   The crossings spread the quiescent collector current from 3.37 mA
+   (slow_hot_fast_rc) to 5.36 mA (fast_cold_slow_rc), against 4.02 to
+   4.53 mA at the locked corners (quiescent bench, extracted core, the
+   locked ones from the scratch sweep above). Both ends lie outside the 4 to
+   5 mA that the bias was set for. The most likely cause is the rppd
+   ballast XRballast, whose drop lifts the mirror ratio, so Icq rises with
+   rppd's sheet resistance. In the locked corners wcs rppd meets slow transistors and
+   the two partly cancel, while a crossing adds them. The base sits 8.8 mV
+   lower at slow_hot_fast_rc than at slow_hot (0.754 V against 0.763 V),
+   which is about what a 21% fall in current needs at 85 C. The small-signal
+   gain follows Icq, from 8.32 dB to 16.61 dB over the crossed corners, and
+   K is lowest where the gain is highest.
+
+PAE backed off at fast_cold_slow_rc
+   The power bench sets its drive from the small-signal gain, 16.53 dB at
+   28 GHz here, so the input is -8.53 dBm. With 5.36 mA standing in the
+   devices the stage expands by only 1.09 dB at that drive, and the output
+   is 9.09 dBm. 6 dB below it the output is 2.32 dBm for 23.4 mW of DC
+   power, which gives 7.12%. At fast_cold, with the same supply and
+   temperature and 4.02 mA, the stage expands by 2.59 dB and gives 3.06 dBm
+   for 23.5 mW and 8.30% (scratch sweep above). So the miss comes from the
+   lower back-off output of a more class-A stage, not from more DC power.
+   The back-off DC powers were read from each run's backoff.dat with
+   measure.power, the rest is in the CSV. The row is a stretch and gates
+   nothing, and the circuit was not changed.

@@ -13,8 +13,8 @@ from pathlib import Path
 from tools.rugged_long import ngspice_status
 
 CONFIG = "tools/crossed_corners.toml"
-CORNERS = ["fast_hot", "slow_hot_fast_rc", "fast_cold_slow_rc"]
-BENCHES = ["sparam", "quiescent", "startup", "kick", "power"]
+CORNERS = ["fast_hot", "slow_hot_fast_rc", "fast_cold_slow_rc", "fast_hot_slow_rc"]
+BENCHES = ["sparam", "quiescent", "startup", "kick", "power", "model"]
 OUTPUT = Path("build/crossed")
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 

@@ -41,6 +41,23 @@ Quiescent current after resizing
    went to two emitters and its ballast to 82 ohm, which brings Icq back to
    4.7 to 5.2 mA over the corners.
 
+Quiescent current set by a resistor
+   With two emitters in XQdiode2 over an 89 ohm rppd ballast, the ballast's
+   17 mV drop multiplied the mirror ratio by exp(I R / VT). The quiescent
+   current then fell from cold to hot and rose with rppd's sheet resistance,
+   so it spread from 3.37 to 5.36 mA over the crossed corners (quiescent
+   bench, extracted core). The hot corners with little current expanded the
+   most: at fast_hot (ff, 2.3 V, 85 C) the gain at the OP1dB drive was
+   3.8 dB above the small-signal gain, and the model's EVM was -23.2 dB
+   against the -25 dB limit (model bench, ``make crossed``). A longer
+   ballast raised the current at every corner but pushed the fast corners
+   with slow passives toward the 17 dB gain bound. XQdiode2 now has one
+   emitter against the core's 24, so the ratio comes from emitter count,
+   and the ballast is 10 ohm. The current spreads from 4.40 to 5.94 mA over
+   the locked and crossed corners, and the EVM is -27.7 dB at fast_hot and
+   -28.1 dB at fast_cold (scratch copy, model and quiescent benches,
+   extracted core).
+
 Input match
    The first L-section was a guess and S11 sat near 0 dB. The base impedance
    with the stabilising shunt is close to 20 - j24 ohm, so the match is

@@ -2,16 +2,15 @@
 .subckt bias_gen iref vccb base gnd
 
 * reference stack
-* The 24 emitters of the lower devices against two in XQdiode2 give 12:1, and
-* the drop across XRballast lifts that to about 23 (4.8 mA from 208 uA).
-* XRballast is rppd rather than rsil. Its fixed drop raises the ratio when
-* cold, which cancels the follower Vbe rising with its standing current.
+* The ratio is set by emitter count, one in XQdiode2 against the 24 lower
+* emitters, so the quiescent current follows neither temperature nor the
+* rppd corner the way a resistive ratio would.
 * XRbase repeats the drop of the lower base current across XRfeed, so the
 * quiescent current does not follow beta.
 XQdiode1 iref iref stack gnd npn13G2 Nx=2 $ matches follower density
-XQdiode2 stack diode_base ballast gnd npn13G2 Nx=2 $ two emitters against 24
+XQdiode2 stack diode_base ballast gnd npn13G2 Nx=1 $ one emitter against 24
 XRbase stack diode_base gnd rppd w=1e-6 l=5.4e-6 $ base current compensation
-XRballast ballast gnd gnd rppd w=5e-6 l=1.45e-6 $ 82 ohm ballast
+XRballast ballast gnd gnd rppd w=20e-6 l=0.5e-6 $ 10 ohm, 2 mV, about 8% on the ratio
 
 * follower
 XQfollower vccb iref follower gnd npn13G2 Nx=3 $ 0.1 mA per emitter

@@ -30,3 +30,13 @@ def test_ngspice_status_from_log(tmp_path, log, status):
 
 def test_missing_log_is_reported(tmp_path):
     assert rugged_long.ngspice_status(tmp_path) == "no run.log"
+
+
+def test_status_reads_every_log_of_a_command_bench(tmp_path):
+    (tmp_path / "sparam.log").write_text("Circuit: anglefeed\n")
+    (tmp_path / "drive.log").write_text("Error: drive_p3 transient stopped at 1e-09 s\n")
+    logs = ("sparam.log", "drive.log")
+    assert rugged_long.ngspice_status(tmp_path, logs) == "Error: drive_p3 transient stopped at 1e-09 s"
+    assert rugged_long.ngspice_status(tmp_path, logs[::-1]) == "Error: drive_p3 transient stopped at 1e-09 s"
+    (tmp_path / "drive.log").unlink()
+    assert rugged_long.ngspice_status(tmp_path, logs) == "no drive.log"

@@ -16,6 +16,8 @@ CONFIG = "tools/crossed_corners.toml"
 CORNERS = ["fast_hot", "slow_hot_fast_rc", "fast_cold_slow_rc", "fast_hot_slow_rc"]
 BENCHES = ["sparam", "quiescent", "startup", "kick", "power", "model"]
 OUTPUT = Path("build/crossed")
+# The model bench is a command that runs two ngspice decks of its own
+LOGS = {"model": ("sparam.log", "drive.log")}
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 
 
@@ -82,7 +84,7 @@ def rows_of(bench, runs, rows, absent):
         if failure:
             found.append([bench, corner, "", "", failure, "", ""])
             continue
-        status = ngspice_status(OUTPUT / bench / "spec" / bench / corner)
+        status = ngspice_status(OUTPUT / bench / "spec" / bench / corner, LOGS.get(bench, ("run.log",)))
         for name, value in figures.items():
             found.append([bench, corner, name, f"{value:.6g}", status, *judge(bench, name, value, rows)])
     return found

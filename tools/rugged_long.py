@@ -38,14 +38,15 @@ def point_of(folder):
     return corner, float(match[1]) if match else None
 
 
-def ngspice_status(folder):
-    log = folder / "run.log"
-    if not log.exists():
-        return "no run.log"
-    for line in log.read_text(errors="replace").splitlines():
-        # Whole words only, so that a figure such as settle_error_pct is no error
-        if re.search(r"\berror\b|too small|Transient op", line, re.IGNORECASE):
-            return line.strip()
+def ngspice_status(folder, logs=("run.log",)):
+    for name in logs:
+        log = folder / name
+        if not log.exists():
+            return f"no {name}"
+        for line in log.read_text(errors="replace").splitlines():
+            # Whole words only, so that a figure such as settle_error_pct is no error
+            if re.search(r"\berror\b|too small|Transient op", line, re.IGNORECASE):
+                return line.strip()
     return "ok"
 
 

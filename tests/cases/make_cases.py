@@ -1,4 +1,4 @@
-"""Writes the synthetic power and vswr runs in tests/cases (python3 tests/cases/make_cases.py)."""
+"""Writes the synthetic power, vswr and sweep cases in tests/cases (python3 tests/cases/make_cases.py)."""
 
 import math
 from pathlib import Path
@@ -128,6 +128,70 @@ def vswr_case(folder):
         write_waveform(folder / f"load{phase}.dat", columns)
 
 
+# Drive sweep record
+
+# Gain in dB relative to a 12 dB S21 at drives -3 to 3 dB about an OP1dB drive of -5 dBm.
+# tt expands by 0.8 dB, then falls through -1 dB halfway between +1 and +2 dB, so the
+# crossing is at -3.5 dBm in and 7.5 dBm out. fast_cold never falls 1 dB.
+SWEEP_S21_DB = 12.0
+SWEEP_OP1DB_DBM = -5.0
+SWEEP_GAIN = {
+    "tt": [0.0, 0.3, 0.8, 0.5, -0.6, -1.4, -2.6],
+    "fast_cold": [0.1, 0.6, 1.5, 1.9, 1.2, 0.4, -0.5],
+}
+SWEEP_PAE = {
+    "tt": [5.0, 9.0, 14.0, 21.0, 24.0, 26.0, 25.0],
+    "fast_cold": [6.0, 10.0, 16.0, 22.0, 27.0, 29.0, 30.0],
+}
+SWEEP_FIGURES = {
+    "tt": {"op1db_true_dbm": 7.5, "ip1db_true_dbm": -3.5, "psat_dbm": 7.6, "psat_drive_db": 2,
+           "pae_peak_pct": 26.0, "pae_peak_drive_db": 2, "expansion_peak_db": 0.8, "expansion_peak_drive_db": -1},
+    "fast_cold": {"op1db_true_dbm": None, "ip1db_true_dbm": None, "psat_dbm": 9.5, "psat_drive_db": 3,
+                  "pae_peak_pct": 30.0, "pae_peak_drive_db": 3, "expansion_peak_db": 1.9,
+                  "expansion_peak_drive_db": 0},
+}
+
+
+def sweep_point_rows(corner, drive, gain, pae):
+    pin = SWEEP_OP1DB_DBM + drive
+    values = {"pin_dbm": pin, "pout_dbm": pin + SWEEP_S21_DB + gain, "gain_db": SWEEP_S21_DB + gain,
+              "phase_deg": 150.0 - 2 * max(drive, 0), "pae_pct": pae, "supply_ma": 6.0 + drive + 3}
+    return [f"{corner},{drive:g},{name},{value:.6g},ok,ok" for name, value in values.items()]
+
+
+def sweep_case(folder):
+    folder.mkdir(exist_ok=True)
+    lines = [STAMP, "corner,drive_db,figure,value,ngspice,measurement"]
+    for corner, gains in SWEEP_GAIN.items():
+        lines += [f"{corner},,s21_db,{SWEEP_S21_DB:g},ok,ok", f"{corner},,op1db_drive_dbm,{SWEEP_OP1DB_DBM:g},ok,ok"]
+        for name, value in SWEEP_FIGURES[corner].items():
+            if value is None:
+                lines.append(f"{corner},,{name},,ok,no 1 dB compression within the sweep")
+            else:
+                lines.append(f"{corner},,{name},{value:g},ok,ok")
+        drives = list(range(-3, 4))
+
+        # fast_cold in falling drive, with a failed run in the middle
+        if corner == "fast_cold":
+            drives.reverse()
+            gains = gains[::-1]
+        pae = SWEEP_PAE[corner] if corner == "tt" else SWEEP_PAE[corner][::-1]
+        for drive, gain, efficiency in zip(drives, gains, pae):
+            lines += sweep_point_rows(corner, drive, gain, efficiency)
+        if corner == "fast_cold":
+            lines.append("fast_cold,0.5,,,doAnalyses: TRAN: Timestep too small; time = 1.2e-09,not measured")
+    (folder / "record.csv").write_text("\n".join(lines) + "\n")
+
+    # 60 ohm in parallel with 100 fF, 20 to 60 GHz
+    lines = [STAMP, "frequency z_re z_im"]
+    for step in range(9):
+        frequency = 20e9 + 5e9 * step
+        z = 60 / (1 + 1j * 2 * math.pi * frequency * 60 * 100e-15)
+        lines.append(f" {frequency:.12e} {z.real:.12e} {z.imag:.12e}")
+    (folder / "collector.dat").write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     power_case(HERE / "power")
     vswr_case(HERE / "vswr")
+    sweep_case(HERE / "sweep")

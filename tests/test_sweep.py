@@ -6,6 +6,7 @@ import pytest
 
 from measure import sweep
 from measure.waveform import MeasureError
+from tools.sweep import drive_grid, log_status
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "sweep"
@@ -205,3 +206,31 @@ def test_collector_missing(tmp_path):
     with pytest.raises(MeasureError, match="designed.dat missing"):
         sweep.read_impedance(tmp_path / "designed.dat")
 
+
+# Drive grid and run status
+
+def test_grid_off_the_whole_steps():
+    grid = drive_grid(-4.66004)
+    assert grid[0] == pytest.approx(-20.33996)
+    assert grid[1:] == [float(step) for step in range(-20, 7)]
+    assert -6.0 in grid and 3.0 in grid
+
+
+def test_grid_on_the_whole_steps():
+    assert drive_grid(-5.0) == [float(step) for step in range(-20, 7)]
+
+
+def test_grid_below_the_lowest_drive():
+    with pytest.raises(ValueError, match="below -25"):
+        drive_grid(-26.0)
+
+
+@pytest.mark.parametrize("log, status", [
+    ("Circuit: anglefeed\nNo. of Data Rows : 8001\n", "ok"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09\n", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"),
+    ("Error: C12 of xout reads 0 F\n", "Error: C12 of xout reads 0 F"),
+])
+def test_log_status(tmp_path, log, status):
+    (tmp_path / "drive.log").write_text(log)
+    assert log_status(tmp_path / "drive.log") == status
+    assert log_status(tmp_path / "collector.log") == "no collector.log"

@@ -240,6 +240,87 @@ Settled figures
    upper base current at slow_hot against 0.09 mA at fast_cold), but the
    peak Vcb there is lowest.
 
+Drive sweep
+-----------
+
+``make sweep`` drives the whole amplifier from -25 dBm to 6 dB above the
+OP1dB drive in 1 dB steps at tt, slow_hot, slow_cold and fast_cold, with
+one 40-period transient at T/200 for each drive from the model bench's deck
+writer, and writes every point to runs/sweep.csv. All figures here come
+from that record on the extracted core.
+
+No true compression at tt and fast_cold
+   The OP1dB drive assumes that the gain has fallen 1 dB below the
+   small-signal gain (S21 at 28 GHz) at 7 dBm out, but the stage expands
+   there instead, by 1.78 dB at tt and 2.59 dB at fast_cold. That is more
+   than the slight expansion expected in the base feed entry above. Past the
+   OP1dB drive the gain falls, but within the sweep it reaches 1 dB below
+   the small-signal gain only at the slow corners. At +6 dB it is still
+   0.27 dB below it at tt and 0.37 dB above it at fast_cold, so the sweep
+   gives no true compression point at those two corners. The true OP1dB in
+   the table is interpolated between the two grid points that bracket the
+   first 1 dB fall.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Small-signal gain
+        - OP1dB drive
+        - Expansion peak
+        - True OP1dB
+        - Largest Pout
+        - Peak PAE
+      * - tt
+        - 12.66 dB
+        - -4.66 dBm
+        - 1.78 dB at 0 dB
+        - not reached
+        - 13.73 dBm
+        - 29.5% at +4 dB
+      * - slow_hot
+        - 11.47 dB
+        - -3.47 dBm
+        - 1.02 dB at 0 dB
+        - 12.97 dBm (2.50 dBm in)
+        - 12.98 dBm
+        - 28.1% at +5 dB
+      * - slow_cold
+        - 13.94 dB
+        - -5.94 dBm
+        - 0.38 dB at +1 dB
+        - 12.45 dBm (-0.49 dBm in)
+        - 12.71 dBm
+        - 29.5% at +6 dB
+      * - fast_cold
+        - 13.40 dB
+        - -5.40 dBm
+        - 2.59 dB at 0 dB
+        - not reached
+        - 14.37 dBm
+        - 30.3% at +4 dB
+
+   Drives are given relative to the OP1dB drive. The largest output power
+   of every corner falls at the last drive of the sweep, so it is the
+   largest within the sweep and not the saturated power, which is at least
+   that high. PAE at slow_cold is also still rising at the last drive.
+
+   The op1db and pae rows judge the output at the OP1dB drive, where the
+   gain at tt and fast_cold sits at its expansion peak. Where the sweep finds a true OP1dB it lies
+   more than 5 dB above the specification's 7 dBm.
+
+Collector load and the 56 GHz trap
+   ``make sweep`` also injects an AC current into xpa.col from 20 to 60 GHz,
+   with the input port's source off, once as designed and once with C12 of
+   the transformer (xpa.xout.c12) altered to 1e-21 F, and writes
+   runs/collector-load.csv. At 56 GHz C12 leaves the collector an almost
+   reactive load (5.0 to 6.1 ohm real and about -80 degrees over the four
+   corners, 5.5 - j30.8 ohm at tt), against 18.6 to 22.2 ohm real and -32 to
+   -37 degrees without it (20.4 - j14.4 ohm at tt). The magnitude does not
+   dip at 56 GHz, so the trap shows in the real part and the phase, not as a
+   short. At 28 GHz C12 moves the load at tt from 54.9 + j4.0 ohm to
+   59.4 + j5.7 ohm.
+
 Benches
 -------
 

@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: signoff test pytest sim rugged-long crossed clean layout extract layout-png
+.PHONY: signoff test pytest sim rugged-long crossed sweep clean layout extract layout-png
 
 # drawn core and its extracted netlist
 layout:
@@ -51,6 +51,10 @@ rugged-long: build/layout/pa_core.extracted.spice
 # short benches once at the crossed corners, outside CI
 crossed: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/crossed_corners.py --output runs/crossed-corners.csv
+
+# drive sweep and collector load at four corners
+sweep: build/layout/pa_core.extracted.spice
+	PYTHONPATH=. $(PYTHON) tools/sweep.py --output runs/sweep.csv --collector runs/collector-load.csv
 
 clean:
 	rm -rf build

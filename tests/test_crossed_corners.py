@@ -93,6 +93,7 @@ def test_failed_and_absent_runs_are_kept(tmp_path, monkeypatch):
         ["power", "fast_hot", "clamp_peak_ua", "3.4329e-06", "ok", "", ""],
         ["power", "slow_hot_fast_rc", "", "", FAILURE, "", ""],
         ["power", "fast_cold_slow_rc", "", "", "no result from signoff sim (exit 2)", "", ""],
+        ["power", "fast_hot_slow_rc", "", "", "no result from signoff sim (exit 2)", "", ""],
     ]
 
 

@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: signoff test pytest sim rugged-long clean layout extract layout-png
+.PHONY: signoff test pytest sim rugged-long linearity clean layout extract layout-png
 
 # drawn core and its extracted netlist
 layout:
@@ -47,6 +47,10 @@ sim: build/layout/pa_core.extracted.spice
 # 30 ns steady state at the OP1dB drive and over the VSWR load phase
 rugged-long: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/rugged_long.py --output runs/rugged-long.csv
+
+# model IM3 and ACPR over output power at every corner of the drive-sweep record
+linearity:
+	PYTHONPATH=. $(PYTHON) tools/linearity.py --input runs/sweep.csv --output runs/model-linearity.csv
 
 clean:
 	rm -rf build

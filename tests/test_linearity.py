@@ -94,6 +94,12 @@ def test_acpr_takes_the_worse_side(envelope, lower_dbc, upper_dbc):
     assert worse == pytest.approx(-30.0, abs=0.1)
 
 
+def test_transmit_skirt_stays_out_of_the_guarded_channels(envelope, monkeypatch):
+    assert linearity.adjacent_channel_ratio(envelope)[2] == pytest.approx(-68, abs=1)
+    monkeypatch.setattr(linearity, "CHANNEL_SPACING", linearity.CHANNEL_WIDTH)
+    assert linearity.adjacent_channel_ratio(envelope)[2] == pytest.approx(-55, abs=1)
+
+
 def test_acpr_counts_a_carrier_at_the_centre(envelope):
     # The record's own mean and the weighting of its filter ramps move the main channel by 0.14 dB.
     output = envelope + 1.0 + carrier(linearity.CHANNEL_SPACING, 10 ** (-30 / 20), len(envelope))

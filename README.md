@@ -131,6 +131,7 @@ reason and the attempts.
 | `make layout-png` | redraws `doc/pa_core_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
 | `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase, tt, slow_hot and fast_cold, written to `runs/rugged-long.csv` (about 20 minutes on six cores) |
+| `make linearity` | the model's IM3 and ACPR over output power at every corner of `runs/sweep.csv`, written to `runs/model-linearity.csv` (about 3 s a corner) |
 
 CI runs `.ci/run`, which installs the Python packages, prints
 `signoff/pending` and calls `make test`.
@@ -156,7 +157,7 @@ The project needs these tools:
 | `bench/` | ngspice testbenches, one a bench |
 | `measure/` | waveform measurements run after the power and vswr decks |
 | `layout/` | the KLayout script that draws the core, the extraction step and the picture |
-| `tools/` | the 30 ns steady-state record |
+| `tools/` | the 30 ns steady-state record and the model's linearity record |
 | `signoff/` | the two sign-off configurations, the locked limits (unchanged copies) and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review table and the layout picture |
@@ -194,3 +195,31 @@ power and vswr benches set qco to zero on every npn13G2 after each reset.
 The kit's value is 1e-18 C, which carries at most about 13 uA of real
 current, and where no device saturates the figures are bit-identical with
 and without the change. The design notes show the evidence.
+
+## Model linearity
+
+`make linearity` fits the behavioural model at each corner of the drive-sweep
+record `runs/sweep.csv` (G0 from S21 at 28 GHz, the complex gains at -6 and
++3 dB of the OP1dB drive) and writes two memoryless-model estimates to
+`runs/model-linearity.csv`, for tt, slow_hot, slow_cold and fast_cold where
+the record holds them.
+
+| Record | Stimulus | value_dbc | pout_dbm |
+|---|---|---|---|
+| im3 | two equal tones 400 MHz apart | the larger of the products at 2 f1 - f2 and 2 f2 - f1, against a tone | per tone |
+| acpr | the EVM's 64-QAM envelope (seed 1, roll-off 0.35) at 400 Msym/s | the larger adjacent channel against the main channel, channels 540 MHz wide and 600 MHz apart | average |
+
+Each sweep starts 20 dB below the model's output at the OP1dB drive and rises
+in 1 dB steps. It stops at the first output power that would put a sample
+beyond the fitted output peak or the +3 dB drive, where the polynomial has no
+support, and that power is written with the refusal as its status. The rates
+only label the frequencies, because a memoryless model gives the same IM3 at
+any tone spacing and the same ACPR against the channel bandwidth at any symbol
+rate. The 60 MHz guard between the channels keeps out the skirt of the EVM's
+transmit filter, which is cut at 12 symbols each side. The envelope alone
+gives -68.0 dBc in these channels (model, in the run of `tools/linearity.py`
+on `tests/cases/linearity/sweep.csv`, which writes it into its header).
+
+No `runs/model-linearity.csv` is recorded yet, because `runs/sweep.csv` does
+not exist. The tool has been run on the generated case in
+`tests/cases/linearity/` only.

@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: signoff test pytest sim rugged-long crossed sweep clean layout extract layout-png
+.PHONY: signoff test pytest sim rugged-long crossed sweep linearity clean layout extract layout-png
 
 # drawn core and its extracted netlist
 layout:
@@ -55,6 +55,10 @@ crossed: build/layout/pa_core.extracted.spice
 # drive sweep and collector load at four corners
 sweep: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/sweep.py --output runs/sweep.csv --collector runs/collector-load.csv
+
+# model IM3 and ACPR over output power at every corner of the drive-sweep record
+linearity:
+	PYTHONPATH=. $(PYTHON) tools/linearity.py --input runs/sweep.csv --output runs/model-linearity.csv
 
 clean:
 	rm -rf build

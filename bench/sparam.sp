@@ -39,7 +39,6 @@ let k_min = vecmin(kf)
 let mu_min = vecmin(muf)
 echo "k_min = $&k_min"
 echo "mu_min = $&mu_min"
-print s21db[13] s21db[27]
 
 alter @Vin[acmag] = 0
 alter @Iinj[acmag] = 1

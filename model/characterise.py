@@ -94,7 +94,7 @@ def _deck(title, header, netlist, root, control):
         "",
         CIRCUIT,
         ".csparam Rbase=50",
-        f".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4",
         "",
         ".control",
         control,
@@ -155,7 +155,7 @@ def drive_deck(header, netlist, root, runs):
 
 def simulate(deck_text, name, folder):
     """Run one deck in folder; a nonzero exit or a missing log is an error."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"

@@ -132,7 +132,7 @@ def main(arguments=None):
     output.parent.mkdir(parents=True, exist_ok=True)
     with output.open("w", newline="") as handle:
         handle.write("\n".join(header) + "\n")
-        writer = csv.writer(handle)
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["corner", "record", "pout_dbm", "value_dbc", "status"])
         writer.writerows(rows)
     return 1 if failed else 0

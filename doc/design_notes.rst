@@ -269,14 +269,14 @@ from that record on the extracted core.
 No true compression at tt and fast_cold
    The OP1dB drive assumes that the gain has fallen 1 dB below the
    small-signal gain (S21 at 28 GHz) at 7 dBm out, but the stage expands
-   there instead, by 1.78 dB at tt and 2.59 dB at fast_cold. That is more
-   than the slight expansion expected in the base feed entry above. Past the
-   OP1dB drive the gain falls, but within the sweep it reaches 1 dB below
-   the small-signal gain only at the slow corners. At +6 dB it is still
-   0.27 dB below it at tt and 0.37 dB above it at fast_cold, so the sweep
-   gives no true compression point at those two corners. The true OP1dB in
-   the table is interpolated between the two grid points that bracket the
-   first 1 dB fall.
+   there instead. The expansion peaks at 1.12 dB at tt and 2.15 dB at
+   fast_cold, 1 dB above the OP1dB drive. Past the peak the gain falls, but
+   within the sweep it reaches 1 dB below the small-signal gain only at the
+   slow corners, so the sweep gives no true compression point at tt and
+   fast_cold. The true OP1dB in the table is interpolated between the two
+   grid points that bracket the first 1 dB fall. The figures are those of
+   the emitter-count mirror (the first record, with the resistive mirror,
+   expanded by 1.78 dB at tt and 2.59 dB at fast_cold).
 
    .. list-table::
       :header-rows: 1
@@ -289,42 +289,44 @@ No true compression at tt and fast_cold
         - Largest Pout
         - Peak PAE
       * - tt
-        - 12.66 dB
-        - -4.66 dBm
-        - 1.78 dB at 0 dB
+        - 13.76 dB
+        - -5.76 dBm
+        - 1.12 dB at +1 dB
         - not reached
-        - 13.73 dBm
-        - 29.5% at +4 dB
+        - 13.37 dBm
+        - 29.5% at +5 dB
       * - slow_hot
-        - 11.47 dB
-        - -3.47 dBm
-        - 1.02 dB at 0 dB
-        - 12.97 dBm (2.50 dBm in)
-        - 12.98 dBm
-        - 28.1% at +5 dB
+        - 12.86 dB
+        - -4.86 dBm
+        - 0.22 dB at 0 dB
+        - 12.10 dBm (0.25 dBm in)
+        - 12.56 dBm
+        - 28.3% at +6 dB
       * - slow_cold
-        - 13.94 dB
-        - -5.94 dBm
-        - 0.38 dB at +1 dB
-        - 12.45 dBm (-0.49 dBm in)
-        - 12.71 dBm
-        - 29.5% at +6 dB
+        - 14.30 dB
+        - -6.30 dBm
+        - 0.18 dB at +1 dB
+        - 12.23 dBm (-1.07 dBm in)
+        - 12.60 dBm
+        - 29.6% at +6 dB
       * - fast_cold
-        - 13.40 dB
-        - -5.40 dBm
-        - 2.59 dB at 0 dB
+        - 14.12 dB
+        - -6.12 dBm
+        - 2.15 dB at +1 dB
         - not reached
-        - 14.37 dBm
-        - 30.3% at +4 dB
+        - 14.14 dBm
+        - 30.4% at +4 dB
 
    Drives are given relative to the OP1dB drive. The largest output power
    of every corner falls at the last drive of the sweep, so it is the
    largest within the sweep and not the saturated power, which is at least
-   that high. PAE at slow_cold is also still rising at the last drive.
+   that high. PAE at the slow corners is also still rising at the last
+   drive.
 
    The op1db and pae rows judge the output at the OP1dB drive, where the
-   gain at tt and fast_cold sits at its expansion peak. Where the sweep finds a true OP1dB it lies
-   more than 5 dB above the specification's 7 dBm.
+   gain at tt and fast_cold is near its expansion peak. Where the sweep
+   finds a true OP1dB it lies more than 5 dB above the specification's
+   7 dBm.
 
 Collector load and the 56 GHz trap
    ``make sweep`` also injects an AC current into xpa.col from 20 to 60 GHz,
@@ -332,11 +334,11 @@ Collector load and the 56 GHz trap
    the transformer (xpa.xout.c12) altered to 1e-21 F, and writes
    runs/collector-load.csv. At 56 GHz C12 leaves the collector an almost
    reactive load (5.0 to 6.1 ohm real and about -80 degrees over the four
-   corners, 5.5 - j30.8 ohm at tt), against 18.6 to 22.2 ohm real and -32 to
-   -37 degrees without it (20.4 - j14.4 ohm at tt). The magnitude does not
+   corners, 5.4 - j30.7 ohm at tt), against 18.5 to 22.2 ohm real and -32 to
+   -37 degrees without it (20.3 - j14.4 ohm at tt). The magnitude does not
    dip at 56 GHz, so the trap shows in the real part and the phase, not as a
-   short. At 28 GHz C12 moves the load at tt from 54.9 + j4.0 ohm to
-   59.4 + j5.7 ohm.
+   short. At 28 GHz C12 moves the load at tt from 55.0 + j4.0 ohm to
+   59.6 + j5.7 ohm.
 
 Benches
 -------
@@ -538,7 +540,7 @@ wcs, ff with bcs) and give each one supply and temperature. ``make crossed``
 runs the short benches once at the corners that cross them inside the
 specification's ranges (2.3 to 2.5 V, -20 to 85 C). It uses
 tools/crossed_corners.toml, which includes signoff/anglefeed.toml whole and
-adds three corners, so the rows are the same as in sign-off. The file sits
+adds four corners, so the rows are the same as in sign-off. The file sits
 outside signoff/ to keep these runs out of CI, and the sign-off corners are
 unchanged. Every figure of every run goes to runs/crossed-corners.csv with
 its ngspice status and the verdict of the rows that name it, and signoff's
@@ -577,123 +579,38 @@ own line for each row is kept as a comment above the table.
      - wcs
      - 2.5 V
      - -20 C
+   * - fast transistors, slow passives, hot
+     - fast_hot_slow_rc
+     - ff, bcs
+     - wcs
+     - 2.5 V
+     - 85 C
 
-The process key also sets the clamp diode's corner (ss or ff). The bench for
-each block:
+The benches are sparam, quiescent, startup, kick, power and the model
+bench. They drive the whole amplifier, so each run covers every block, with
+the core as its extracted netlist and the other blocks as schematics. The
+transformer is lumped R, L, K and C with no kit model and no temperature
+coefficient, so no corner reaches it and its bench was not run. The vswr
+bench was not run, because its rows are specified at fast_cold alone, and
+``--samples 0`` leaves out the mismatch row.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Netlist
-     - Benches
-   * - pa_core
-     - extracted (``make extract``)
-     - sparam, power, kick
-   * - input_match
-     - schematic
-     - sparam
-   * - bias_gen, cascode_bias
-     - schematic
-     - quiescent, startup
-   * - out_transformer
-     - schematic
-     - none
-
-The benches drive the whole amplifier, so each run covers every block.
-out_transformer is lumped R, L, K and C with no kit model and no temperature
-coefficient, so no corner reaches it and its transformer bench was not run.
-The vswr bench was not run, because its rows are specified at fast_cold
-alone. With ``--samples 0`` the mismatch row drops out, and the model rows
-have no bench yet.
-
-Supply and temperature of the passive crossings
-   We swept the four pairs of 2.3 or 2.5 V and -20 or 85 C at each passive
-   crossing once (signoff sim of the five benches with a scratch copy of
-   tools/crossed_corners.toml, extracted core) and kept the pair with the
-   smallest margin on a row that gates. For slow transistors that is the
-   gain at 2.3 V and 85 C, and for fast transistors the largest gain at
-   2.5 V and -20 C. Other rows are worse at other pairs, as the table shows.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Transistors, passives, pair
-        - Gain (min, max)
-        - K
-        - OP1dB
-        - PAE
-        - PAE backed off
-        - iref headroom
-      * - ss, bcs, 2.3 V, -20 C
-        - 10.79, 11.08 dB
-        - 3.78
-        - 9.71 dBm
-        - 23.7%
-        - 8.45%
-        - 0.60 V
-      * - ss, bcs, 2.3 V, 85 C (kept)
-        - 8.32, 8.69 dB
-        - 3.87
-        - 10.39 dBm
-        - 24.2%
-        - 8.96%
-        - 0.80 V
-      * - ss, bcs, 2.5 V, -20 C
-        - 11.17, 11.44 dB
-        - 3.65
-        - 9.54 dBm
-        - 21.3%
-        - 7.50%
-        - 0.80 V
-      * - ss, bcs, 2.5 V, 85 C
-        - 8.75, 9.10 dB
-        - 3.69
-        - 10.27 dBm
-        - 22.2%
-        - 7.91%
-        - 0.99 V
-      * - ff, wcs, 2.3 V, -20 C
-        - 15.60, 16.23 dB
-        - 1.71
-        - 9.28 dBm
-        - 23.4%
-        - 8.05%
-        - 0.62 V
-      * - ff, wcs, 2.3 V, 85 C
-        - 13.10, 13.71 dB
-        - 1.57
-        - 9.93 dBm
-        - 25.0%
-        - 8.57%
-        - 0.83 V
-      * - ff, wcs, 2.5 V, -20 C (kept)
-        - 15.96, 16.61 dB
-        - 1.64
-        - 9.10 dBm
-        - 20.8%
-        - 7.12%
-        - 0.82 V
-      * - ff, wcs, 2.5 V, 85 C
-        - 13.48, 14.12 dB
-        - 1.49
-        - 9.80 dBm
-        - 22.6%
-        - 7.58%
-        - 1.03 V
-
-   Note that the lowest K of the fast crossing (1.49) is at 2.5 V and 85 C,
-   which ``make crossed`` does not run.
+The supply and temperature of each passive crossing were picked from a
+scratch sweep of the four pairs (signoff sim of the five transistor
+benches, resistive mirror, extracted core). Slow transistors lose the most
+gain at 2.3 V and 85 C. Fast transistors have the largest gain at 2.5 V and
+-20 C and the lowest K at 2.5 V and 85 C, so both are run.
 
 Results
-   Every block works at every crossed corner, and every row that gates is
-   met. The only miss is the stretch row for PAE 6 dB below the OP1dB drive,
-   which is already missed at slow_cold in sign-off. The table gives the
-   worst figure of each row over the three crossed corners (``make
-   crossed``, runs/crossed-corners.csv, extracted core) beside the worst
-   over the locked corners (``signoff run``, extracted core, as in the
-   README). The quiescent and function_tt rows are specified at tt alone,
-   so their figures here only show the spread.
+   The first run, with the resistive mirror, missed the EVM row at fast_hot
+   (-23.2 dB), where the stage expanded by 3.8 dB at the OP1dB drive. The
+   mirror now takes its ratio from emitter count (see the core notes), and
+   the run of ``make crossed`` on that design meets every row that gates at
+   every crossed corner. The quiescent collector current spreads from
+   4.40 mA (slow_hot_fast_rc) to 5.94 mA (fast_hot_slow_rc). The table
+   gives the worst figure of each row over the four crossed corners
+   (runs/crossed-corners.csv, extracted core). The quiescent and
+   function_tt rows are specified at tt alone, so their figures here only
+   show the spread.
 
    .. list-table::
       :header-rows: 1
@@ -702,119 +619,93 @@ Results
         - Limit
         - Worst, crossed
         - Corner
-        - Worst, locked
         - Status
       * - op1db, function_tt
         - at least 7 dBm
-        - 9.09 dBm
-        - fast_cold_slow_rc
-        - 8.31 dBm
+        - 9.06 dBm
+        - slow_hot_fast_rc
         - met
       * - pae
         - at least 15%
-        - 20.8%
-        - fast_cold_slow_rc
-        - 20.2%
+        - 20.4%
+        - fast_hot_slow_rc
         - met
       * - gain
         - at least 7 dB
-        - 8.32 dB
+        - 10.42 dB
         - slow_hot_fast_rc
-        - 11.0 dB
+        - met
+      * - gain_spread
+        - at most 17 dB
+        - 16.55 dB
+        - fast_cold_slow_rc
         - met
       * - stability (K)
+        - above 1
+        - 1.23
+        - fast_hot_slow_rc
+        - met
+      * - stability_mu
         - at least 1
-        - 1.64
-        - fast_cold_slow_rc
-        - 2.08
+        - 1.021
+        - fast_hot_slow_rc
         - met
       * - startup
         - at most 5%
         - 0%
         - every corner
-        - 0%
         - met
       * - quiescent (tt)
         - at most 30 mW
-        - 17.3 mW
-        - fast_cold_slow_rc
-        - 13.8 mW
+        - 18.6 mW
+        - fast_hot_slow_rc
         - met
-      * - s11 (stretch)
-        - at most -10 dB
-        - -14.8 dB
+      * - iref_headroom
+        - at least 0.35 V
+        - 0.78 V
         - slow_hot_fast_rc
-        - -12.2 dB
         - met
-      * - pae_backoff (stretch)
-        - at least 8%
-        - 7.12%
-        - fast_cold_slow_rc
-        - 7.61%
-        - missed
       * - clamp_current
         - at most 1 uA
         - 3.4 pA
-        - fast_hot
-        - 3.5 pA
+        - fast_hot_slow_rc
         - met
       * - base_droop
         - at most 20 mV
-        - 10.5 mV
+        - 7.5 mV
         - slow_hot_fast_rc
-        - 7.9 mV
         - met
       * - ring_down
         - at least 20 dB
         - 72.0 dB
         - fast_cold_slow_rc
-        - 64.6 dB
         - met
-      * - stability_mu
-        - at least 1
-        - 1.026
-        - every corner
-        - 1.026
-        - met
-      * - gain_spread
-        - at most 17 dB
-        - 16.61 dB
-        - fast_cold_slow_rc
-        - 14.0 dB
-        - met
-      * - iref_headroom
-        - at least 0.35 V
-        - 0.80 V
+      * - model_agreement
+        - at most 0.5 dB
+        - 0.30 dB
         - slow_hot_fast_rc
-        - 0.59 V
         - met
+      * - evm
+        - at most -25 dB
+        - -27.7 dB
+        - fast_hot
+        - met
+      * - s11 (stretch)
+        - at most -10 dB
+        - -13.6 dB
+        - slow_hot_fast_rc
+        - met
+      * - pae_backoff (stretch)
+        - at least 8%
+        - 6.82%
+        - fast_hot_slow_rc
+        - missed
 
-   fast_hot is the easiest of the three, with 11.34 dBm and 28.3% PAE at
-   the OP1dB drive and K of 3.11.
+PAE backed off at the crossings with slow passives
+   The power bench sets its drive from the small-signal gain, so a corner
+   with more quiescent current and more gain is driven less hard and
+   expands less. At fast_hot_slow_rc (5.94 mA) the stage gives 2.34 dBm
+   6 dB below the OP1dB drive, for 6.82%, while fast_hot (4.77 mA) gives
+   2.85 dBm for 8.36% (power bench, ``make crossed``). The stretch row
+   gates nothing.
 
-The quiescent current follows the resistors
-   The crossings spread the quiescent collector current from 3.37 mA
-   (slow_hot_fast_rc) to 5.36 mA (fast_cold_slow_rc), against 4.02 to
-   4.53 mA at the locked corners (quiescent bench, extracted core, the
-   locked ones from the scratch sweep above). Both ends lie outside the 4 to
-   5 mA that the bias was set for. The most likely cause is the rppd
-   ballast XRballast, whose drop lifts the mirror ratio, so Icq rises with
-   rppd's sheet resistance. In the locked corners wcs rppd meets slow transistors and
-   the two partly cancel, while a crossing adds them. The base sits 8.8 mV
-   lower at slow_hot_fast_rc than at slow_hot (0.754 V against 0.763 V),
-   which is about what a 21% fall in current needs at 85 C. The small-signal
-   gain follows Icq, from 8.32 dB to 16.61 dB over the crossed corners, and
-   K is lowest where the gain is highest.
-
-PAE backed off at fast_cold_slow_rc
-   The power bench sets its drive from the small-signal gain, 16.53 dB at
-   28 GHz here, so the input is -8.53 dBm. With 5.36 mA standing in the
-   devices the stage expands by only 1.09 dB at that drive, and the output
-   is 9.09 dBm. 6 dB below it the output is 2.32 dBm for 23.4 mW of DC
-   power, which gives 7.12%. At fast_cold, with the same supply and
-   temperature and 4.02 mA, the stage expands by 2.59 dB and gives 3.06 dBm
-   for 23.5 mW and 8.30% (scratch sweep above). So the miss comes from the
-   lower back-off output of a more class-A stage, not from more DC power.
-   The back-off DC powers were read from each run's backoff.dat with
-   measure.power, the rest is in the CSV. The row is a stretch and gates
-   nothing, and the circuit was not changed.

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from measure.waveform import MeasureError
 from model.amplifier import ModelError
 from tools import linearity
 
@@ -36,8 +37,8 @@ def edited(tmp_path, change):
 @pytest.mark.parametrize("corner", make_sweep.CORNERS)
 def test_fit_recovers_the_case_models(corner):
     s21_db, s21_deg, c1, c2 = make_sweep.CORNERS[corner]
-    _, records = linearity.read_records(CASE / "sweep.csv")
-    amplifier, drive_dbm = linearity.fit_corner(records, corner)
+    _, sweep = linearity.read_input(CASE / "sweep.csv")
+    amplifier, drive_dbm = linearity.model_of(sweep[corner])
     assert amplifier.g0 == pytest.approx(10 ** (s21_db / 20) * cmath.exp(1j * math.radians(s21_deg)), abs=1e-4)
     assert amplifier.c1 == pytest.approx(c1, abs=1e-4)
     assert amplifier.c2 == pytest.approx(c2, abs=1e-4)
@@ -53,9 +54,9 @@ def test_record_of_the_case(tmp_path):
     assert list(rows[0]) == ["corner", "record", "pout_dbm", "value_dbc", "status"]
     assert list(dict.fromkeys(row["corner"] for row in rows)) == ["tt", "slow_hot", "fast_cold"]
 
-    _, records = linearity.read_records(CASE / "sweep.csv")
+    _, sweep = linearity.read_input(CASE / "sweep.csv")
     for corner in make_sweep.CORNERS:
-        amplifier, drive_dbm = linearity.fit_corner(records, corner)
+        amplifier, drive_dbm = linearity.model_of(sweep[corner])
         start_dbm = drive_dbm + 20 * math.log10(abs(amplifier.gain(1.0))) - 20
         for record in ("im3", "acpr"):
             found = [row for row in rows if row["corner"] == corner and row["record"] == record]
@@ -67,46 +68,67 @@ def test_record_of_the_case(tmp_path):
             assert len(values) > 10 and values == sorted(values)
 
 
-def test_garbled_case_fails(tmp_path):
-    status, _, rows = run(tmp_path, CASE / "sweep_garbled.csv")
+def test_failed_points_give_error_rows(tmp_path):
+    status, _, rows = run(tmp_path, CASE / "sweep_failed.csv")
     assert status == 1
     failed = {row["corner"]: row["status"] for row in rows if row["record"] == ""}
-    assert failed == {"tt": "tt: gain_db at +3 dB reads 'nan'",
-                      "slow_hot": "slow_hot: phase_deg at -6 dB has ngspice "
-                                  "'doAnalyses: TRAN:  Timestep too small' and measurement 'ok'"}
+    assert failed == {"tt": "tt: point at +3 dB has ngspice 'doAnalyses: TRAN:  Timestep too small' "
+                            "and measurement 'not measured'",
+                      "slow_hot": "slow_hot: no phase_deg at -6 dB"}
+    assert {row["record"] for row in rows if row["corner"] == "fast_cold"} == {"im3", "acpr"}
+
+
+def test_garbled_case_fails(tmp_path, capsys):
+    status, _, rows = run(tmp_path, CASE / "sweep_garbled.csv")
+    assert status == 1 and rows == []
+    assert "sweep_garbled.csv line 17: 'nan' is not finite" in capsys.readouterr().err
+
+
+def blank_s21(lines):
+    return [line.replace("tt,,s21_db,11.5,ok,ok", "tt,,s21_db,,ok,no fundamental") for line in lines]
+
+
+def failed_point(lines):
+    lines = [line for line in lines if not line.startswith("tt,-6,")]
+    return lines + ["tt,-6,,,ok,vout not finite"]
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: [line for line in lines if not line.startswith("tt,3,phase_deg,")], "tt: no phase_deg at +3 dB"),
-    (lambda lines: [line.replace("tt,,s21_db,11.5", "tt,,s21_db,") for line in lines], "tt: s21_db reads ''"),
-    (lambda lines: [line.replace("tt,-6,gain_db,11.2366", "tt,-6,gain_db,-inf") for line in lines],
-     "tt: gain_db at -6 dB reads '-inf'"),
+    (lambda lines: [line for line in lines if not line.startswith("tt,3,phase_deg,")], "no phase_deg at +3 dB"),
+    (lambda lines: [line for line in lines if not line.startswith("tt,3,")], "no point at +3 dB"),
+    (lambda lines: [line for line in lines if not line.startswith("tt,,s21_deg,")], "no s21_deg"),
+    (blank_s21, "s21_db has ngspice 'ok' and measurement 'no fundamental'"),
+    (failed_point, "point at -6 dB has ngspice 'ok' and measurement 'vout not finite'"),
     (lambda lines: [line.replace("tt,,op1db_drive_dbm,-3.5,ok,ok", "tt,,op1db_drive_dbm,-3.5,ok,no fundamental")
-                    for line in lines], "tt: op1db_drive_dbm has ngspice 'ok' and measurement 'no fundamental'"),
+                    for line in lines], "op1db_drive_dbm has ngspice 'ok' and measurement 'no fundamental'"),
 ])
 def test_garbled_figure_fails(tmp_path, change, message):
-    _, records = linearity.read_records(edited(tmp_path, change))
+    _, sweep = linearity.read_input(edited(tmp_path, change))
     with pytest.raises(ModelError) as error:
-        linearity.fit_corner(records, "tt")
+        linearity.model_of(sweep["tt"])
     assert str(error.value) == message
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: [line.replace("measurement", "status") for line in lines], "header is not"),
-    (lambda lines: [line for line in lines if not line.startswith("corner,")], "header is not"),
-    (lambda lines: lines + ["tt,3,gain_db,9.3"], "4 fields, not 6"),
-    (lambda lines: lines + ["tt,p3,gain_db,9.3,ok,ok"], "drive_db 'p3' is not a number"),
-    (lambda lines: lines + ["tt,3.0,gain_db,9.3,ok,ok"], "second row for tt gain_db at drive 3.0"),
-    (lambda lines: [], "header is not"),
+    (lambda lines: [line.replace("measurement", "status") for line in lines], "column measurement missing"),
+    (lambda lines: [line for line in lines if not line.startswith("corner,")], "column corner, drive_db"),
+    (lambda lines: lines + ["tt,3,gain_db,9.3"], "6 columns expected"),
+    (lambda lines: lines + ["tt,p3,gain_db,9.3,ok,ok"], "'p3' is not a number"),
+    (lambda lines: lines + ["tt,3.0,gain_db,9.3,ok,ok"], "gain_db at 3 dB given twice"),
+    (lambda lines: [line.replace("tt,,s21_db,11.5", "tt,,s21_db,") for line in lines],
+     "s21_db has no value but its status is ok"),
+    (lambda lines: [line.replace("tt,-6,gain_db,11.2366", "tt,-6,gain_db,-inf") for line in lines],
+     "'-inf' is not finite"),
+    (lambda lines: [], "no header line"),
 ])
 def test_garbled_file_fails(tmp_path, change, message):
-    with pytest.raises(ModelError, match=message):
-        linearity.read_records(edited(tmp_path, change))
+    with pytest.raises(MeasureError, match=message):
+        linearity.read_input(edited(tmp_path, change))
 
 
 def test_missing_file_fails(tmp_path, capsys):
     assert linearity.main(["--input", str(tmp_path / "sweep.csv"), "--output", str(tmp_path / "out.csv")]) == 1
-    assert "no such file" in capsys.readouterr().err
+    assert "sweep.csv missing in" in capsys.readouterr().err
     assert not (tmp_path / "out.csv").exists()
 
 

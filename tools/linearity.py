@@ -7,72 +7,54 @@ import math
 import sys
 from pathlib import Path
 
+from measure.sweep import read_sweep
+from measure.waveform import MeasureError
 from model import evm, linearity
 from model.amplifier import FIT_HIGH_DB, FIT_LOW_DB, ModelError, fit
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
-COLUMNS = ["corner", "drive_db", "figure", "value", "ngspice", "measurement"]
 
 
-def read_records(path):
-    """Comment lines and {(corner, drive_db, figure): (value, ngspice, measurement)} of a sweep record.
-
-    drive_db is None for the per-corner figures.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    comments = []
-    while lines and lines[0].startswith("#"):
-        comments.append(lines.pop(0))
-
-    rows = list(csv.reader(lines))
-    if not rows or rows[0] != COLUMNS:
-        raise ModelError(f"{path}: header is not {','.join(COLUMNS)}")
-
-    records = {}
-    for number, row in enumerate(rows[1:], len(comments) + 2):
-        if len(row) != len(COLUMNS):
-            raise ModelError(f"{path}:{number}: {len(row)} fields, not {len(COLUMNS)}")
-        corner, drive_text, figure, value, ngspice, measurement = row
-        try:
-            drive_db = float(drive_text) if drive_text else None
-        except ValueError:
-            raise ModelError(f"{path}:{number}: drive_db '{drive_text}' is not a number") from None
-        key = (corner, drive_db, figure)
-        if key in records:
-            raise ModelError(f"{path}:{number}: second row for {corner} {figure} at drive {drive_text or 'none'}")
-        records[key] = (value, ngspice, measurement)
-    return comments, records
+def read_input(path):
+    """Comment lines and corners of a drive-sweep record."""
+    corners = read_sweep(path)
+    comments = [line for line in Path(path).read_text().splitlines() if line.startswith("#")]
+    return comments, corners
 
 
-def figure(records, corner, name, drive_db=None):
-    at = "" if drive_db is None else f" at {drive_db:+g} dB"
-    if (corner, drive_db, name) not in records:
-        raise ModelError(f"{corner}: no {name}{at}")
-    value, ngspice, measurement = records[corner, drive_db, name]
+def figure(corner, name):
+    if name not in corner.figures:
+        raise ModelError(f"no {name}")
+    ngspice, measurement = corner.status[name]
     if ngspice != "ok" or measurement != "ok":
-        raise ModelError(f"{corner}: {name}{at} has ngspice '{ngspice}' and measurement '{measurement}'")
-    try:
-        number = float(value)
-    except ValueError:
-        raise ModelError(f"{corner}: {name}{at} reads '{value}'") from None
-    if not math.isfinite(number):
-        raise ModelError(f"{corner}: {name}{at} reads '{value}'")
-    return number
+        raise ModelError(f"{name} has ngspice '{ngspice}' and measurement '{measurement}'")
+    return corner.figures[name]
+
+
+def point_at(corner, drive_db):
+    found = [point for point in corner.points if math.isclose(point.drive_db, drive_db, abs_tol=1e-6)]
+    if not found:
+        raise ModelError(f"no point at {drive_db:+g} dB")
+    point = found[0]
+    if not point.ok:
+        raise ModelError(f"point at {drive_db:+g} dB has ngspice '{point.ngspice}' "
+                         f"and measurement '{point.measurement}'")
+    missing = [name for name in ("gain_db", "phase_deg") if name not in point.values]
+    if missing:
+        raise ModelError(f"no {' or '.join(missing)} at {drive_db:+g} dB")
+    return point
 
 
 def phasor(gain_db, phase_deg):
     return 10 ** (gain_db / 20) * cmath.exp(1j * math.radians(phase_deg))
 
 
-def fit_corner(records, corner):
-    """The corner's model and its available input power at the OP1dB drive."""
-    g0 = phasor(figure(records, corner, "s21_db"), figure(records, corner, "s21_deg"))
-    low, high = (phasor(figure(records, corner, "gain_db", drive_db), figure(records, corner, "phase_deg", drive_db))
-                 for drive_db in (FIT_LOW_DB, FIT_HIGH_DB))
-    return fit(g0, low, high), figure(records, corner, "op1db_drive_dbm")
+def model_of(corner):
+    """A corner's fitted model and its available input power at the OP1dB drive, from its sweep record."""
+    g0 = phasor(figure(corner, "s21_db"), figure(corner, "s21_deg"))
+    low, high = (phasor(point.values["gain_db"], point.values["phase_deg"])
+                 for point in (point_at(corner, FIT_LOW_DB), point_at(corner, FIT_HIGH_DB)))
+    return fit(g0, low, high), figure(corner, "op1db_drive_dbm")
 
 
 def rows_of(corner, record, result):
@@ -90,23 +72,23 @@ def main(arguments=None):
     args = parser.parse_args(arguments)
 
     try:
-        comments, records = read_records(args.input)
-        corners = [corner for corner in CORNERS if any(key[0] == corner for key in records)]
+        comments, sweep = read_input(args.input)
+        corners = [corner for corner in CORNERS if corner in sweep]
         if not corners:
             raise ModelError(f"{args.input}: none of {', '.join(CORNERS)}")
         floor_dbc = linearity.adjacent_channel_ratio(linearity.qam_envelope(args.symbols))[2]
-    except ModelError as error:
+    except (MeasureError, ModelError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
 
     rows, failed = [], 0
     for corner in corners:
         try:
-            amplifier, drive_dbm = fit_corner(records, corner)
+            amplifier, drive_dbm = model_of(sweep[corner])
             im3 = linearity.im3_sweep(amplifier, drive_dbm)
             acpr = linearity.acpr_sweep(amplifier, drive_dbm, symbols=args.symbols)
         except ModelError as error:
-            rows.append([corner, "", "", "", str(error)])
+            rows.append([corner, "", "", "", f"{corner}: {error}"])
             failed += 1
             continue
         rows += rows_of(corner, "im3", im3) + rows_of(corner, "acpr", acpr)

@@ -48,6 +48,17 @@ def main():
         garbled.append(line)
     (HERE / "sweep_garbled.csv").write_text("\n".join([STAMP, "# garbled at tt and slow_hot"] + garbled) + "\n")
 
+    # tt's +3 dB run failed as tools/sweep.py records it, and slow_hot's -6 dB phase is missing
+    failed = []
+    for line in lines:
+        if line.startswith("tt,3,"):
+            if line.startswith("tt,3,pin_dbm,"):
+                failed.append("tt,3,,,doAnalyses: TRAN:  Timestep too small,not measured")
+            continue
+        if not line.startswith("slow_hot,-6,phase_deg,"):
+            failed.append(line)
+    (HERE / "sweep_failed.csv").write_text("\n".join([STAMP, "# failed points at tt and slow_hot"] + failed) + "\n")
+
 
 if __name__ == "__main__":
     main()

@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: signoff test pytest sim rugged-long crossed sweep linearity clean layout extract layout-png
+.PHONY: signoff test pytest sim rugged-long crossed sweep linearity plots clean layout extract layout-png
 
 # drawn core and its extracted netlist
 layout:
@@ -59,6 +59,13 @@ sweep: build/layout/pa_core.extracted.spice
 # model IM3 and ACPR over output power at every corner of the drive-sweep record
 linearity:
 	PYTHONPATH=. $(PYTHON) tools/linearity.py --input runs/sweep.csv --output runs/model-linearity.csv
+
+# doc/small_signal.png, doc/power_sweep.png, doc/am_am_am_pm.png and doc/collector_load.png are drawn by
+#   tools/plots.py from build/sweep/model/spec/model/CORNER/sparam.s2p, runs/sweep.csv and
+#   runs/collector-load.csv (all three from make sweep), and doc/pa_core_layout.png by layout-png
+plots: layout-png
+	PYTHONPATH=. $(PYTHON) tools/plots.py --sparam build/sweep/model/spec/model --sweep runs/sweep.csv \
+		--collector runs/collector-load.csv --output doc
 
 clean:
 	rm -rf build

@@ -1,11 +1,10 @@
 """Compression, saturation and peak PAE of a drive sweep, and the reader of its CSV record."""
 
 import csv
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, parse_number
 
 COLUMNS = ["corner", "drive_db", "figure", "value", "ngspice", "measurement"]
 POINT_FIGURES = ["pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pae_pct", "supply_ma"]
@@ -104,16 +103,6 @@ def summarise(points, small_signal_db):
 
 # CSV record
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: {text!r} is not finite")
-    return value
-
-
 def read_sweep(path):
     """Corners of a sweep record, each with its points by rising drive and its own figures.
 
@@ -148,14 +137,14 @@ def read_sweep(path):
         corner = corners.setdefault(name, Corner())
         figure, text = row["figure"].strip(), row["value"].strip()
         if text:
-            value = _number(text, where)
+            value = parse_number(text, where)
         elif figure and row["measurement"] == "ok" and row["ngspice"] == "ok":
             raise MeasureError(f"{where}: {figure} has no value but its status is ok")
         else:
             value = None
 
         if row["drive_db"].strip():
-            drive_db = _number(row["drive_db"], where)
+            drive_db = parse_number(row["drive_db"], where)
             point = points.setdefault((name, drive_db), Point(drive_db, {}, row["ngspice"], row["measurement"]))
             if (row["ngspice"], row["measurement"]) != (point.ngspice, point.measurement):
                 raise MeasureError(f"{where}: status differs from the point's other rows")
@@ -197,7 +186,7 @@ def read_impedance(path):
         fields = line.split()
         if len(fields) != 3:
             raise MeasureError(f"{path.name} row {number}: {len(fields)} values for 3 columns")
-        frequency, real, imaginary = (_number(text, f"{path.name} row {number}") for text in fields)
+        frequency, real, imaginary = (parse_number(text, f"{path.name} row {number}") for text in fields)
         rows.append((frequency, complex(real, imaginary)))
     if len(rows) < 2:
         raise MeasureError(f"{path.name}: fewer than two frequencies")

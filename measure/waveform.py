@@ -25,7 +25,7 @@ def read_drive(folder, keys):
         key, text = fields
         if key in drive:
             raise MeasureError(f"{path.name} line {number}: {key} given twice")
-        drive[key] = _parse_number(text, f"{path.name} line {number}")
+        drive[key] = parse_number(text, f"{path.name} line {number}")
     missing = [key for key in keys if key not in drive]
     if missing:
         raise MeasureError(f"{path.name}: missing {', '.join(missing)}")
@@ -56,7 +56,7 @@ def read_waveform(path, columns):
         fields = line.split()
         if len(fields) != len(header):
             raise MeasureError(f"{path.name} line {number}: {len(fields)} values for {len(header)} columns")
-        rows.append([_parse_number(text, f"{path.name} line {number}") for text in fields])
+        rows.append([parse_number(text, f"{path.name} line {number}") for text in fields])
     if len(rows) < 2:
         raise MeasureError(f"{path.name}: fewer than two samples")
     table = np.array(rows)
@@ -106,7 +106,7 @@ def _read_lines(path):
             if line.strip() and not line.lstrip().startswith("#")]
 
 
-def _parse_number(text, where):
+def parse_number(text, where):
     try:
         value = float(text)
     except ValueError:

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from measure.sweep import measured, read_sweep
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, parse_number
 from model import characterise
 from model.amplifier import FIT_HIGH_DB, FIT_LOW_DB, ModelError, amplitude, largest_am_pm
 from tools.linearity import figure, model_of
@@ -111,15 +110,7 @@ def read_collector(path):
             raise MeasureError(f"{where}: no corner")
         if state not in ("designed", "removed"):
             raise MeasureError(f"{where}: c12 is {state!r}, not designed or removed")
-        values = []
-        for text in row[2:]:
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasureError(f"{where}: {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{where}: {text!r} is not finite")
-            values.append(value)
+        values = [parse_number(text, where) for text in row[2:]]
         rows.setdefault((corner, state), []).append((values[0], complex(values[1], values[2])))
 
     loads = {}

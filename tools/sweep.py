@@ -4,7 +4,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -17,6 +16,7 @@ from measure import sweep
 from measure.waveform import MeasureError
 from model import characterise
 from model.amplifier import ModelError, amplitude
+from tools.rugged_long import ngspice_status
 
 CONFIG = "signoff/anglefeed.toml"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
@@ -80,12 +80,7 @@ def drive_grid(op1db_dbm, lowest_dbm=LOWEST_DBM, highest_db=HIGHEST_DB):
 
 
 def log_status(log):
-    if not log.exists():
-        return f"no {log.name}"
-    for line in log.read_text(errors="replace").splitlines():
-        if re.search(r"error|too small|Transient op", line, re.IGNORECASE):
-            return line.strip()
-    return "ok"
+    return ngspice_status(log.parent, (log.name,))
 
 
 def one_line(error):

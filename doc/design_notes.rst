@@ -33,7 +33,7 @@ Soft compression from the base feed
    With a 294 ohm feed resistor the base fell by 7 mV at the OP1dB drive and
    the gain compressed smoothly from -18 dBm on, reaching 0.82 dB at the OP1dB
    drive (power, slow_hot, drive sweep in a scratch copy of the deck). A
-   93 ohm feed keeps the base stiff, so the class-AB stage expands slightly
+   100 ohm feed keeps the base stiff, so the class-AB stage expands
    instead, and OP1dB at slow_hot moved from 7.18 to 8.3 dBm.
 
 Quiescent current after resizing

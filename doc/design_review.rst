@@ -137,8 +137,7 @@ its figures show mechanisms rather than this design's values.
        output peak or the +3 dB drive.
      - The model bench (``model.evm.check_support``) stops with an error
        when the largest EVM sample lies beyond the fitted output peak or the
-       +3 dB drive. tests/test_model.py trips both limits, and the planted
-       fault ``bias_mirror_emitters`` trips the peak limit at tt and fast_cold.
+       +3 dB drive. tests/test_model.py trips both limits.
    * - V1
      - The vswr bench's peak was not converged in time step: 3.03, 3.15 and
        3.21 V at T/100, T/200 and T/300 (fast_cold, phase 0), with runs at

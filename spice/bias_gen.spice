@@ -16,5 +16,5 @@ XRballast ballast gnd gnd rppd w=20e-6 l=0.5e-6 $ 10 ohm, 2 mV, about 8% on the 
 XQfollower vccb iref follower gnd npn13G2 Nx=3 $ 0.1 mA per emitter
 XRstanding follower gnd gnd rppd w=2e-6 l=17.0e-6 $ 0.3 mA standing current at slow_hot
 XCbypass follower gnd cap_cmim w=30e-6 l=30e-6 $ 4 ohm at 28 GHz
-XRfeed follower base gnd rppd w=4e-6 l=1.3e-6 $ 93 ohm, stiff against class-AB droop
+XRfeed follower base gnd rppd w=4e-6 l=1.3e-6 $ 100 ohm, stiff against class-AB droop
 .ends bias_gen

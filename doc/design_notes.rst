@@ -340,6 +340,38 @@ Collector load and the 56 GHz trap
    short. At 28 GHz C12 moves the load at tt from 55.0 + j4.0 ohm to
    59.6 + j5.7 ohm.
 
+Behavioural model
+-----------------
+
+Agreement at the slow corners
+   At slow_cold the gain is 0.08 dB below S21 at -6 dB, 0.31 dB above it at
+   the OP1dB drive and back near S21 at +3 dB (a scratch run of the model
+   bench's deck at five drives, extracted core, resistive mirror). A
+   polynomial in x^2 fixed at S21 and at -6 and +3 dB cannot rise and fall
+   again between its fit points, so it reads 0.49 dB low at the OP1dB drive.
+   With the emitter-count mirror the agreement is 0.46 dB at slow_cold and
+   0.43 dB at slow_hot (CI run), inside the 0.5 dB row and outside the
+   plan's 0.3 dB aim. A longer base feed resistor (about 160 and 215 ohm,
+   scratch copies) moved it the wrong way, to 0.52 and 0.54 dB. The form and the fit points
+   are the plan's, so the aim stays open.
+
+EVM and the mirror
+   With the resistive mirror the EVM was -26.1 dB at fast_cold, where the
+   stage expanded by 2.5 dB at the OP1dB drive, and -23.2 dB at the crossed
+   corner fast_hot. The emitter-count mirror (see the core notes) gives
+   -28.1 dB at fast_cold (CI run) and -27.7 dB at fast_hot (``make
+   crossed``), both on the extracted core.
+
+A fault that trips the support rule is no catch
+   The first planted model fault gave XQdiode2 two emitters, which halves
+   the quiescent current. At tt and fast_cold the EVM run then put samples
+   beyond the fitted output peak, so the bench stopped with an error, and
+   signoff counted the EVM row as not measured rather than failed (CI run),
+   even though slow_hot and slow_cold read -21.1 and -21.9 dB. The fault now planted
+   types the base feed resistor ten times long. The base then droops with
+   the drive, and the agreement row fails with a figure at every corner
+   (0.61 dB at slow_cold).
+
 Benches
 -------
 

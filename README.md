@@ -40,48 +40,48 @@ The picture is drawn by `make layout-png`
 
 ## Results
 
-All figures below come from the CI run, `signoff run` on both configurations
-in `signoff/`, with the core (pa_core: the four cascode units, their bias
-resistors and bypass, the decoupling and the clamp) simulated as its own
-extracted netlist and the other blocks as schematics. The corners are tt
-(2.4 V, 27 C), slow_hot (ss, 2.3 V, 85 C), slow_cold (ss, 2.3 V, -20 C) and
-fast_cold (ff, 2.5 V, -20 C), and each figure is the worst over the corners
-that its row names. The last line of the run of `signoff/anglefeed.toml` is
-`SIGNOFF OPEN`, and that of `signoff/pa_core.toml` is `SIGNOFF PASS`.
-The two rows that judge the behavioural model are not built yet and stand in
-`signoff/pending`, so the amplifier is not signed off. signoff's table marks
-every row of the amplifier "on the schematic" because the blocks other than
-the core are schematics, and its netlist log shows the core as the project's
-extraction.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the curves, the
+drive sweep, the behavioural model at each corner, the linearity estimates
+and the settled ruggedness figures. The figures below come from the CI run,
+`signoff run` on both configurations in `signoff/`, with the core simulated
+as its own extracted netlist and the other blocks as schematics ("extracted"
+below), or from the behavioural model fitted at each corner on that netlist
+("model"). The corners are tt (2.4 V, 27 C), slow_hot (ss, 2.3 V, 85 C),
+slow_cold (ss, 2.3 V, -20 C) and fast_cold (ff, 2.5 V, -20 C), and each
+figure is the worst over the corners that its row names. The last line of
+both runs is `SIGNOFF PASS`. signoff's own table marks every row of the
+amplifier "on the schematic" because the blocks other than the core are
+schematics, and its netlist log shows the core as the project's extraction.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 9.78 dBm | tt | met |
-| OP1dB at 28 GHz | at least 7 dBm | 8.31 dBm | slow_cold | met |
-| OP1dB over mismatch, 8 samples | at least 7 dBm | 9.09 dBm | tt, sample 4 | met |
-| PAE at the OP1dB drive | at least 15% | 20.2% | slow_cold | met |
-| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.0 dB | slow_hot | met |
-| Rollett K, 1 to 60 GHz | above 1 | 2.08 | slow_cold | met |
-| Start-up, collector current error 2 us after the ramp | at most 5% | 0.0% | every corner | met |
-| Peak Vcb, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.08 V | fast_cold | met |
-| Peak lower Vce, 3.6:1 VSWR, 16 load phases | at most 1.5 V | 1.35 V | fast_cold | met |
-| Quiescent power | at most 30 mW | 13.8 mW | tt | met |
-| Model against transistors | at most 0.5 dB | none | | pending, model not built |
-| 64-QAM EVM (model) | at most -25 dB | none | | pending, model not built |
-| S11, 26 to 30 GHz (stretch) | at most -10 dB | -12.2 dB | slow_cold | met |
-| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 7.61% | slow_cold | missed |
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 9.09 dBm | tt | extracted | met |
+| OP1dB at 28 GHz | at least 7 dBm | 8.11 dBm | slow_cold | extracted | met |
+| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.50 dBm | tt, sample 4 | extracted | met |
+| PAE at the OP1dB drive | at least 15% | 19.3% | slow_hot | extracted | met |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 12.37 dB | slow_hot | extracted | met |
+| Rollett K, 1 to 60 GHz | above 1 | 1.73 | slow_hot | extracted | met |
+| Start-up, collector current error 2 us after the ramp | at most 5% | 0.0% | every corner | extracted | met |
+| Peak Vcb, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.04 V | fast_cold | extracted | met |
+| Peak lower Vce, 3.6:1 VSWR, 16 load phases | at most 1.5 V | 1.33 V | fast_cold | extracted | met |
+| Quiescent power | at most 30 mW | 15.5 mW | tt | extracted | met |
+| Model against transistors at the OP1dB drive | at most 0.5 dB | 0.46 dB | slow_cold | model and extracted | met |
+| 64-QAM EVM, 6 dB below the output at the OP1dB drive | at most -25 dB | -28.1 dB | fast_cold, the corner of largest AM-PM | model | met |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.85 dB | slow_hot | extracted | met |
+| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 7.19% | slow_hot | extracted | missed |
 
-The project's own rows, from the design review, in the same run:
+The project's own rows, from the design review, in the same run (extracted,
+except the transformer, which is a lumped model):
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | Clamp conduction current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold |
 | Clamp conduction current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold |
-| Base bias droop at the OP1dB drive | at most 20 mV | 7.9 mV | slow_hot |
-| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 24.3 mV | fast_cold |
+| Base bias droop at the OP1dB drive | at most 20 mV | 6.4 mV | slow_hot |
+| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 21.2 mV | fast_cold |
 | Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold |
 | Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner |
-| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.0 dB | slow_cold |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.3 dB | slow_cold |
 | iref headroom | at least 0.35 V | 0.59 V | slow_cold |
 | Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner |
 
@@ -93,32 +93,30 @@ The drawn core, in `signoff run signoff/pa_core.toml`:
 | LVS, the kit's KLayout deck (it extracts the ESD diode) | 23 devices and 6 ports match |
 | Extraction (the project's netlist, `make extract`) | 273.1 fF of wiring, accepted |
 | Area | 33,299 um2 (183.3 um by 181.7 um) |
-| OP1dB on the extracted core (core_op1db) | 8.31 dBm at slow_cold, at least 7 dBm, met |
+| OP1dB on the extracted core (core_op1db) | 8.11 dBm at slow_cold, at least 7 dBm, met |
 | Planted faults | one unit's emitter strap left off the plane, and the clamp's vcc via stack left out, both caught by LVS |
 
-The planted circuit fault of the amplifier (the upper base resistors drawn in
-rppd, in the schematic and the layout) is caught by the stability row, with K
-at -0.11 at fast_cold.
+The amplifier's two planted circuit faults are caught in the same run. With
+the upper base resistors drawn in rppd (schematic and layout), the stability
+row fails with K at -0.17 at fast_cold. With the base feed resistor typed
+ten times long in the bias generator, the model's agreement row fails with
+0.61 dB at slow_cold.
 
-The 40-period benches do not reach the steady state of the cb node and of
-self-heating. `make rugged-long` repeats the OP1dB drive for 30 ns at tt,
-slow_hot and fast_cold, and the VSWR load for 30 ns at the same corners in
-22.5-degree steps, refined to 5 degrees from 275 to 310, on the extracted
-core, and writes every figure with the status of ngspice and of the
-measurement to `runs/rugged-long.csv`.
+`make rugged-long` repeats the OP1dB drive and the VSWR case for 30 ns,
+where the cb node and self-heating have settled, and `make crossed` runs the
+short benches and the model once at four crossed corners (fast transistors
+with slow passives and the reverse, fast and hot at the low supply). Every
+row that gates holds in both records at the corners that it names. The
+settled peak Vcb is 3.14 V at fast_cold, and the crossed corners' worst EVM is -27.7 dB at fast_hot. The
+datasheet and the design notes give the tables.
 
-| Corner | Peak Vcb | Worst phase | Peak lower Vce | cb sag at that phase | OP1dB drive into 50 ohm |
-|---|---|---|---|---|---|
-| tt | 2.93 V | 280 degrees | 1.25 V | 56 mV (74 mV at 310 degrees) | 10.04 dBm, 24.0% PAE |
-| slow_hot | 2.71 V | 285 degrees | 1.20 V | 109 mV (124 mV at 305 degrees) | 9.10 dBm, 21.6% PAE |
-| fast_cold | 3.19 V | 275 degrees | 1.34 V | 24 mV (41 mV at 300 degrees) | 11.02 dBm, 26.1% PAE |
-
-The plan aims at 3.2 V for the peak Vcb, 1.3 V for the lower Vce and 50 mV
-for the cb sag. The peak Vcb meets its aim, the lower Vce misses it by
-40 mV at fast_cold, and the cb sag misses it at tt and slow_hot, where the
-peak Vcb is lowest. All three stay inside the specification's limits (3.5 V
-and 1.5 V), and the sag has no limit of its own. The design notes give the
-reason and the attempts.
+The plan aims at 3.2 V for the settled peak Vcb, 1.3 V for the settled
+lower Vce, 50 mV for the settled cb sag and 0.3 dB for the model's
+agreement. The peak Vcb meets its aim. The lower Vce misses it by 30 mV at
+fast_cold, the cb sag misses it at tt (60 mV) and slow_hot (97 mV), and the
+agreement misses it at the slow corners (0.43 and 0.46 dB). All stay inside
+the specification's limits, and `signoff/pending` lists them with their
+reasons.
 
 ## Running it
 
@@ -131,7 +129,10 @@ reason and the attempts.
 | `make layout-png` | redraws `doc/pa_core_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
 | `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase, tt, slow_hot and fast_cold, written to `runs/rugged-long.csv` (about 20 minutes on six cores) |
+| `make sweep` | the drive sweep from -25 dBm to 6 dB above the OP1dB drive and the collector load with and without C12, at the four corners, written to `runs/sweep.csv` and `runs/collector-load.csv` (about 2 minutes on four cores) |
 | `make linearity` | the model's IM3 and ACPR over output power at every corner of `runs/sweep.csv`, written to `runs/model-linearity.csv` (about 3 s a corner) |
+| `make crossed` | the short benches and the model bench once at four crossed corners, outside CI, written to `runs/crossed-corners.csv` (about a minute) |
+| `make plots` | redraws the datasheet's pictures in `doc/` from `runs/` and from the S-parameter files that `make sweep` leaves in `build/sweep/` |
 
 CI runs `.ci/run`, which installs the Python packages, prints
 `signoff/pending` and calls `make test`.
@@ -145,9 +146,8 @@ The project needs these tools:
 - KLayout, with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile),
   and Magic, for the drawn core.
 - Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and klayout.
-  All six were served by PyPI. The measurement code uses numpy only so far,
-  the extraction step uses klayout, and scipy and scikit-rf are for the
-  behavioural model.
+  All six were served by PyPI. The behavioural model uses numpy, scipy and
+  scikit-rf, the pictures matplotlib, and the extraction step klayout.
 
 ## Layout of the repository
 
@@ -155,12 +155,13 @@ The project needs these tools:
 |---|---|
 | `spice/` | one block a file; `anglefeed.spice` holds the top cell only |
 | `bench/` | ngspice testbenches, one a bench |
-| `measure/` | waveform measurements run after the power and vswr decks |
+| `measure/` | waveform measurements run after the power and vswr decks, and the reader of the drive sweep |
 | `layout/` | the KLayout script that draws the core, the extraction step and the picture |
-| `tools/` | the 30 ns steady-state record and the model's linearity record |
+| `model/` | the behavioural model, its EVM and linearity estimates, and the model bench that characterises the transistors |
+| `tools/` | the long records (30 ns runs, drive sweep, crossed corners, model linearity) and the datasheet's pictures |
 | `signoff/` | the two sign-off configurations, the locked limits (unchanged copies) and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and the layout picture |
+| `doc/` | the datasheet with its pictures, the design notes and the design review table |
 | `runs/` | recorded results of make targets too long for CI |
 
 ## Benches
@@ -184,6 +185,7 @@ open-circuit voltage.
 | kick | collector ring-down 1 ns after a 1 ps current kick |
 | startup | collector current 2 us after a 1 us supply ramp, against its value at 10 us |
 | quiescent | quiescent power, collector current and iref headroom |
+| model | a command (`python3 -m model.bench`) that writes its own decks around the same circuit: S-parameters, then transients at -6, 0 and +3 dB of the OP1dB drive; it fits the behavioural model and prints the agreement at the OP1dB drive, c1, c2, AM-AM and AM-PM and the 64-QAM EVM |
 
 The VSWR load line is 180 degrees longer than the nominal 0 to 168.75
 degrees. That presents the same load at every harmonic of 28 GHz and avoids
@@ -191,35 +193,8 @@ a zero-length line.
 
 In ngspice 45 the npn13G2's epi charge (model parameter qco) adds a false
 base current in deep saturation that grows as the time step shrinks, so the
-power and vswr benches set qco to zero on every npn13G2 after each reset.
+power and vswr benches and the model bench set qco to zero on every npn13G2
+after each reset.
 The kit's value is 1e-18 C, which carries at most about 13 uA of real
 current, and where no device saturates the figures are bit-identical with
 and without the change. The design notes show the evidence.
-
-## Model linearity
-
-`make linearity` fits the behavioural model at each corner of the drive-sweep
-record `runs/sweep.csv` (G0 from S21 at 28 GHz, the complex gains at -6 and
-+3 dB of the OP1dB drive) and writes two memoryless-model estimates to
-`runs/model-linearity.csv`, for tt, slow_hot, slow_cold and fast_cold where
-the record holds them.
-
-| Record | Stimulus | value_dbc | pout_dbm |
-|---|---|---|---|
-| im3 | two equal tones 400 MHz apart | the larger of the products at 2 f1 - f2 and 2 f2 - f1, against a tone | per tone |
-| acpr | the EVM's 64-QAM envelope (seed 1, roll-off 0.35) at 400 Msym/s | the larger adjacent channel against the main channel, channels 540 MHz wide and 600 MHz apart | average |
-
-Each sweep starts 20 dB below the model's output at the OP1dB drive and rises
-in 1 dB steps. It stops at the first output power that would put a sample
-beyond the fitted output peak or the +3 dB drive, where the polynomial has no
-support, and that power is written with the refusal as its status. The rates
-only label the frequencies, because a memoryless model gives the same IM3 at
-any tone spacing and the same ACPR against the channel bandwidth at any symbol
-rate. The 60 MHz guard between the channels keeps out the skirt of the EVM's
-transmit filter, which is cut at 12 symbols each side. The envelope alone
-gives -68.0 dBc in these channels (model, in the run of `tools/linearity.py`
-on `tests/cases/linearity/sweep.csv`, which writes it into its header).
-
-No `runs/model-linearity.csv` is recorded yet, because `runs/sweep.csv` does
-not exist. The tool has been run on the generated case in
-`tests/cases/linearity/` only.

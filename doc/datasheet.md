@@ -1,0 +1,250 @@
+# anglefeed: 26 to 30 GHz class-AB power amplifier, IHP SG13G2
+
+anglefeed is the output stage of one transmit channel of a SATCOM
+phased-array beamformer. Four npn13G2 cascode units drive a lumped 1:1
+non-inverting transformer into the antenna element. The transformer's
+inter-winding capacitance C12 and its leakage inductance form a trap at
+56 GHz, so the collector sees a 60 ohm load at 28 GHz and a nearly reactive
+load at the second harmonic that the antenna cannot disturb. It delivers
+8.1 dBm or more at the OP1dB drive with 19% PAE or more, and it holds its
+device voltages into a 3.6:1 VSWR. A behavioural AM-AM and AM-PM model, fitted
+at each corner, gives the 64-QAM EVM.
+
+Every figure below names its source:
+
+- **extracted**: transistor simulation in ngspice with the drawn core
+  (pa_core: the four cascode units, their upper base resistors and bypass,
+  the base stabilising network, the collector trim, the vcc decoupling and
+  the output clamp) as its own extracted netlist, and the other blocks as
+  schematics. The transformer and the inductors are lumped models, because
+  the kit has no inductor.
+- **model**: the behavioural model, fitted at that corner on the extracted
+  core.
+
+The electrical table comes from the CI run of `signoff run` on
+`signoff/anglefeed.toml` and `signoff/pa_core.toml`, which ended in
+`SIGNOFF PASS` for both. The other tables name the make target that made
+them.
+
+## Block diagram
+
+```
+ rfin ──[input_match]──┬── base ──[pa_core: 4 cascode units]── col ──[out_transformer]── rfout
+                       │                 │ cb                      │ vcc      │ (secondary to gnd)
+ iref ──[bias_gen]─────┘  vccb ──[cascode_bias]──┘                 vcc      [diode clamp rfout to vcc, in pa_core]
+```
+
+| Block | Content |
+|---|---|
+| input_match | L-section, shunt inductor at the pad (DC path to gnd) and series inductor, Q of 15 |
+| bias_gen | 24:1 mirror of iref by emitter count, emitter follower with a 0.3 mA standing current, 100 ohm feed to the base |
+| cascode_bias | rppd divider, 400 ohm Thevenin, ratio 0.78 |
+| pa_core | four cascode units of Nx = 6, 10 ohm upper base resistors, one 1 pF cb bypass at each unit, diodevdd_2kv clamp from rfout to vcc |
+| out_transformer | one-turn stacked TopMetal2 over TopMetal1, L = 215 pH, k = 0.80, C12 = 88 fF, Q = 12 |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, DC grounded through the shunt inductor |
+| rfout | output | RF output, 50 ohm, DC grounded through the secondary |
+| vcc | supply | core supply, 2.3 to 2.5 V |
+| vccb | supply | bias supply, same rail |
+| iref | input | 200 uA reference current from the beamformer |
+| gnd | ground | ground |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Frequency | 26 to 30 GHz |
+| Supply (vcc and vccb) | 2.3 to 2.5 V |
+| Temperature | -20 to 85 C |
+| Reference current | 200 uA, source resistance 100 kohm or more |
+| Source and load | 50 ohm, load VSWR up to 3.6:1 |
+
+The sign-off corners are tt (2.4 V, 27 C), slow_hot (ss, resistors,
+capacitors and bipolars wcs, 2.3 V, 85 C), slow_cold (the same at -20 C)
+and fast_cold (ff, bcs, 2.5 V, -20 C). The benches feed each supply through
+0.5 nH and 0.3 ohm and put 35 fF of pad capacitance on rfin and rfout. The
+OP1dB drive is the available input power that gives 7 dBm at 1 dB below the
+corner's small-signal gain at 28 GHz, and large-signal figures come from
+40-period transients measured over the last ten periods. The design has no
+trim, so every figure is untrimmed.
+
+## Electrical characteristics
+
+Worst over the corners that each row names, from the CI run.
+
+| Parameter | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Output power at the OP1dB drive, 28 GHz, typical | at least 7 dBm | 9.09 dBm | tt | extracted |
+| OP1dB at 28 GHz (output power at the OP1dB drive) | at least 7 dBm | 8.11 dBm | slow_cold | extracted |
+| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.50 dBm | tt, sample 4 | extracted |
+| PAE at the OP1dB drive, transformer loss and bias included | at least 15% | 19.3% | slow_hot | extracted |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 12.37 dB | slow_hot | extracted |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.31 dB | slow_cold | extracted |
+| Rollett K, 1 to 60 GHz | above 1 | 1.73 | slow_hot | extracted |
+| Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner | extracted |
+| Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold | extracted |
+| Start-up, collector current 2 us after a 1 us ramp | within 5% | 0.0% | every corner | extracted |
+| Peak Vcb of every device, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.04 V | fast_cold | extracted |
+| Peak Vce of every lower device, same case | at most 1.5 V | 1.33 V | fast_cold | extracted |
+| cb shift over the last ten periods, same case | at most 50 mV | 21.2 mV | fast_cold | extracted |
+| Clamp current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold | extracted |
+| Clamp current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold | extracted |
+| Base bias droop at the OP1dB drive | at most 20 mV | 6.4 mV | slow_hot | extracted |
+| Quiescent power, bias included | at most 30 mW | 15.5 mW | tt | extracted |
+| iref headroom (supply less the iref pin) | at least 0.35 V | 0.59 V | slow_cold | extracted |
+| Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner | lumped model |
+| Model against transistors, output power at the OP1dB drive | at most 0.5 dB | 0.46 dB | slow_cold | model and extracted |
+| 64-QAM EVM, RRC 0.35, 6 dB below the output at the OP1dB drive | at most -25 dB | -28.1 dB | fast_cold | model |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.85 dB | slow_hot | extracted |
+| PAE 6 dB below the OP1dB drive (stretch, missed) | at least 8% | 7.19% | slow_hot | extracted |
+
+The core alone, in `signoff run signoff/pa_core.toml`: the kit's DRC deck
+finds no violation, the kit's KLayout LVS deck matches 23 devices and
+6 ports, the extracted wiring is 273.1 fF, the output power at the OP1dB
+drive is 8.11 dBm at slow_cold, and the core measures 183.3 um by 181.7 um
+(33,299 um2).
+
+| Corner | Gain at 28 GHz | Output power | PAE | PAE 6 dB back | K | S11 (26 to 30 GHz) |
+|---|---|---|---|---|---|---|
+| tt | 13.76 dB | 9.09 dBm | 21.3% | 7.45% | 2.12 | -14.7 dB |
+| slow_hot | 12.86 dB | 8.22 dBm | 19.3% | 7.19% | 1.73 | -11.9 dB |
+| slow_cold | 14.30 dB | 8.11 dBm | 19.6% | 7.43% | 1.99 | -12.0 dB |
+| fast_cold | 14.12 dB | 10.10 dBm | 23.4% | 7.77% | 2.96 | -17.4 dB |
+
+Gain at 28 GHz is from the model bench's S-parameter run, the rest from the
+power and sparam benches, all in the CI run (extracted).
+
+## Drive sweep
+
+`make sweep` drives the amplifier from -25 dBm to 6 dB above the OP1dB drive
+in 1 dB steps at each corner and records every point in `runs/sweep.csv`
+(extracted). The stage expands before it compresses, most at fast_cold, so
+at the OP1dB drive it sits near its expansion peak. The true 1 dB
+compression point lies 4 dB or more above the specification's 7 dBm at the
+slow corners, and tt and fast_cold do not reach it within the sweep.
+
+| Corner | OP1dB drive | Expansion peak | True OP1dB | Largest Pout in the sweep | Peak PAE |
+|---|---|---|---|---|---|
+| tt | -5.76 dBm | 1.12 dB at +1 dB | not reached by +6 dB | 13.37 dBm | 29.5% at +5 dB |
+| slow_hot | -4.86 dBm | 0.22 dB at 0 dB | 12.10 dBm (0.25 dBm in) | 12.56 dBm | 28.3% at +6 dB |
+| slow_cold | -6.30 dBm | 0.18 dB at +1 dB | 12.23 dBm (-1.07 dBm in) | 12.60 dBm | 29.6% at +6 dB |
+| fast_cold | -6.12 dBm | 2.15 dB at +1 dB | not reached by +6 dB | 14.14 dBm | 30.4% at +4 dB |
+
+Drives are relative to the OP1dB drive. The largest output power falls at
+the last drive at every corner, so the saturated power is at least that
+high.
+
+## Behavioural model
+
+The model is a memoryless complex gain G(x) = G0 (1 + c1 x^2 + c2 x^4), with
+x the input amplitude relative to the OP1dB drive. G0 is S21 at 28 GHz, and
+c1 and c2 come from one 2 x 2 complex solve on the transistors' output
+phasors at -6 dB and +3 dB of the OP1dB drive. The model bench (`model` in
+`signoff/anglefeed.toml`) runs the S-parameter analysis and the three
+transients at each corner, at the power bench's step and with the same
+treatment of the npn13G2 epi charge. It then compares the model with the
+transistors at the OP1dB drive, which is not a fit point, and runs the EVM:
+64-QAM, root-raised-cosine roll-off 0.35, 16384 symbols with a fixed seed,
+average output 6 dB below the model's output at the OP1dB drive, matched
+filter, and one best-fit complex gain removed. The bench stops with an
+error if any EVM sample lies beyond the fitted output peak or the +3 dB
+drive, where the polynomial has no support.
+
+| Corner | c1 | c2 | AM-AM at the OP1dB drive, model | Agreement | AM-PM, model | AM-PM, transistors | Largest EVM sample | EVM |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.164 - j0.037 | -0.068 - j0.047 | +0.82 dB | 0.27 dB | -4.4 deg | -1.4 deg | +0.73 dB | -34.7 dB |
+| slow_hot | -0.033 - j0.024 | 0.009 - j0.023 | -0.21 dB | 0.43 dB | -2.8 deg | -0.6 deg | +0.25 dB | -43.3 dB |
+| slow_cold | -0.074 - j0.047 | 0.032 - j0.006 | -0.36 dB | 0.46 dB | -3.2 deg | -0.2 deg | +0.20 dB | -40.4 dB |
+| fast_cold | 0.425 - j0.034 | -0.182 - j0.099 | +1.94 dB | 0.16 dB | -6.1 deg | -2.6 deg | +1.10 dB | -28.1 dB |
+
+All from the model bench in the CI run (model fitted on the extracted core).
+The corner of largest AM-PM is fast_cold, which also has the worst EVM, and
+the fitted output rises over the whole support at every corner. At the slow
+corners the gain dips slightly at -6 dB, rises to the OP1dB drive and falls
+by +3 dB, which a polynomial in x^2 fixed at those two points follows only
+to within 0.43 to 0.46 dB. The model also overstates AM-PM at the OP1dB
+drive by 2 to 3.5 degrees, because AM-PM grows steeply between the OP1dB
+drive and the +3 dB fit point.
+
+### Linearity estimates
+
+`make linearity` fits the same model from `runs/sweep.csv` and writes
+two-tone IM3 and 64-QAM ACPR over output power to `runs/model-linearity.csv`.
+Both are memoryless-model estimates. They leave out memory effects such as
+bias modulation and self-heating, so the two IM3 products come out equal. The tones are 400 MHz apart. The 64-QAM signal is the EVM's
+at 400 Msym/s, in channels 540 MHz wide and 600 MHz apart, where the
+transmit filter alone gives -68 dBc.
+
+| Corner | IM3 at about 0 dBm per tone | ACPR at about 2.8 dBm average |
+|---|---|---|
+| tt | -35.1 dBc | -41.5 dBc |
+| slow_hot | -42.1 dBc | -47.5 dBc |
+| slow_cold | -38.9 dBc | -45.5 dBc |
+| fast_cold | -29.0 dBc | -35.8 dBc |
+
+## Ruggedness
+
+Into 180 ohm behind a 50 ohm line swept over 16 phases in 22.5-degree steps
+(3.6:1), at the OP1dB drive found into 50 ohm, the vswr bench reads 3.04 V
+peak Vcb and 1.33 V peak lower Vce at fast_cold (CI run, extracted). The
+40-period runs do not reach the steady state of the cb node and of
+self-heating, so `make rugged-long` repeats the case for 30 ns at tt,
+slow_hot and fast_cold, refined to 5-degree steps from 275 to 310 degrees,
+and records every figure in `runs/rugged-long.csv` (extracted).
+
+| Corner | Peak Vcb, settled | Worst phase | Peak lower Vce, settled | Largest cb sag |
+|---|---|---|---|---|
+| tt | 2.85 V | 285 degrees | 1.24 V | 60 mV |
+| slow_hot | 2.59 V | 290 degrees | 1.19 V | 97 mV |
+| fast_cold | 3.14 V | 280 degrees | 1.33 V | 35 mV |
+
+## Curves
+
+![Small-signal gain, S11 and S22, K and mu](small_signal.png)
+
+Gain, S11 and S22 from 20 to 40 GHz, and Rollett K and mu from 1 to 60 GHz,
+at the four corners. From the model bench's S-parameter runs in
+`make sweep` (extracted).
+
+![Output power, gain and PAE against input power](power_sweep.png)
+
+Output power, gain and PAE against available input power at 28 GHz, with
+each corner's OP1dB drive marked. From `runs/sweep.csv` (`make sweep`,
+extracted).
+
+![AM-AM and AM-PM, transistors and model](am_am_am_pm.png)
+
+AM-AM and AM-PM at fast_cold, the corner of largest AM-PM: the transistors'
+points from `runs/sweep.csv` against the model fitted at -6 and +3 dB
+(`make sweep`, extracted, and the model).
+
+![Collector load with and without C12](collector_load.png)
+
+Collector impedance at tt from 20 to 60 GHz, from a current injected into
+the collector with no port loading it, with C12 as designed and with C12
+removed. With C12 the load is 59.6 + j5.7 ohm at 28 GHz and 5.4 - j30.7 ohm
+(about -80 degrees) at 56 GHz. Without it the second harmonic sees
+20.3 - j14.4 ohm. From `runs/collector-load.csv` (`make sweep`, extracted).
+
+![The drawn core](pa_core_layout.png)
+
+The drawn core, 183.3 um by 181.7 um (`make layout-png`).
+
+Every picture above is redrawn by `make plots` from the records in `runs/`
+and the S-parameter files that `make sweep` leaves in `build/sweep/`.
+
+## Open items
+
+No row of the specification is open. These stay on the pending list and
+gate nothing:
+
+- PAE 6 dB below the OP1dB drive is a stretch row and is missed at every
+  corner (7.19% at slow_hot against 8%).
+- The plan's aims of 0.3 dB for the model's agreement, 1.3 V for the
+  settled lower Vce and 50 mV for the settled cb sag are missed (0.46 dB at
+  slow_cold, 1.33 V at fast_cold, 60 mV at tt and 97 mV at slow_hot). Each
+  stays inside its row.

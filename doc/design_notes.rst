@@ -53,10 +53,10 @@ Quiescent current set by a resistor
    ballast raised the current at every corner but pushed the fast corners
    with slow passives toward the 17 dB gain bound. XQdiode2 now has one
    emitter against the core's 24, so the ratio comes from emitter count,
-   and the ballast is 10 ohm. The current spreads from 4.40 to 5.94 mA over
-   the locked and crossed corners, and the EVM is -27.7 dB at fast_hot and
-   -28.1 dB at fast_cold (scratch copy, model and quiescent benches,
-   extracted core).
+   and the ballast is 10 ohm. The current spreads from 4.02 to 5.94 mA over
+   the locked and crossed corners (``make crossed``), and the EVM is
+   -27.7 dB at fast_hot and -28.1 dB at fast_cold (model bench, extracted
+   core).
 
 Input match
    The first L-section was a guess and S11 sat near 0 dB. The base impedance
@@ -367,10 +367,14 @@ A fault that trips the support rule is no catch
    the quiescent current. At tt and fast_cold the EVM run then put samples
    beyond the fitted output peak, so the bench stopped with an error, and
    signoff counted the EVM row as not measured rather than failed (CI run),
-   even though slow_hot and slow_cold read -21.1 and -21.9 dB. The fault now planted
-   types the base feed resistor ten times long. The base then droops with
-   the drive, and the agreement row fails with a figure at every corner
-   (0.61 dB at slow_cold).
+   even though slow_hot and slow_cold read -21.1 and -21.9 dB. The second
+   try typed the base feed resistor ten times long. It failed the agreement
+   row at slow_cold (0.61 dB, CI run), but only 0.15 dB beyond the
+   unfaulted figure, so the catch rested on how well the polynomial fits.
+   The fault now planted gives XQdiode1 three emitters, as many as the
+   follower. The quiescent current falls by about 30%, and the EVM row
+   fails with a figure at every corner, by 3.4 dB at fast_cold (-21.6 dB,
+   scratch copy, model bench, extracted core).
 
 Benches
 -------
@@ -572,7 +576,7 @@ wcs, ff with bcs) and give each one supply and temperature. ``make crossed``
 runs the short benches once at the corners that cross them inside the
 specification's ranges (2.3 to 2.5 V, -20 to 85 C). It uses
 tools/crossed_corners.toml, which includes signoff/anglefeed.toml whole and
-adds four corners, so the rows are the same as in sign-off. The file sits
+adds five corners, so the rows are the same as in sign-off. The file sits
 outside signoff/ to keep these runs out of CI, and the sign-off corners are
 unchanged. Every figure of every run goes to runs/crossed-corners.csv with
 its ngspice status and the verdict of the rows that name it, and signoff's
@@ -617,6 +621,12 @@ own line for each row is kept as a comment above the table.
      - wcs
      - 2.5 V
      - 85 C
+   * - slow transistors, fast passives, cold
+     - slow_cold_fast_rc
+     - ss, wcs
+     - bcs
+     - 2.3 V
+     - -20 C
 
 The benches are sparam, quiescent, startup, kick, power and the model
 bench. They drive the whole amplifier, so each run covers every block, with
@@ -630,7 +640,9 @@ The supply and temperature of each passive crossing were picked from a
 scratch sweep of the four pairs (signoff sim of the five transistor
 benches, resistive mirror, extracted core). Slow transistors lose the most
 gain at 2.3 V and 85 C. Fast transistors have the largest gain at 2.5 V and
--20 C and the lowest K at 2.5 V and 85 C, so both are run.
+-20 C and the lowest K at 2.5 V and 85 C, so both are run. With the
+emitter-count mirror the quiescent current is lowest for slow transistors
+with fast passives at 2.3 V and -20 C, so that corner was added too.
 
 Results
    The first run, with the resistive mirror, missed the EVM row at fast_hot
@@ -638,8 +650,8 @@ Results
    mirror now takes its ratio from emitter count (see the core notes), and
    the run of ``make crossed`` on that design meets every row that gates at
    every crossed corner. The quiescent collector current spreads from
-   4.40 mA (slow_hot_fast_rc) to 5.94 mA (fast_hot_slow_rc). The table
-   gives the worst figure of each row over the four crossed corners
+   4.02 mA (slow_cold_fast_rc) to 5.94 mA (fast_hot_slow_rc). The table
+   gives the worst figure of each row over the five crossed corners
    (runs/crossed-corners.csv, extracted core). The quiescent and
    function_tt rows are specified at tt alone, so their figures here only
    show the spread.
@@ -654,8 +666,8 @@ Results
         - Status
       * - op1db, function_tt
         - at least 7 dBm
-        - 9.06 dBm
-        - slow_hot_fast_rc
+        - 8.97 dBm
+        - slow_cold_fast_rc
         - met
       * - pae
         - at least 15%
@@ -694,8 +706,8 @@ Results
         - met
       * - iref_headroom
         - at least 0.35 V
-        - 0.78 V
-        - slow_hot_fast_rc
+        - 0.59 V
+        - slow_cold_fast_rc
         - met
       * - clamp_current
         - at most 1 uA
@@ -709,13 +721,13 @@ Results
         - met
       * - ring_down
         - at least 20 dB
-        - 72.0 dB
-        - fast_cold_slow_rc
+        - 64.0 dB
+        - slow_cold_fast_rc
         - met
       * - model_agreement
         - at most 0.5 dB
-        - 0.30 dB
-        - slow_hot_fast_rc
+        - 0.42 dB
+        - slow_cold_fast_rc
         - met
       * - evm
         - at most -25 dB
@@ -724,8 +736,8 @@ Results
         - met
       * - s11 (stretch)
         - at most -10 dB
-        - -13.6 dB
-        - slow_hot_fast_rc
+        - -13.0 dB
+        - slow_cold_fast_rc
         - met
       * - pae_backoff (stretch)
         - at least 8%

@@ -11,7 +11,12 @@ drive or the load phase changed. Rows C1 to C8 come from a review of the changed
 (the stiffer cb divider, the bench method and the drawn core) by a reader who
 had only the requirements and the changed plan. That reader worked by hand and
 on a one-unit stand-in of the reader's own, not on this project's netlists, so
-its figures show mechanisms rather than this design's values.
+its figures show mechanisms rather than this design's values. Rows D1 to
+D7 come from a review of the last changes (the mirror ratio set by emitter
+count, the model bench, the model fault and the records outside CI) by a
+reader who had only the requirements and a summary of those changes. That
+reader rebuilt the bias generator from the kit's models, ran it at DC over
+the corners and over 120 mismatch samples, and had no RF netlist.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +171,7 @@ its figures show mechanisms rather than this design's values.
      - Rows ``vswr_vcb`` and ``vswr_vce`` (16 phases at fast_cold) and
        ``make rugged-long`` (runs/rugged-long.csv, 30 ns at tt, slow_hot and
        fast_cold, 24 phases). The settled peak Vcb on the extracted core
-       is 3.19 V at 275 degrees at fast_cold and 2.93 V at tt.
+       is 3.14 V at 280 degrees at fast_cold and 2.85 V at tt.
    * - V3
      - Each 10 ohm upper base resistor (rsil, 2 um wide) carries about
        6.6 mA rms at the worst VSWR phase at 85 C, and the resistor model
@@ -262,7 +267,7 @@ its figures show mechanisms rather than this design's values.
      - Recorded as unmet at tt. ``make rugged-long`` runs slow_hot too.
      - runs/rugged-long.csv (``cb_shift_mv`` at tt, slow_hot and
        fast_cold). The settled sag on the extracted core is
-       41 mV at fast_cold, 74 mV at tt and 124 mV at slow_hot.
+       35 mV at fast_cold, 60 mV at tt and 97 mV at slow_hot.
    * - C8
      - A transient that aborts can still write a waveform that looks whole,
        and a qco guard that only fails when no model is found would pass a
@@ -273,3 +278,81 @@ its figures show mechanisms rather than this design's values.
        instances, and read qco back after each change.
      - bench/power.sp and bench/vswr.sp; tools/rugged_long.py records
        ngspice's status on every row.
+   * - D1
+     - The bias reference is three single instances (XQdiode1, XQdiode2 and
+       the follower), each with the kit's 10% area mismatch, against four
+       core instances. Over 120 DC mismatch samples the quiescent current
+       spreads with a sigma of 16% in its logarithm, so at fast_cold the
+       2.5% point is 3.3 mA, below the current at which the old mirror
+       failed the EVM at a crossed corner. The mismatch row runs OP1dB at
+       tt only.
+     - medium
+     - Not fixed in this phase. More reference instances at the core's
+       current density need more than the 200 uA that iref gives, so a
+       current multiplier, which is a new block. The model bench was run
+       over 8 mismatch samples at fast_cold: the EVM ranges from -31.8 to
+       -25.1 dB, inside the row, and the gain at 28 GHz from 13.1 to
+       15.5 dB. The item stays on the pending list.
+     - ``signoff sim signoff/anglefeed.toml model --corner fast_cold
+       --samples 8`` (scratch run, extracted core); pending row
+       ``bias_mismatch``; row ``op1db_mismatch`` (8.50 dBm at tt).
+   * - D2
+     - With the emitter-count mirror the quiescent current rises from cold
+       to hot and follows the rppd of XRstanding, so its lowest crossed
+       corner is ss transistors with bcs passives at 2.3 V and -20 C
+       (4.02 mA), which ``make crossed`` did not run.
+     - medium
+     - That corner (slow_cold_fast_rc) was added to ``make crossed``. Every
+       row that gates is met there, with EVM -39.6 dB and agreement
+       0.42 dB.
+     - runs/crossed-corners.csv (extracted core).
+   * - D3
+     - The model fault then planted, the base feed resistor typed ten times
+       long, failed the agreement row at slow_cold by 0.11 dB, only 0.15 dB
+       beyond the unfaulted figure, so the catch rested on the fit rather
+       than on the slip.
+     - medium
+     - The planted model fault is now XQdiode1 with three emitters where
+       two are meant. The quiescent current falls by about 30%, and the
+       EVM row fails with a figure at every corner, at -21.6 dB at
+       fast_cold against -28.1 dB unfaulted and -25.1 dB for the worst of
+       8 mismatch samples.
+     - faults check of ``signoff run signoff/anglefeed.toml``
+       (``reference_diode_emitters``).
+   * - D4
+     - XRbase (1.47 kohm) cancels only about 60% of the base-current error,
+       which would need 24 times the feed resistor (2.45 kohm). The
+       residual is -2% in quiescent current at slow_hot. The follower
+       carries 0.37 mA at tt, not 0.3 mA.
+     - low
+     - No change. A 2% residual is small against the corner spread. The
+       device comment gives the follower's 0.3 mA at slow_hot (0.31 mA),
+       its lowest corner.
+     - quiescent bench (``icq_ma`` at every corner).
+   * - D5
+     - The summary's values (215 pH, k = 0.80, 88 fF) put the transmission
+       zero at 54.5 GHz, not 56 GHz.
+     - low
+     - No change. The summary left out the 40 pH uncoupled leakage
+       sections and the collector's capacitance, and the transformer bench
+       measures the loaded trap at 56.02 GHz.
+     - transformer bench (``notch_ghz``, CI run).
+   * - D6
+     - Setting qco to zero changed a hard-driven common-emitter stage by
+       0.0085 dB, so it seems to change the transistors for no gain, and
+       the model bench's transistors would differ from the OP1dB bench's.
+     - low
+     - No change. The power bench zeroes qco the same way, so both benches
+       simulate the same transistors and read 8.11 dBm at slow_cold in the
+       CI run. The change is for deep saturation (V1), which a stage that
+       does not saturate does not show.
+     - rows ``op1db`` and ``model_agreement`` at every corner.
+   * - D7
+     - A memoryless model gives the same IM3 at any tone spacing, while the
+       circuit's slow nodes (self-heating near 30 MHz, the cb node near
+       100 MHz, the follower emitter near 1.7 GHz) put 400 MHz between
+       them, where memory effects would show.
+     - low
+     - The datasheet states both records as memoryless-model estimates and
+       names the slow nodes. No transistor two-tone run was made.
+     - doc/datasheet.md, linearity estimates.

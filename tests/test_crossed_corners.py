@@ -94,6 +94,7 @@ def test_failed_and_absent_runs_are_kept(tmp_path, monkeypatch):
         ["power", "slow_hot_fast_rc", "", "", FAILURE, "", ""],
         ["power", "fast_cold_slow_rc", "", "", "no result from signoff sim (exit 2)", "", ""],
         ["power", "fast_hot_slow_rc", "", "", "no result from signoff sim (exit 2)", "", ""],
+        ["power", "slow_cold_fast_rc", "", "", "no result from signoff sim (exit 2)", "", ""],
     ]
 
 

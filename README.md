@@ -98,14 +98,15 @@ The drawn core, in `signoff run signoff/pa_core.toml`:
 
 The amplifier's two planted circuit faults are caught in the same run. With
 the upper base resistors drawn in rppd (schematic and layout), the stability
-row fails with K at -0.17 at fast_cold. With the base feed resistor typed
-ten times long in the bias generator, the model's agreement row fails with
-0.61 dB at slow_cold.
+row fails with K at -0.17 at fast_cold. With three emitters in the bias
+generator's XQdiode1 where two are meant, the quiescent current falls by
+about 30% and the EVM row fails with -21.6 dB at fast_cold.
 
 `make rugged-long` repeats the OP1dB drive and the VSWR case for 30 ns,
 where the cb node and self-heating have settled, and `make crossed` runs the
-short benches and the model once at four crossed corners (fast transistors
-with slow passives and the reverse, fast and hot at the low supply). Every
+short benches and the model once at five crossed corners (fast transistors
+with slow passives and slow with fast, each hot and cold, and fast and hot
+at the low supply). Every
 row that gates holds in both records at the corners that it names. The
 settled peak Vcb is 3.14 V at fast_cold, and the crossed corners' worst EVM is -27.7 dB at fast_hot. The
 datasheet and the design notes give the tables.
@@ -116,7 +117,9 @@ agreement. The peak Vcb meets its aim. The lower Vce misses it by 30 mV at
 fast_cold, the cb sag misses it at tt (60 mV) and slow_hot (97 mV), and the
 agreement misses it at the slow corners (0.43 and 0.46 dB). All stay inside
 the specification's limits, and `signoff/pending` lists them with their
-reasons.
+reasons. It also lists the bias reference's mismatch: over 8 mismatch
+samples at fast_cold the EVM reaches -25.1 dB, inside the row but with
+little margin.
 
 ## Running it
 
@@ -131,7 +134,7 @@ reasons.
 | `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase, tt, slow_hot and fast_cold, written to `runs/rugged-long.csv` (about 20 minutes on six cores) |
 | `make sweep` | the drive sweep from -25 dBm to 6 dB above the OP1dB drive and the collector load with and without C12, at the four corners, written to `runs/sweep.csv` and `runs/collector-load.csv` (about 2 minutes on four cores) |
 | `make linearity` | the model's IM3 and ACPR over output power at every corner of `runs/sweep.csv`, written to `runs/model-linearity.csv` (about 3 s a corner) |
-| `make crossed` | the short benches and the model bench once at four crossed corners, outside CI, written to `runs/crossed-corners.csv` (about a minute) |
+| `make crossed` | the short benches and the model bench once at five crossed corners, outside CI, written to `runs/crossed-corners.csv` (about a minute) |
 | `make plots` | redraws the datasheet's pictures in `doc/` from `runs/` and from the S-parameter files that `make sweep` leaves in `build/sweep/` |
 
 CI runs `.ci/run`, which installs the Python packages, prints

@@ -175,7 +175,11 @@ drive and the +3 dB fit point.
 `make linearity` fits the same model from `runs/sweep.csv` and writes
 two-tone IM3 and 64-QAM ACPR over output power to `runs/model-linearity.csv`.
 Both are memoryless-model estimates. They leave out memory effects such as
-bias modulation and self-heating, so the two IM3 products come out equal. The tones are 400 MHz apart. The 64-QAM signal is the EVM's
+bias modulation and self-heating, so the two IM3 products come out equal.
+The circuit's slow nodes (self-heating near 30 MHz, the cb node near
+100 MHz and the follower emitter near 1.7 GHz, from a hand estimate) put the
+400 MHz spacing where such effects could show, and no transistor two-tone
+run was made. The tones are 400 MHz apart. The 64-QAM signal is the EVM's
 at 400 Msym/s, in channels 540 MHz wide and 600 MHz apart, where the
 transmit filter alone gives -68 dBc.
 
@@ -248,3 +252,10 @@ gate nothing:
   settled lower Vce and 50 mV for the settled cb sag are missed (0.46 dB at
   slow_cold, 1.33 V at fast_cold, 60 mV at tt and 97 mV at slow_hot). Each
   stays inside its row.
+- The bias reference is three single transistors, so mismatch spreads the
+  quiescent current and with it the gain and the EVM. Over 8 mismatch
+  samples at fast_cold the model bench reads an EVM from -31.8 to -25.1 dB
+  and a gain at 28 GHz from 13.1 to 15.5 dB (signoff sim, extracted). The
+  specification's mismatch row (OP1dB at tt) is met at 8.50 dBm. More
+  reference transistors at the core's current density need a larger
+  reference current than the 200 uA of iref.

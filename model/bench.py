@@ -5,14 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+from measure.power import dbm
 from model import characterise, evm
 from model.amplifier import FIT_HIGH_DB, FIT_LOW_DB, ModelError, amplitude, fit
 
 DRIVES_DB = [FIT_LOW_DB, 0.0, FIT_HIGH_DB]
-
-
-def dbm(volts_peak, z0=characterise.Z0):
-    return 10 * math.log10(volts_peak**2 / (2 * z0) / 1e-3)
 
 
 def characterise_corner(header, netlist, root, folder):
@@ -32,7 +29,7 @@ def characterise_corner(header, netlist, root, folder):
 def figures(g0, vpk, points):
     amplifier = fit(g0, points[FIT_LOW_DB]["gain"], points[FIT_HIGH_DB]["gain"])
     transistors = points[0.0]
-    model_dbm = dbm(abs(amplifier.gain(1.0)) * vpk / 2)
+    model_dbm = dbm(abs(amplifier.gain(1.0) * vpk / 2) ** 2 / (2 * characterise.Z0))
     evm_db, largest = evm.evm(amplifier)
     peak = amplifier.output_peak()
 

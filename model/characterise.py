@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from measure.waveform import MeasureError, fundamental, read_drive, read_run, window_mean
+from measure.power import efficiency_figures
+from measure.waveform import MeasureError, fundamental, read_drive, read_run
 from model.amplifier import ModelError
 
 F0 = 28e9
@@ -79,18 +80,29 @@ def label(drive_db):
     return ("m" if drive_db < 0 else "p") + text if drive_db else "0"
 
 
+def op1db_drive_dbm(gain_db):
+    """Available input power that gives 7 dBm out at 1 dB below the small-signal gain."""
+    return TARGET_DBM - (gain_db - 1)
+
+
 def op1db_vpk(gain_db):
-    """Source amplitude of the OP1dB drive, 7 dBm out at 1 dB below the small-signal gain."""
-    pin_dbm = TARGET_DBM - (gain_db - 1)
-    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (pin_dbm / 10))
+    """Source amplitude of the OP1dB drive."""
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (op1db_drive_dbm(gain_db) / 10))
+
+
+def includes(header, netlist, root):
+    """Models and corner, the cells, and the top subcircuit."""
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {Path(root) / 'spice' / 'anglefeed.spice'}",
+    ]
 
 
 def _deck(title, header, netlist, root, control):
     return "\n".join([
         title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {Path(root) / 'spice' / 'anglefeed.spice'}",
+        *includes(header, netlist, root),
         "",
         CIRCUIT,
         ".csparam Rbase=50",
@@ -210,24 +222,18 @@ def gain_phasor(waveform, drive, vpk):
 
 
 def large_signal(waveform, drive, vpk):
-    """Output power, gain and phase, PAE and supply current of one run."""
-    time = waveform["time"]
-    f0 = drive["f0_hz"]
-    window = drive["window"]
-
+    """Output power, gain and phase, PAE and supply current of one run, as the power bench reads them."""
+    try:
+        figures = efficiency_figures(waveform, drive, vpk)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
     gain = gain_phasor(waveform, drive, vpk)
-    pin = vpk**2 / (8 * drive["z0_ohm"])
-    pout = abs(gain * vpk / 2) ** 2 / (2 * drive["z0_ohm"])
-    current = sum(window_mean(time, waveform[name], f0, window) for name in ("ivcc", "ivccb", "iref"))
-    pdc = drive["vdd_v"] * current
-    if pdc <= 0:
-        raise ModelError(f"DC power of {pdc * 1e3:g} mW is not positive")
     return {
-        "pin_dbm": 10 * math.log10(pin / 1e-3),
-        "pout_dbm": 10 * math.log10(pout / 1e-3),
+        "pin_dbm": figures["pin_dbm"],
+        "pout_dbm": figures["pout_dbm"],
         "gain_db": 20 * math.log10(abs(gain)),
-        "phase_deg": math.degrees(np.angle(gain)),
-        "pae_pct": 100 * (pout - pin) / pdc,
-        "supply_ma": current * 1e3,
+        "phase_deg": figures["gain_phase_deg"],
+        "pae_pct": figures["pae_pct"],
+        "supply_ma": figures["pdc_mw"] / drive["vdd_v"],
         "gain": gain,
     }

@@ -146,7 +146,7 @@ def corner_rows(corner, s21, s21_status, points):
         return rows
     gain_db = 20 * math.log10(abs(s21))
     for name, value in (("s21_db", gain_db), ("s21_deg", math.degrees(np.angle(s21))),
-                        ("op1db_drive_dbm", characterise.TARGET_DBM - (gain_db - 1))):
+                        ("op1db_drive_dbm", characterise.op1db_drive_dbm(gain_db))):
         rows.append([corner, "", name, f"{value:.6g}", sparam_ngspice, sparam_measured])
 
     failed_runs = sum(point.ngspice != "ok" for point in points)
@@ -179,9 +179,7 @@ def run_collector(folder, header, cells):
     folder.mkdir(parents=True)
     deck = "\n".join([
         "anglefeed collector load with and without the transformer's C12",
-        f".include {header}",
-        f".include {cells}",
-        f".include {Path.cwd() / 'spice' / 'anglefeed.spice'}",
+        *characterise.includes(header, cells, Path.cwd()),
         "",
         characterise.CIRCUIT,
         COLLECTOR.format(points=FREQUENCIES, start=START_HZ, stop=STOP_HZ, removed=C12_REMOVED),
@@ -232,7 +230,7 @@ def main():
                 continue
             gain_db = 20 * math.log10(abs(s21))
             vpk = characterise.op1db_vpk(gain_db)
-            for drive_db in drive_grid(characterise.TARGET_DBM - (gain_db - 1)):
+            for drive_db in drive_grid(characterise.op1db_drive_dbm(gain_db)):
                 point = folder / f"drive_{characterise.label(round(drive_db, 4))}"
                 jobs.append((corner, drive_db,
                              pool.submit(run_point, point, header, cells, vpk, drive_db)))

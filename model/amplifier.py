@@ -61,6 +61,21 @@ class Amplifier:
         return math.sqrt(min(peaks)) if peaks else math.inf
 
 
+def support_limit(amplifier):
+    """Largest supported x and a phrase naming what sets it: the fitted output peak or the +3 dB drive."""
+    peak = amplifier.output_peak()
+    if peak < amplitude(FIT_HIGH_DB):
+        return peak, f"the fitted output peak at x = {peak:.3f}"
+    return amplitude(FIT_HIGH_DB), "the +3 dB drive"
+
+
+def check_support(amplifier, largest, record, error=ModelError):
+    """Refuse a drive whose largest sample lies where the fitted polynomial has no support."""
+    limit, reason = support_limit(amplifier)
+    if largest > limit:
+        raise error(f"an {record} sample at x = {largest:.3f} lies beyond {reason}")
+
+
 def fit(g0, low, high, low_db=FIT_LOW_DB, high_db=FIT_HIGH_DB):
     """c1 and c2 from the complex gains measured at two drives.
 

@@ -6,6 +6,7 @@ import numpy as np
 from scipy import optimize, signal
 
 from model.amplifier import FIT_HIGH_DB, ModelError, amplitude
+from model.amplifier import check_support as amplifier_check_support
 
 ROLLOFF = 0.35
 OVERSAMPLING = 8
@@ -85,11 +86,7 @@ def drive_for_backoff(amplifier, envelope, backoff_db=BACKOFF_DB):
 
 def check_support(amplifier, largest):
     """The fitted polynomial holds only up to its output peak and the +3 dB drive."""
-    peak = amplifier.output_peak()
-    if largest > peak:
-        raise ModelError(f"an EVM sample at x = {largest:.3f} lies beyond the fitted output peak at {peak:.3f}")
-    if largest > amplitude(FIT_HIGH_DB):
-        raise ModelError(f"an EVM sample at x = {largest:.3f} lies beyond the +3 dB drive")
+    amplifier_check_support(amplifier, largest, "EVM")
 
 
 def evm(amplifier, symbols=SYMBOLS, seed=SEED, backoff_db=BACKOFF_DB):

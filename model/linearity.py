@@ -14,7 +14,8 @@ import numpy as np
 from scipy import optimize, signal
 
 from model import evm
-from model.amplifier import FIT_HIGH_DB, ModelError, amplitude
+from model.amplifier import ModelError, support_limit
+from model.amplifier import check_support as amplifier_check_support
 
 # Two tones
 TONE_SPACING_HZ = 400e6
@@ -51,20 +52,7 @@ def check_amplifier(amplifier):
 
 
 def check_support(amplifier, largest, record):
-    """Refuse a drive whose largest sample lies where the fitted polynomial has no support."""
-    peak = amplifier.output_peak()
-    if largest > peak:
-        raise Refusal(f"an {record} sample at x = {largest:.3f} lies beyond the fitted output peak at {peak:.3f}")
-    if largest > amplitude(FIT_HIGH_DB):
-        raise Refusal(f"an {record} sample at x = {largest:.3f} lies beyond the +3 dB drive")
-
-
-def support_limit(amplifier):
-    """Largest supported sample and a phrase naming what sets it."""
-    peak = amplifier.output_peak()
-    if peak < amplitude(FIT_HIGH_DB):
-        return peak, f"the fitted output peak at x = {peak:.3f}"
-    return amplitude(FIT_HIGH_DB), "the +3 dB drive"
+    amplifier_check_support(amplifier, largest, record, Refusal)
 
 
 def output_db(amplifier):

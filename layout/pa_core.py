@@ -4,7 +4,8 @@ import os
 import pya
 
 # devices (PCell, w, l), as in spice/pa_core.spice
-NPN_NX = 6
+LOWER_NX = 2            # each of XQlower1..3
+UPPER_NX = 6
 DEVICES = {
     "XRcb": ("rsil", "8u", "10.1u"),    # each of XRcb1..4
     "XRst": ("rsil", "2u", "16u"),
@@ -17,7 +18,8 @@ DEVICES = {
 }
 
 # floorplan
-PITCH = 25.0            # about 14 um of ground plane between devices, for heat
+PITCH = 30.0            # about 10 um between the emitters of neighbouring units, for heat
+LOWER_PITCH = 9.05      # a 3.25 um plane finger between the three lower devices
 PLANE_TOP = 2.9
 PLANE_BOTTOM = -1.2
 MARGIN_BOTTOM = -12.0   # outer plane edges reach down for the MIM returns
@@ -98,18 +100,41 @@ def size(name):
 
 
 # npn13G2 strips, collector and base on Metal1, emitter on Metal2
-emitter_right = 1.85 * (NPN_NX - 1) + 0.925
-strip_right = emitter_right + 0.05
-center = (emitter_right - 0.925) / 2
-pwell_right = emitter_right + 2.425     # pSD edge of the PCell
+def emitter_right(nx):
+    return 1.85 * (nx - 1) + 0.925
+
+
+def center(nx):
+    return (emitter_right(nx) - 0.925) / 2
+
+
+def pwell_right(nx):
+    return emitter_right(nx) + 2.425    # pSD edge of the PCell
+
+
+# Each unit has three lower devices in a row and the upper device centred over
+# the middle one. Offsets are from the unit's first lower device.
+lowers = [i * LOWER_PITCH for i in range(3)]
+lower_right = emitter_right(LOWER_NX)
+row_strip = lowers[-1] + lower_right + 0.05
+row_pwell = lowers[-1] + pwell_right(LOWER_NX)
+unit_center = lowers[1] + center(LOWER_NX)
+upper_x = unit_center - center(UPPER_NX)
+upper_right = upper_x + emitter_right(UPPER_NX)
+upper_strip = upper_right + 0.05
+upper_pwell = upper_x + pwell_right(UPPER_NX)
 units = [i * PITCH for i in range(4)]
+
+# The substrate tap between units keeps pSD.b (0.31 um) to both rows.
+tap_w = min(3.0, int((PITCH - row_pwell - 3.35 - 2 * 0.34) * 10) / 10)
+assert tap_w >= 1.0, "no room for the substrate tap between units: raise PITCH"
 
 # The upper base resistor stands in the gap beside its upper device, centred
 # between the pSD edges of the two units (EXTB.c wants 0.31 um), and the upper
 # device is raised until the resistor fits between the cb bus and its base strip.
 rcb_w, rcb_l = size("XRcb")
-rcb_x = (pwell_right + PITCH - 3.35 - rcb_w) / 2
-assert rcb_x - 0.2 - pwell_right >= 0.31, "XRcb is too wide for the gap between units: raise PITCH"
+rcb_x = (upper_pwell + PITCH + upper_x - 3.35 - rcb_w) / 2
+assert rcb_x - 0.2 - upper_pwell >= 0.31, "XRcb is too wide for the gap between units: raise PITCH"
 cb_bottom = PLANE_TOP + 0.6
 cb_top = cb_bottom + 1.5
 rcb_y = cb_top + 0.07                   # bottom head on the cb bus
@@ -130,25 +155,29 @@ ccb_y = island_bottom - WIDE_SPACE - 0.6 - ccb_l
 # 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via up to Via4 and 1.4 mA a TopVia1.
 # Inner nets carry the schematic's names so that benches can probe the extracted core.
 for unit, x in enumerate(units, 1):
-    place("npn13G2", {"Nx": NPN_NX}, x, 0)
-    place("npn13G2", {"Nx": NPN_NX}, x, UPPER)
+    for lower in lowers:
+        place("npn13G2", {"Nx": LOWER_NX}, x + lower, 0)
+    place("npn13G2", {"Nx": UPPER_NX}, x + upper_x, UPPER)
 
-    # lower collector to upper emitter
-    # The strap is slotted down its middle because at full width it counts as
-    # wide metal (M2.f), which would need 0.6 um to the lower emitter strip.
-    via_array("Via1", x - 0.8, 1.02, x + emitter_right - 0.1, 1.46)
-    rect("Metal2", x - 0.925, 1.02, x + emitter_right, 2.0)
-    rect("Metal2", x - 0.925, 1.02, x + center - 0.3, UPPER + 0.77)
-    rect("Metal2", x + center + 0.3, 1.02, x + emitter_right, UPPER + 0.77)
-    rect("Metal2", x - 0.925, UPPER - 1.5, x + emitter_right, UPPER + 0.77)
-    label("Metal2", "xunit%d.mid" % unit, x + center - 2.0, 4.0)
+    # lower collectors to the upper emitter
+    # A Metal2 bar joins the three collectors, and the riser to the upper emitter
+    # stands on the bar over the middle device. The riser is slotted down its
+    # middle because at full width it counts as wide metal (M2.f), which would
+    # need 0.6 um to the lower emitter strap.
+    for lower in lowers:
+        via_array("Via1", x + lower - 0.8, 1.02, x + lower + lower_right - 0.1, 1.46)
+    rect("Metal2", x - 0.925, 1.02, x + lowers[-1] + lower_right, 2.0)
+    rect("Metal2", x + upper_x - 0.925, 1.02, x + unit_center - 0.3, UPPER + 0.77)
+    rect("Metal2", x + unit_center + 0.3, 1.02, x + upper_right, UPPER + 0.77)
+    rect("Metal2", x + upper_x - 0.925, UPPER - 1.5, x + upper_right, UPPER + 0.77)
+    label("Metal2", "xunit%d.mid" % unit, x + unit_center - 2.0, 4.0)
 
     # upper base through its own resistor to the cb bus
     device("XRcb", x + rcb_x, rcb_y)
-    rect("Metal1", x + strip_right - 0.3, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER - 1.0)
-    rect("Metal1", x + strip_right + 0.2, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER + 0.3)
+    rect("Metal1", x + upper_strip - 0.3, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER - 1.0)
+    rect("Metal1", x + upper_strip + 0.2, UPPER - 1.26, x + rcb_x + rcb_w - 0.02, UPPER + 0.3)
     stack(x + rcb_x + 0.02, cb_bottom, x + rcb_x + rcb_w - 0.02, cb_top, high="Metal3")
-    label("Metal1", "cb%d" % unit, x + strip_right + 1.0, UPPER)
+    label("Metal1", "cb%d" % unit, x + upper_strip + 1.0, UPPER)
 
     # cb bypass right under the resistor's cb head
     # Series inductance between the bypass and the upper base lowers Rollett K,
@@ -158,32 +187,47 @@ for unit, x in enumerate(units, 1):
     via_array("Via4", x + ccb_x + 0.6, cb_bottom, x + ccb_x + ccb_w - 0.6, cb_top)
     stack(x + ccb_x + 0.6, island_bottom, x + ccb_x + ccb_w - 0.6, cb_top, low="Metal5")
     rect("TopMetal1", x + ccb_x + 0.6, ccb_y + ccb_l - 1.0, x + ccb_x + ccb_w - 0.6, island_bottom)
-    stack(x + strip_right + 1.3, PLANE_BOTTOM + 0.2, x + PITCH - 2.3, ccb_y + ccb_l + 0.3, low="Metal2", high="Metal5")
+    stack(x + row_strip + 1.3, PLANE_BOTTOM + 0.2, x + PITCH - 2.3, ccb_y + ccb_l + 0.3, low="Metal2", high="Metal5")
 
     # upper collector, widened on Metal1 and stacked up at the centre
-    rect("Metal1", x - 0.925, UPPER + 1.02, x + emitter_right, UPPER + 2.8)
-    stack(x + center - 2.0, UPPER + 1.6, x + center + 2.0, UPPER + 3.4)
+    rect("Metal1", x + upper_x - 0.925, UPPER + 1.02, x + upper_right, UPPER + 2.8)
+    stack(x + unit_center - 2.0, UPPER + 1.6, x + unit_center + 2.0, UPPER + 3.4)
 
-    # lower base down to Metal3
-    rect("Metal1", x + center - 1.5, -2.6, x + center + 1.5, -1.02)
-    stack(x + center - 1.5, -2.6, x + center + 1.5, -1.6, high="Metal3")
+    # lower bases down to Metal3
+    for lower in lowers:
+        base_x = x + lower + center(LOWER_NX)
+        rect("Metal1", base_x - 1.5, -2.6, base_x + 1.5, -1.02)
+        stack(base_x - 1.5, -2.6, base_x + 1.5, -1.6, high="Metal3")
+
+
+def plane(left, right, bottom, top, metal2_top):
+    # Via1 stitches only where both plates are gnd, because the mid bar
+    # crosses the inner fingers on Metal2.
+    rect("Metal1", left, bottom, right, top)
+    rect("Metal2", left, bottom, right, metal2_top)
+    for i in range(int((right - left - 1.0) / 1.0)):
+        for j in range(int((metal2_top - bottom - 0.9) / 1.0) + 1):
+            vx, vy = left + 0.6 + i * 1.0, bottom + 0.6 + j * 1.0
+            rect("Via1", vx, vy, vx + 0.19, vy + 0.19)
+
 
 # ground plane between and beside the units, Metal1 and Metal2 stitched by Via1
 for x in [units[0] - PITCH] + units:
-    left, right = x + strip_right + 1.0, x + PITCH - 0.975 - 1.0
+    left, right = x + row_strip + 1.0, x + PITCH - 0.975 - 1.0
     bottom = PLANE_BOTTOM if units[0] < x < units[3] else MARGIN_BOTTOM
-    rect("Metal1", left, bottom, right, PLANE_TOP)
-    rect("Metal2", left, bottom, right, PLANE_TOP)
-    for i in range(int((right - left - 1.0) / 1.0)):
-        for j in range(int((PLANE_TOP - bottom - 1.0) / 1.0)):
-            vx, vy = left + 0.6 + i * 1.0, bottom + 0.6 + j * 1.0
-            rect("Via1", vx, vy, vx + 0.19, vy + 0.19)
-    place("ptap1", {"w": "3u", "l": "%.2fu" % min(tap, 3.0)}, x + 15.0, PLANE_BOTTOM + 0.3)
-label("Metal2", "gnd", units[0] - 8.0, 0.0)
+    plane(left, right, bottom, PLANE_TOP, PLANE_TOP)
+    place("ptap1", {"w": "%.1fu" % tap_w, "l": "%.2fu" % min(tap, 3.0)}, (left + right) / 2 - tap_w / 2, PLANE_BOTTOM + 0.3)
+label("Metal2", "gnd", units[0] - PITCH + row_strip + 2.0, 0.0)
 
-# emitter straps into the plane on both sides of each unit
+# plane fingers between the lower devices of a unit, under the mid bar
 for x in units:
-    rect("Metal2", x - 2.5, -0.785, x + emitter_right + 1.6, 0.77)
+    for lower in lowers[1:]:
+        left, right = x + lower - LOWER_PITCH + lower_right + 0.05 + 1.0, x + lower - 0.975 - 1.0
+        plane(left, right, PLANE_BOTTOM, PLANE_TOP, 0.77)
+
+# emitter straps into the plane on both sides of each unit and across its inner fingers
+for x in units:
+    rect("Metal2", x - 2.5, -0.785, x + lowers[-1] + lower_right + 1.6, 0.77)
 
 # cb bus over every unit, so each mid node sees the same load
 stack(-1.5, cb_bottom, units[3] + ccb_x + ccb_w - 0.6, cb_top, low="Metal3", high="Metal4")
@@ -191,9 +235,9 @@ label("Metal3", "cb", -1.0, (cb_top + cb_bottom) / 2)
 
 # base comb on Metal3 below the ground plane, fed at the centre
 half = BUS / 2
-centers = [x + center for x in units]
+centers = [x + unit_center for x in units]
 middle = (centers[0] + centers[3]) / 2
-rect("Metal3", centers[0] - 1.5, -2.6, centers[3] + 1.5, -2.6 + BUS)
+rect("Metal3", units[0] + center(LOWER_NX) - 1.5, -2.6, units[3] + lowers[-1] + center(LOWER_NX) + 1.5, -2.6 + BUS)
 rect("Metal3", middle - half, -7.0, middle + half, -2.6)
 stack(middle - 1.0, -7.0, middle + 1.0, -5.5, high="Metal3")
 label("Metal3", "base", middle, -6.0)
@@ -229,13 +273,13 @@ device("XCst", cst_x, cst_y)
 rect("TopMetal1", cst_x + cst_w - 2.0, bst_bottom, rst_x + rst_w + 0.5, bst_top)
 
 # Cst return up the left edge into the ground plane
-left_plane = units[0] - PITCH + strip_right + 1.0
+left_plane = units[0] - PITCH + row_strip + 1.0
 stack(left_plane + 0.3, MARGIN_BOTTOM + 0.2, units[0] - 2.5, PLANE_TOP - 0.2, low="Metal2", high="Metal5")
 rect("Metal5", cst_x - 0.6, cst_y + cst_l, units[0] - 3.0, MARGIN_BOTTOM + 0.2)
 
 # right plane edge up to the last cb bypass plate
-right_plane = units[3] + strip_right + 1.0
-stack(right_plane + 5.0, MARGIN_BOTTOM + 0.2, units[3] + PITCH - 2.5, PLANE_BOTTOM - 0.5, low="Metal2", high="Metal5")
+right_plane = units[3] + row_strip + 1.0
+stack(right_plane + 0.3, MARGIN_BOTTOM + 0.2, units[3] + PITCH - 2.5, PLANE_BOTTOM - 0.5, low="Metal2", high="Metal5")
 
 # vcc decoupling beside the last cb bypass, bottom plates abutting
 cdec_w, cdec_l = size("XCdec")

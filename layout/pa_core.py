@@ -12,7 +12,7 @@ DEVICES = {
     "XRdmp": ("rsil", "4u", "4u"),
     "XCcb": ("cmim", "20u", "34u"),     # each of XCcb1..4
     "XCst": ("cmim", "36u", "36u"),
-    "XCcol": ("cmim", "2.8u", "2.8u"),
+    "XCcol": ("cmim", "2.6u", "2.6u"),
     "XCdec": ("cmim", "50u", "50u"),
     "XCdmp": ("cmim", "70u", "70u"),
 }

@@ -32,9 +32,9 @@ XCst bst gnd cap_cmim w=36e-6 l=36e-6 $ 1.9 pF, 3 ohm at 28 GHz
 
 * collector trim
 * The transformer is sized for about 100 fF at the collector and the four
-* units bring only 60 fF. The drawn collector comb adds 25 fF, so this MIM
+* units bring only 60 fF. The drawn collector comb adds 26 fF, so this MIM
 * makes up the rest. Resize it with any change to the collector wiring.
-XCcol col gnd cap_cmim w=2.8e-6 l=2.8e-6 $ 12 fF
+XCcol col gnd cap_cmim w=2.6e-6 l=2.6e-6 $ 11 fF
 
 * vcc decoupling
 XCdec vcc gnd cap_cmim w=50e-6 l=50e-6 $ 3.8 pF RF return

@@ -196,17 +196,15 @@ for unit, x in enumerate(units, 1):
     # lower bases down to Metal3
     for lower in lowers:
         base_x = x + lower + center(LOWER_NX)
-        rect("Metal1", base_x - 1.5, -2.6, base_x + 1.5, -1.02)
-        stack(base_x - 1.5, -2.6, base_x + 1.5, -1.6, high="Metal3")
+        rect("Metal1", base_x - 1.0, -2.6, base_x + 1.0, -1.02)
+        stack(base_x - 1.0, -2.6, base_x + 1.0, -1.6, high="Metal3")
 
 
-def plane(left, right, bottom, top, metal2_top):
-    # Via1 stitches only where both plates are gnd, because the mid bar
-    # crosses the inner fingers on Metal2.
+def plane(left, right, bottom, top):
     rect("Metal1", left, bottom, right, top)
-    rect("Metal2", left, bottom, right, metal2_top)
+    rect("Metal2", left, bottom, right, top)
     for i in range(int((right - left - 1.0) / 1.0)):
-        for j in range(int((metal2_top - bottom - 0.9) / 1.0) + 1):
+        for j in range(int((top - bottom - 0.9) / 1.0) + 1):
             vx, vy = left + 0.6 + i * 1.0, bottom + 0.6 + j * 1.0
             rect("Via1", vx, vy, vx + 0.19, vy + 0.19)
 
@@ -215,15 +213,15 @@ def plane(left, right, bottom, top, metal2_top):
 for x in [units[0] - PITCH] + units:
     left, right = x + row_strip + 1.0, x + PITCH - 0.975 - 1.0
     bottom = PLANE_BOTTOM if units[0] < x < units[3] else MARGIN_BOTTOM
-    plane(left, right, bottom, PLANE_TOP, PLANE_TOP)
+    plane(left, right, bottom, PLANE_TOP)
     place("ptap1", {"w": "%.1fu" % tap_w, "l": "%.2fu" % min(tap, 3.0)}, (left + right) / 2 - tap_w / 2, PLANE_BOTTOM + 0.3)
 label("Metal2", "gnd", units[0] - PITCH + row_strip + 2.0, 0.0)
 
-# plane fingers between the lower devices of a unit, under the mid bar
+# plane fingers between the lower devices of a unit, kept below the mid bar
 for x in units:
     for lower in lowers[1:]:
         left, right = x + lower - LOWER_PITCH + lower_right + 0.05 + 1.0, x + lower - 0.975 - 1.0
-        plane(left, right, PLANE_BOTTOM, PLANE_TOP, 0.77)
+        plane(left, right, PLANE_BOTTOM, 0.77)
 
 # emitter straps into the plane on both sides of each unit and across its inner fingers
 for x in units:
@@ -237,7 +235,7 @@ label("Metal3", "cb", -1.0, (cb_top + cb_bottom) / 2)
 half = BUS / 2
 centers = [x + unit_center for x in units]
 middle = (centers[0] + centers[3]) / 2
-rect("Metal3", units[0] + center(LOWER_NX) - 1.5, -2.6, units[3] + lowers[-1] + center(LOWER_NX) + 1.5, -2.6 + BUS)
+rect("Metal3", units[0] + center(LOWER_NX) - 1.0, -2.6, units[3] + lowers[-1] + center(LOWER_NX) + 1.0, -2.6 + BUS)
 rect("Metal3", middle - half, -7.0, middle + half, -2.6)
 stack(middle - 1.0, -7.0, middle + 1.0, -5.5, high="Metal3")
 label("Metal3", "base", middle, -6.0)

@@ -99,6 +99,16 @@ def size(name):
     return um(DEVICES[name][1]), um(DEVICES[name][2])
 
 
+# Metal1 and Metal2 stitched by Via1
+def plane(left, right, bottom, top):
+    rect("Metal1", left, bottom, right, top)
+    rect("Metal2", left, bottom, right, top)
+    for i in range(int((right - left - 1.0) / 1.0)):
+        for j in range(int((top - bottom - 0.9) / 1.0) + 1):
+            vx, vy = left + 0.6 + i * 1.0, bottom + 0.6 + j * 1.0
+            rect("Via1", vx, vy, vx + 0.19, vy + 0.19)
+
+
 # npn13G2 strips, collector and base on Metal1, emitter on Metal2
 def emitter_right(nx):
     return 1.85 * (nx - 1) + 0.925
@@ -199,17 +209,7 @@ for unit, x in enumerate(units, 1):
         rect("Metal1", base_x - 1.0, -2.6, base_x + 1.0, -1.02)
         stack(base_x - 1.0, -2.6, base_x + 1.0, -1.6, high="Metal3")
 
-
-def plane(left, right, bottom, top):
-    rect("Metal1", left, bottom, right, top)
-    rect("Metal2", left, bottom, right, top)
-    for i in range(int((right - left - 1.0) / 1.0)):
-        for j in range(int((top - bottom - 0.9) / 1.0) + 1):
-            vx, vy = left + 0.6 + i * 1.0, bottom + 0.6 + j * 1.0
-            rect("Via1", vx, vy, vx + 0.19, vy + 0.19)
-
-
-# ground plane between and beside the units, Metal1 and Metal2 stitched by Via1
+# ground plane between and beside the units
 for x in [units[0] - PITCH] + units:
     left, right = x + row_strip + 1.0, x + PITCH - 0.975 - 1.0
     bottom = PLANE_BOTTOM if units[0] < x < units[3] else MARGIN_BOTTOM

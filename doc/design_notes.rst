@@ -568,6 +568,123 @@ Local bypass over the base comb
    Via3 array over the bus's own (V3.a, V3.b), and the last landing's Via4
    ran past the end of the Metal4 bus (V4.c1).
 
+Lower device split in three
+   The kit gives every npn13G2 instance one area factor with a 10% sigma,
+   whatever its Nx, so the quiescent current that is mirrored into the lower
+   devices spreads with one over the square root of their number. Each
+   unit's lower device is now three Nx = 2 instances (XQlower1 to
+   XQlower3), twelve in all with the same 24 emitters, so the emitter ratio
+   of the bias mirror is unchanged. The upper device is still one Nx = 6
+   instance.
+
+   The three lower PCells stand in a row at a 9.05 um pitch with a 3.25 um
+   plane finger between neighbours, and the upper device is centred over
+   the middle one. A Metal2 bar joins the three collectors and carries the
+   slotted riser to the upper emitter, the emitter strap runs across the row
+   into every finger, and each lower base has its own 2 um drop to the
+   Metal3 comb. The row is wider than the upper device with its resistor,
+   so the unit pitch went from 25 um to 30 um. The first DRC run failed
+   pSD.b at the substrate taps between units, which are now 2.6 um wide to
+   keep 0.31 um to both rows. In ``signoff run signoff/pa_core.toml`` LVS
+   matches 31 devices and 6 ports, and the core went from 183.3 um by
+   181.7 um (33,299 um2) to 206.1 um by 181.7 um (37,451 um2).
+
+   Magic's wiring (``make extract``) went from 273.1 fF to 299.8 fF. The
+   nets that matter:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Before (fF)
+        - After (fF)
+      * - base
+        - 22.8
+        - 27.5
+      * - each mid node
+        - 13.9 to 14.3
+        - 16.8 to 17.2
+      * - col
+        - 24.1
+        - 25.6
+      * - cb
+        - 62.5
+        - 69.4
+
+   The collector trim MIM went from 2.8 um to 2.6 um square (12 fF to
+   11 fF), which holds the collector total. The collector then sits at
+   59.8 + j5.5 ohm at tt against 59.6 + j5.7 ohm before. The figures below
+   come from ``signoff sim signoff/anglefeed.toml sparam power --corner C``
+   on the extracted core, before and after the split, with the present
+   bias generator:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gain (dB)
+        - K
+        - mu
+        - S11 (dB)
+        - Output power (dBm)
+        - PAE (%)
+      * - tt
+        - 13.35 to 13.29
+        - 2.12 to 2.07
+        - 1.026 to 1.026
+        - -14.73 to -14.01
+        - 9.09 to 9.11
+        - 21.3 to 21.3
+      * - slow_hot
+        - 12.37 to 12.24
+        - 1.73 to 1.69
+        - 1.026 to 1.026
+        - -11.85 to -11.37
+        - 8.22 to 8.25
+        - 19.3 to 19.3
+      * - slow_cold
+        - 13.92 to 13.81
+        - 1.99 to 1.93
+        - 1.026 to 1.026
+        - -12.05 to -11.53
+        - 8.11 to 8.12
+        - 19.6 to 19.7
+      * - fast_cold
+        - 13.57 to 13.50
+        - 2.96 to 2.90
+        - 1.026 to 1.026
+        - -17.45 to -16.60
+        - 10.10 to 10.12
+        - 23.4 to 23.5
+
+   Gain is the lowest from 26 to 30 GHz, K and mu the lowest from 1 to 60
+   GHz, S11 the highest from 26 to 30 GHz, and output power and PAE are
+   taken at the OP1dB drive. The gain fell by 0.06 to 0.13 dB and K by 0.04
+   to 0.06, S11 rose by 0.5 to 0.85 dB, and output power and PAE held.
+   Scratch runs at tt and slow_hot took the added wiring back out of the
+   extracted netlist with negative capacitors. Without the 4.6 fF added on
+   the base, S11 at slow_hot is -11.76 dB, so the base wiring accounts for
+   most of the S11 change. Without the 2.9 fF added on each mid node, K at
+   slow_hot is 1.71, so the mid wiring accounts for about half of the K
+   change. Each gives back 0.03 to 0.04 dB of gain at slow_hot. On the
+   schematic, which carries no wiring, the split and the smaller trim MIM
+   lower the gain by 0.1 dB at tt and slow_hot (11.92 dB to 11.83 dB at
+   slow_hot, ``signoff sim --schematic``).
+
+   Over the power bench's 8 mismatch samples the spread did not narrow
+   (output power sigma 0.41 dB before and 0.43 dB after at tt). The
+   mirror's reference side is still one instance (XQdiode2), which the
+   split does not touch. The worst sample's OP1dB went from 7.68 dBm to
+   7.72 dBm (slow_cold, sample 4). With the rppd fault applied to this
+   layout, K falls to -0.20 at fast_cold and below 1 at every corner
+   (sparam, extracted).
+
+   Two other drawings were extracted and not kept. With 3 um base drops
+   and the inner fingers' Metal1 up to the plane top, the base had
+   28.6 fF and each mid node 17.7 to 18.0 fF. Joining the three bases on
+   Metal1 with one stack per unit gave 30.6 fF on the base, probably
+   through the link's coupling to the plane fingers 0.235 um away.
+
 Crossed corners
 ---------------
 

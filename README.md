@@ -90,10 +90,10 @@ The drawn core, in `signoff run signoff/pa_core.toml`:
 | Item | Result |
 |---|---|
 | DRC, the kit's deck | no violation |
-| LVS, the kit's KLayout deck (it extracts the ESD diode) | 23 devices and 6 ports match |
-| Extraction (the project's netlist, `make extract`) | 273.1 fF of wiring, accepted |
-| Area | 33,299 um2 (183.3 um by 181.7 um) |
-| OP1dB on the extracted core (core_op1db) | 8.11 dBm at slow_cold, at least 7 dBm, met |
+| LVS, the kit's KLayout deck (it extracts the ESD diode) | 31 devices and 6 ports match |
+| Extraction (the project's netlist, `make extract`) | 299.8 fF of wiring, accepted |
+| Area | 37,451 um2 (206.1 um by 181.7 um) |
+| OP1dB on the extracted core (core_op1db) | 8.12 dBm at slow_cold, at least 7 dBm, met |
 | Planted faults | one unit's emitter strap left off the plane, and the clamp's vcc via stack left out, both caught by LVS |
 
 The amplifier's two planted circuit faults are caught in the same run. With

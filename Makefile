@@ -9,11 +9,16 @@ export KLAYOUT_PATH
 .PHONY: signoff test pytest sim rugged-long crossed sweep linearity plots clean layout extract layout-png
 
 # drawn core and its extracted netlist
+# The kit's PCell library writes and deletes fixed file names in TMPDIR, so
+# two KLayout runs started together (signoff builds faults in parallel) need
+# folders of their own.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/pa_core.py; status=$$?; rm -rf $$tmp; exit $$status
+
 layout:
-	klayout -zz -r layout/pa_core.py
+	@$(KLAYOUT_RUN)
 
 build/layout/pa_core.gds: layout/pa_core.py
-	klayout -zz -r layout/pa_core.py
+	@$(KLAYOUT_RUN)
 
 extract: build/layout/pa_core.extracted.spice
 

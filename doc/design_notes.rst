@@ -103,6 +103,85 @@ Follower standing current
    tt (quiescent bench, schematic). Icq fell from about 4.7 to 4.16 mA at tt,
    still inside the 4 to 5 mA target, and the gain fell by about 0.9 dB.
 
+Bias over mismatch
+   The kit gives every npn13G2 instance one area factor with a 10% sigma,
+   whatever its Nx, so the old emitter-count mirror (one reference emitter
+   against the core's four lower devices, and a diode against the follower
+   whose Vbe sat in the same loop) spread the quiescent current by about
+   16%. Over 30 samples at fast_cold the EVM ran from -36.8 to -21.2 dB.
+   The bias is now a beta-helper mirror. Eight Nx = 1 reference instances
+   run at the core's emitter density, and the core's lower devices are split
+   into 12 Nx = 2 instances (see the layout notes), so the ratio is 3 by
+   emitter count and its spread is about 10% x sqrt(1/12 + 1/8) = 4.6%. The
+   helper's Vbe is outside the ratio. The reference needs 1.67 mA, which an
+   nmos and pmos multiplier (current_multiplier) makes from iref at a ratio
+   of 31/4. Its hv devices have 80 to 160 um2 of gate a unit, and its ratio
+   spreads by 0.54% over 30 samples at tt (multiplier bench, schematic).
+
+   The attempts, all with the split core on the schematic unless stated
+   (quiescent bench at tt, model bench at fast_cold):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Multiplier
+        - Icq at tt
+        - Quiescent power
+        - EVM at fast_cold
+      * - x34/2, pmos diode at 108 uA
+        - 5.55 mA
+        - 21.4 mW
+        - not run
+      * - x31/4 (landed)
+        - 5.03 mA
+        - 19.6 mW
+        - -29.1 dB, -31.4 dB extracted
+      * - x35/4
+        - 5.69 mA
+        - 21.7 mW
+        - -32.1 dB
+      * - x39/4
+        - 6.34 mA
+        - 23.8 mW
+        - -35.1 dB
+
+   The first cut spent 108 uA on the pmos diode and gave more current than
+   the 20 mW budget allows. The landed ratio keeps the quiescent power at
+   19.6 mW and raises the quiescent current at fast_cold from 4.44 to
+   5.01 mA (quiescent bench, extracted core). Over 30 samples the
+   quiescent current at tt spreads by 3.9% (sigma over mean, 4.73 to
+   5.51 mA), and the EVM at fast_cold runs from -33.5 to -30.5 dB with the
+   agreement at most 0.20 dB (model bench, extracted core). A longer base
+   feed is no lever at fast_cold, where beta is high: 63, 150 and 300 ohm in
+   XRiso gave -29.1, -29.2 and -29.2 dB.
+
+   The bias current rose from 1.61 to 3.14 mA at tt, which costs about
+   1.5 points of PAE at the OP1dB drive. PAE is 17.7% at slow_hot and 17.5%
+   at slow_cold (power bench, extracted core), against 19.3% and 19.6%
+   before.
+
+Bias loop
+   The reference transconductance, the helper and XRcomp form a loop with
+   about 51 dB of gain at DC. We opened it in scratch copies with 1 kH and
+   1 F between the helper's emitter and XRcomp (bias_loop deck, tt,
+   schematic). With the 1.4 pF XCcomp alone it crossed over at 1.26 GHz with
+   62 degrees of phase margin, and without XCcomp at 2.9 GHz with 63
+   degrees, because the pole of XRcomp and the reference inputs (near
+   3 GHz) sets the margin. A 0.6 pF MIM across XRcomp gave 72 degrees at
+   1.37 GHz, and four times XCcomp gave only 68 degrees at 0.52 GHz, where
+   the RF bypass behind XRiso adds its lag. The landed loop has XCcomp and
+   the MIM across XRcomp.
+
+   The bench cannot open the loop inside the block, so it steps the
+   reference current by 2% and reads the overshoot of the helper's emitter.
+   A closed-loop estimate of the loop gain from the same node was tried
+   first and read 74 degrees where the opened loop gave 62, because the
+   reference's Cbc couples the injected current straight into its bases.
+   The step reads 5.5 to 10.6% overshoot over the four corners
+   (schematic). The settled value is taken 1 ns after the step, because
+   self-heating of the reference devices drifts the node by another 0.05 mV
+   over the next 10 ns.
+
 Ruggedness
 ----------
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import shutil
 from pathlib import Path
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import bench, characterise, evm
-from model.amplifier import Amplifier, ModelError, amplitude, fit, largest_am_pm
+from model.amplifier import BASIS, Amplifier, Lookup, ModelError, amplitude, fit, largest_am_pm
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "model"
@@ -56,6 +57,62 @@ def test_output_peak():
     # u (1 - u^2 / 4)^2 has its maximum at u^2 = 0.8
     assert Amplifier(1, 0, -0.25).output_peak() == pytest.approx(0.8 ** 0.25, rel=1e-9)
     assert Amplifier(1, 0.35, 0).output_peak() == math.inf
+
+
+@pytest.mark.parametrize("powers, c1, c2, peak", [
+    ((1, 2), -0.5, 0, 1.0),          # x (1 - x / 2) peaks at x = 1
+    ((1, 3), 0, -0.25, 1.0),         # x - x^4 / 4 peaks at x = 1
+    ((2, 3), 0, -0.5, 0.5 ** (1 / 3)),  # x - x^4 / 2 peaks at x^3 = 1 / 2
+    ((1, 2), -1, 1 / 3, math.inf),   # x - x^2 + x^3 / 3 levels off at x = 1 and rises again
+    ((1, 2), 0.3, 0, math.inf),
+])
+def test_output_peak_of_odd_powers(powers, c1, c2, peak):
+    assert Amplifier(1, c1, c2, powers).output_peak() == pytest.approx(peak, rel=1e-6)
+
+
+@pytest.mark.parametrize("powers", [(1, 2), (1, 3), (2, 3), (2, 4), (3, 5)])
+def test_output_peak_matches_a_dense_search(powers):
+    rng = np.random.default_rng(sum(powers))
+    x = np.linspace(1e-4, 3.0, 300001)
+    for _ in range(40):
+        c1, c2 = (complex(*rng.normal(0, 0.4, 2)) for _ in range(2))
+        amplifier = Amplifier(2 - 1j, c1, c2, powers)
+        output = np.abs(amplifier.gain(x)) * x
+        falling = np.flatnonzero(np.diff(output) < 0)
+        peak = amplifier.output_peak()
+        if len(falling):
+            assert peak == pytest.approx(x[falling[0]], abs=2e-5)
+        else:
+            assert peak > 3.0 - 1e-5
+
+
+@pytest.mark.parametrize("powers", [(1, 2), (1, 3), (2, 3), (2, 4)])
+def test_fit_recovers_coefficients_of_each_basis(powers):
+    truth = Amplifier(G0, 0.2 - 0.05j, -0.08 + 0.02j, powers)
+    fitted = fit(G0, truth.gain(amplitude(-6)), truth.gain(amplitude(3)), powers=powers)
+    assert fitted.powers == powers
+    assert fitted.c1 == pytest.approx(truth.c1, abs=1e-12)
+    assert fitted.c2 == pytest.approx(truth.c2, abs=1e-12)
+    assert fitted.gain(0.8) == pytest.approx(truth.gain(0.8), rel=1e-12)
+
+
+def test_odd_basis_gain_at_known_drive():
+    amplifier = Amplifier(2.0, 0.1, -0.02j, (1, 3))
+    assert amplifier.gain(0.5) == pytest.approx(2.0 * (1 + 0.05 - 0.0025j), rel=1e-12)
+    assert amplifier.gain(-0.5) == pytest.approx(amplifier.gain(0.5), rel=1e-12)
+
+
+def test_default_basis_is_the_even_form():
+    assert BASIS == (2, 4)
+    assert Amplifier(1, 0.1, 0.01).gain(2.0) == pytest.approx(1 + 0.4 + 0.16, rel=1e-12)
+
+
+@pytest.mark.parametrize("powers", [(2, 2), (0, 2), (3, 2), (1.5, 3), (1, 2, 3)])
+def test_bad_basis_fails(powers):
+    with pytest.raises(ModelError, match="basis"):
+        Amplifier(1, 0, 0, powers)
+    with pytest.raises(ModelError, match="basis"):
+        fit(G0, G0, G0, powers=powers)
 
 
 @pytest.mark.parametrize("arguments", [
@@ -202,8 +259,8 @@ class PhaseOnly:
     def output(self, envelope):
         return self.gain(np.abs(envelope)) * envelope
 
-    def output_peak(self):
-        return math.inf
+    def support_limit(self):
+        return math.inf, "nothing"
 
 
 def test_am_pm_evm_scales_with_phase():
@@ -245,3 +302,67 @@ def test_garbled_symbols_fail():
         evm.evm_db_of_symbols(np.ones(10), np.ones(9), guard=0)
     with pytest.raises(ModelError):
         evm.evm_db_of_symbols(np.ones(10), np.full(10, np.nan), guard=0)
+
+
+# lookup table
+
+def table_of(amplifier, drive_db):
+    gain = amplifier.gain(amplitude(np.asarray(drive_db)))
+    return Lookup(drive_db, 20 * np.log10(np.abs(gain)), np.degrees(np.angle(gain)))
+
+
+def test_lookup_of_a_known_amplifier_gives_its_evm():
+    amplifier = Amplifier(G0, 0.2 + 0.02j, -0.1 - 0.05j)
+    table = table_of(amplifier, np.arange(-30.0, 6.01, 0.1))
+    model_db, model_largest = evm.evm(amplifier)
+    table_db, table_largest = evm.evm(table)
+    assert table_db == pytest.approx(model_db, abs=0.02)
+    assert table_largest == pytest.approx(model_largest, rel=1e-3)
+    assert -40 < model_db < -25
+
+
+def test_lookup_is_exact_at_its_drives_and_holds_below_them():
+    amplifier = Amplifier(G0, 0.2 + 0.02j, -0.1 - 0.05j)
+    drive_db = np.arange(-20.0, 6.01, 1.0)
+    table = table_of(amplifier, drive_db)
+    assert table.gain(amplitude(drive_db)) == pytest.approx(amplifier.gain(amplitude(drive_db)), rel=1e-12)
+    assert table.gain(np.array([0.0, 1e-3])) == pytest.approx([amplifier.gain(0.1)] * 2, rel=1e-12)
+    # halfway in dB, the gain in dB and the phase are the means of their neighbours
+    halfway = complex(table.gain(amplitude(0.5)))
+    below, above = (complex(amplifier.gain(amplitude(drive))) for drive in (0.0, 1.0))
+    assert 20 * math.log10(abs(halfway)) == pytest.approx(10 * math.log10(abs(below) * abs(above)), abs=1e-9)
+    assert cmath.phase(halfway) == pytest.approx((cmath.phase(below) + cmath.phase(above)) / 2, abs=1e-9)
+
+
+def test_lookup_unwraps_the_phase():
+    # across the wrap the phase runs through 180 degrees, not back through 0
+    table = Lookup([-1.0, 0.0, 1.0], [0.0, 0.0, 0.0], [178.0, -178.0, -174.0])
+    assert complex(table.gain(amplitude(-0.5))) == pytest.approx(-1.0, abs=1e-12)
+
+
+def test_lookup_support_ends_at_the_recorded_output_peak():
+    # output 10, 10.5, 10.5 and 10 dBm at -1, 0, 1 and 2 dB
+    table = Lookup([-1.0, 0.0, 1.0, 2.0], [11.0, 10.5, 9.5, 8.0], [0.0, 0.0, 0.0, 0.0])
+    assert table.support_limit()[0] == pytest.approx(amplitude(0.0))
+    evm.check_support(table, 0.999)
+    with pytest.raises(ModelError, match=r"recorded output peak at \+0 dB"):
+        evm.check_support(table, 1.001)
+
+
+def test_lookup_support_ends_at_its_highest_drive():
+    table = Lookup([-1.0, 0.0, 4.0], [10.0, 10.0, 10.0], [0.0, 0.0, 0.0])
+    evm.check_support(table, amplitude(3.99))
+    with pytest.raises(ModelError, match=r"highest recorded drive, \+4 dB"):
+        evm.check_support(table, amplitude(4.01))
+
+
+@pytest.mark.parametrize("drive_db, gain_db, phase_deg, message", [
+    ([-1.0, 0.0], [10.0, math.nan], [0.0, 0.0], "not finite"),
+    ([-1.0, -1.0, 0.0], [10.0, 10.0, 10.0], [0.0, 0.0, 0.0], "not rising"),
+    ([0.0, -1.0], [10.0, 10.0], [0.0, 0.0], "not rising"),
+    ([-1.0, 0.0], [10.0, 10.0], [0.0], "at least two drives"),
+    ([0.0], [10.0], [0.0], "at least two drives"),
+])
+def test_garbled_lookup_fails(drive_db, gain_db, phase_deg, message):
+    with pytest.raises(ModelError, match=message):
+        Lookup(drive_db, gain_db, phase_deg)

@@ -1,9 +1,9 @@
-"""Two-tone IM3 and 64-QAM ACPR of the memoryless model over output power.
+"""Two-tone IM3 and 64-QAM ACPR of the memoryless model, and the IM3 of a transistor two-tone waveform.
 
-Powers are in dB relative to the available input power at the OP1dB drive
-(x = 1), and a sweep adds the corner's op1db_drive_dbm to give dBm. The model
-acts sample by sample, so neither the tone spacing nor the symbol rate changes
-IM3 or the ACPR against the channel bandwidth. Both rates only name the
+Model powers are in dB relative to the available input power at the OP1dB
+drive (x = 1), and a sweep adds the corner's op1db_drive_dbm to give dBm. The
+model acts sample by sample, so neither the tone spacing nor the symbol rate
+changes IM3 or the ACPR against the channel bandwidth. Both rates only name the
 frequencies.
 """
 
@@ -13,15 +13,21 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize, signal
 
+from measure.waveform import MeasureError, fundamental
 from model import evm
-from model.amplifier import ModelError, support_limit
+from model.amplifier import Lookup, ModelError, support_limit
 from model.amplifier import check_support as amplifier_check_support
 
 # Two tones
 TONE_SPACING_HZ = 400e6
-TWO_TONE_SAMPLES = 64
+TWO_TONE_SAMPLES = 1024
 TONE_BINS = (-1, 1)
 PRODUCT_BINS = (-3, 3)
+BACKOFF_DB = 6.0
+
+# Transistor two-tone, about the 28 GHz carrier
+TONES_HZ = (27.8e9, 28.2e9)
+PRODUCTS_HZ = (27.4e9, 28.6e9)
 
 # 64-QAM channels, in units of the symbol rate
 SYMBOL_RATE_HZ = 400e6
@@ -44,6 +50,8 @@ def db(ratio):
 
 
 def check_amplifier(amplifier):
+    if isinstance(amplifier, Lookup):
+        return
     values = [complex(amplifier.g0), complex(amplifier.c1), complex(amplifier.c2)]
     if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in values):
         raise ModelError(f"model coefficients g0 {values[0]}, c1 {values[1]}, c2 {values[2]} are not finite")
@@ -57,7 +65,7 @@ def check_support(amplifier, largest, record):
 
 def output_db(amplifier):
     """Output power at the OP1dB drive, the reference of every power axis."""
-    return 20 * math.log10(abs(amplifier.gain(1.0)))
+    return 20 * math.log10(abs(complex(np.asarray(amplifier.gain(1.0)))))
 
 
 def scale_for_power(power_of, target_db, ceiling, limit, record):
@@ -77,10 +85,12 @@ def scale_for_power(power_of, target_db, ceiling, limit, record):
 def two_tone(amplitude_each, samples=TWO_TONE_SAMPLES):
     """Two tones of amplitude a at -200 and +200 MHz, one period of the record.
 
-    The record is two periods of the 400 MHz beat (5 ns at 12.8 GS/s), so the
+    The record is two periods of the 400 MHz beat (5 ns at 204.8 GS/s), so the
     bins are 200 MHz apart. The tones sit on bins -1 and +1 and the products
-    2 f1 - f2 and 2 f2 - f1 on bins -3 and +3. The model's highest product
-    (fifth order, bins -5 and +5) stays well below the Nyquist bin.
+    2 f1 - f2 and 2 f2 - f1 on bins -3 and +3. An even basis has no product
+    above the fifth order (bins -5 and +5). Odd powers of |x| and a lookup
+    table have products of every order, which fall fast enough that 1024
+    samples keep their aliases far below the third-order products.
     """
     n = np.arange(samples)
     return amplitude_each * sum(np.exp(2j * math.pi * k * n / samples) for k in TONE_BINS)
@@ -111,7 +121,7 @@ def intermodulation(output):
 def im3(amplifier, amplitude_each):
     """Output power per tone (dB) and IM3 (dBc) for two tones of amplitude a each.
 
-    Write the input as e = a (u1 + u2) with u1 = exp(j w1 t), u2 = exp(j w2 t).
+    For the even basis (2, 4), write the input as e = a (u1 + u2) with u1 = exp(j w1 t), u2 = exp(j w2 t).
     The model output is y = G0 (e + c1 |e|^2 e + c2 |e|^4 e), and
     |e|^2 e = a^3 (u1 + u2)^2 (u1* + u2*)
             = a^3 (3 u1 + 3 u2 + u1^2 u2* + u2^2 u1*).
@@ -131,16 +141,97 @@ def im3(amplifier, amplitude_each):
     return intermodulation(amplifier.output(drive))
 
 
-def im3_at(amplifier, pout_per_tone_db):
-    """Output power per tone (dB) and IM3 (dBc) with the tones set to pout_per_tone_db."""
+def tone_amplitude(amplifier, pout_per_tone_db):
+    """Input amplitude a of each tone that puts each output tone at pout_per_tone_db."""
     check_amplifier(amplifier)
     largest, limit = support_limit(amplifier)
 
     def per_tone(amplitude_each):
         return float(np.mean(tone_powers(amplifier.output(two_tone(amplitude_each)))[0]))
 
-    amplitude_each = scale_for_power(per_tone, pout_per_tone_db, largest / 2, limit, "two-tone")
-    return im3(amplifier, amplitude_each)
+    return scale_for_power(per_tone, pout_per_tone_db, largest / 2, limit, "two-tone")
+
+
+def im3_at(amplifier, pout_per_tone_db):
+    """Output power per tone (dB) and IM3 (dBc) with the tones set to pout_per_tone_db."""
+    return im3(amplifier, tone_amplitude(amplifier, pout_per_tone_db))
+
+
+def im3_backoff(amplifier, backoff_db=BACKOFF_DB):
+    """Total output of the two tones (dB) and IM3 (dBc), with that total backoff_db below the output at x = 1.
+
+    Two equal tones each carry half the total, so each sits backoff_db + 3.01 dB
+    below the single-tone output at the OP1dB drive.
+    """
+    tone_db, im3_dbc = im3(amplifier, backoff_amplitude(amplifier, backoff_db))
+    return tone_db + 10 * math.log10(2), im3_dbc
+
+
+def backoff_amplitude(amplifier, backoff_db=BACKOFF_DB):
+    """Input amplitude of each tone that puts the total two-tone output backoff_db below the output at x = 1."""
+    check_amplifier(amplifier)
+    return tone_amplitude(amplifier, output_db(amplifier) - backoff_db - 10 * math.log10(2))
+
+
+# Transistor two-tone waveform
+
+def common_period(frequencies):
+    """Shortest time holding a whole number of periods of every frequency, which must be whole kHz."""
+    hertz = [round(frequency) for frequency in frequencies]
+    if any(value <= 0 or abs(value - frequency) > 1e-3 or value % 1000 for value, frequency
+           in zip(hertz, frequencies)):
+        raise ModelError(f"frequencies {', '.join(f'{f:g}' for f in frequencies)} are not whole kHz")
+    return 1 / math.gcd(*hertz)
+
+
+def tone_phasors(time, values, frequencies, window_s):
+    """Phasors X of each frequency over the last window_s seconds, x(t) = Re{X exp(j 2 pi f t)}.
+
+    The window must hold a whole number of periods of every frequency, so that
+    the tones leak nothing into each other's bins.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or len(time) < 2:
+        raise ModelError("two-tone waveform needs equal time and value records of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ModelError("two-tone waveform is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("two-tone waveform time is not rising")
+    period = common_period(frequencies)
+    count = window_s / period
+    if not window_s > 0 or abs(count - round(count)) > 1e-6 * max(1.0, count):
+        raise ModelError(f"a {window_s * 1e9:g} ns window is not a whole number of "
+                         f"{period * 1e9:g} ns periods of the tones")
+    length = time[-1] - time[0]
+    if length < window_s - 0.5 * float(np.median(np.diff(time))):
+        raise ModelError(f"two-tone waveform of {length * 1e9:.3f} ns is shorter than the "
+                         f"{window_s * 1e9:g} ns window")
+    try:
+        return [complex(fundamental(time, values, frequency, round(frequency * window_s)))
+                for frequency in frequencies]
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+def two_tone_figures(time, vout, window_s, z0=50.0, tones_hz=TONES_HZ, products_hz=PRODUCTS_HZ):
+    """Total and per-tone output power (dBm) and IM3 (dBc) of a two-tone output voltage into z0.
+
+    IM3 is the larger of the two third-order products against the mean power
+    of the two tones, as the model's IM3 is defined.
+    """
+    phasors = tone_phasors(time, vout, [*tones_hz, *products_hz], window_s)
+    powers = [abs(phasor) ** 2 / (2 * z0) for phasor in phasors]
+    tones, products = powers[:len(tones_hz)], powers[len(tones_hz):]
+    if not min(tones) > 0:
+        raise ModelError("two-tone output has no power in a tone")
+    per_tone = sum(tones) / len(tones)
+    return {
+        "total_dbm": db(sum(tones) / 1e-3),
+        "tone_dbm": [db(power / 1e-3) for power in tones],
+        "product_dbc": [db(power / per_tone) for power in products],
+        "im3_dbc": db(max(products) / per_tone),
+    }
 
 
 # Adjacent-channel power

@@ -208,3 +208,118 @@ def test_garbled_output_fails(envelope):
         linearity.adjacent_channel_ratio(np.where(np.arange(len(envelope)) == 5, np.nan, envelope))
     with pytest.raises(ModelError, match="no power"):
         linearity.adjacent_channel_ratio(np.zeros(len(envelope)))
+
+
+# IM3 at back-off
+
+def cubic_im3(g0, c1, backoff_db):
+    """Total output (dB) and IM3 (dBc) of G0 (1 + c1 x^2) from its closed form, solved apart from the module."""
+    from scipy import optimize
+
+    target = abs(g0 * (1 + c1)) ** 2 * 10 ** (-backoff_db / 10)
+    a = optimize.brentq(lambda a: 2 * abs(g0 * (a + 3 * c1 * a**3)) ** 2 - target, 1e-6, 0.7)
+    tone, product = abs(g0 * (a + 3 * c1 * a**3)), abs(g0 * c1 * a**3)
+    return 10 * math.log10(2 * tone**2), 20 * math.log10(product / tone), a
+
+
+@pytest.mark.parametrize("c1", [-0.1 + 0.02j, 0.2 - 0.05j])
+def test_im3_backoff_of_a_cubic_amplifier(c1):
+    amplifier = Amplifier(G0, c1, 0)
+    total_db, im3_dbc, a = cubic_im3(G0, c1, 6.0)
+    assert linearity.backoff_amplitude(amplifier) == pytest.approx(a, rel=1e-9)
+    found_total, found_im3 = linearity.im3_backoff(amplifier)
+    assert found_total == pytest.approx(total_db, abs=1e-9)
+    assert found_total == pytest.approx(linearity.output_db(amplifier) - 6.0, abs=1e-9)
+    assert found_im3 == pytest.approx(im3_dbc, abs=1e-6)
+
+
+def test_im3_backoff_falls_two_db_a_db_for_a_weak_cubic():
+    amplifier = Amplifier(1.0, -0.001, 0)
+    six, nine = (linearity.im3_backoff(amplifier, backoff)[1] for backoff in (6.0, 9.0))
+    assert six - nine == pytest.approx(6.0, abs=0.01)
+
+
+def test_odd_basis_im3_has_no_aliasing():
+    amplifier = Amplifier(G0, -0.08 + 0.01j, 0.02j, (1, 3))
+    a = 0.3
+    coarse = linearity.intermodulation(amplifier.output(linearity.two_tone(a)))
+    fine = linearity.intermodulation(amplifier.output(linearity.two_tone(a, samples=16384)))
+    assert coarse == pytest.approx(fine, abs=1e-4)
+
+
+# transistor two-tone waveform
+
+STEP = 1 / (28e9 * 200)
+
+
+def waveform(components, length=12e-9, step=STEP, offset=0.0):
+    """Sum of cosines (frequency, amplitude, degrees) sampled from 0 to length."""
+    time = np.arange(round(length / step) + 1) * step
+    values = offset + sum(amplitude * np.cos(2 * math.pi * frequency * time + math.radians(degrees))
+                          for frequency, amplitude, degrees in components)
+    return time, values
+
+
+def test_common_period_of_the_tones():
+    assert linearity.common_period([*linearity.TONES_HZ, *linearity.PRODUCTS_HZ]) == pytest.approx(5e-9)
+    with pytest.raises(ModelError, match="whole kHz"):
+        linearity.common_period([27.8e9 + 0.5, 28.2e9])
+
+
+def test_tone_phasors_give_amplitude_and_phase():
+    frequencies = [*linearity.TONES_HZ, *linearity.PRODUCTS_HZ]
+    components = [(27.8e9, 0.3, 40.0), (28.2e9, 0.2, -100.0), (27.4e9, 0.003, 170.0), (28.6e9, 0.001, -20.0)]
+    time, values = waveform(components + [(83.4e9, 0.05, 0.0), (56e9, 0.02, 10.0)], offset=0.4)
+    phasors = linearity.tone_phasors(time, values, frequencies, 10e-9)
+    for phasor, (_, amplitude, degrees) in zip(phasors, components):
+        assert phasor == pytest.approx(amplitude * cmath.exp(1j * math.radians(degrees)), abs=1e-9)
+
+
+@pytest.mark.parametrize("lower, upper", [(0.003, 0.001), (0.001, 0.003)])
+def test_two_tone_figures_take_the_larger_product(lower, upper):
+    time, values = waveform([(27.8e9, 0.3, 0.0), (28.2e9, 0.2, 30.0), (27.4e9, lower, 90.0), (28.6e9, upper, 0.0)])
+    found = linearity.two_tone_figures(time, values, 10e-9)
+    assert found["total_dbm"] == pytest.approx(10 * math.log10((0.09 + 0.04) / 100 / 1e-3), abs=1e-6)
+    assert found["tone_dbm"] == pytest.approx([10 * math.log10(0.09 / 100 / 1e-3),
+                                              10 * math.log10(0.04 / 100 / 1e-3)], abs=1e-6)
+    per_tone = (0.09 + 0.04) / 2
+    assert found["product_dbc"] == pytest.approx([10 * math.log10(lower**2 / per_tone),
+                                                 10 * math.log10(upper**2 / per_tone)], abs=1e-6)
+    assert found["im3_dbc"] == pytest.approx(10 * math.log10(0.003**2 / per_tone), abs=1e-6)
+
+
+def test_two_tone_of_a_real_cubic():
+    # v + k v^3 on two tones of amplitude A: products (3/4) k A^3, tones A + (9/4) k A^3
+    k, a = -0.8, 0.25
+    time, source = waveform([(27.8e9, a, 0.0), (28.2e9, a, 0.0)])
+    found = linearity.two_tone_figures(time, source + k * source**3, 10e-9)
+    tone, product = a + 9 / 4 * k * a**3, 3 / 4 * abs(k) * a**3
+    assert found["im3_dbc"] == pytest.approx(20 * math.log10(product / tone), abs=1e-6)
+    assert found["total_dbm"] == pytest.approx(10 * math.log10(2 * tone**2 / 100 / 1e-3), abs=1e-6)
+
+
+@pytest.mark.parametrize("window_s", [2.5e-9, 7.5e-9, 0.0])
+def test_window_of_broken_beats_fails(window_s):
+    time, values = waveform([(27.8e9, 0.3, 0.0), (28.2e9, 0.3, 0.0)])
+    with pytest.raises(ModelError, match="not a whole number"):
+        linearity.two_tone_figures(time, values, window_s)
+
+
+def test_waveform_shorter_than_the_window_fails():
+    time, values = waveform([(27.8e9, 0.3, 0.0), (28.2e9, 0.3, 0.0)], length=9.9e-9)
+    with pytest.raises(ModelError, match="shorter than the 10 ns window"):
+        linearity.two_tone_figures(time, values, 10e-9)
+
+
+def test_garbled_waveform_fails():
+    time, values = waveform([(27.8e9, 0.3, 0.0), (28.2e9, 0.3, 0.0)])
+    broken = values.copy()
+    broken[100] = np.nan
+    with pytest.raises(ModelError, match="not finite"):
+        linearity.two_tone_figures(time, broken, 10e-9)
+    with pytest.raises(ModelError, match="not rising"):
+        linearity.two_tone_figures(time[::-1], values, 10e-9)
+    with pytest.raises(ModelError, match="equal time and value"):
+        linearity.two_tone_figures(time, values[:-1], 10e-9)
+    with pytest.raises(ModelError, match="no power in a tone"):
+        linearity.two_tone_figures(time, np.zeros_like(time), 10e-9)

@@ -12,18 +12,29 @@ from model.amplifier import FIT_HIGH_DB, FIT_LOW_DB, ModelError, amplitude, fit
 DRIVES_DB = [FIT_LOW_DB, 0.0, FIT_HIGH_DB]
 
 
+def run_name(drive_db):
+    return f"drive_{characterise.label(drive_db)}"
+
+
 def characterise_corner(header, netlist, root, folder):
     """G0 from S21 at f0, then the gains at the fit drives and at the OP1dB drive."""
     characterise.simulate(characterise.sparam_deck(header, netlist, root), "sparam", folder)
     g0 = characterise.s21_at(characterise.read_sparam(Path(folder) / "sparam.s2p"))
     vpk = characterise.op1db_vpk(20 * math.log10(abs(g0)))
 
-    runs = [(f"drive_{characterise.label(drive_db)}", vpk * amplitude(drive_db)) for drive_db in DRIVES_DB]
+    runs = [(run_name(drive_db), vpk * amplitude(drive_db)) for drive_db in DRIVES_DB]
     characterise.simulate(characterise.drive_deck(header, netlist, root, runs), "drive", folder)
-    drive, waveforms = characterise.read_drives(folder, [name for name, _ in runs])
+    return read_corner(folder)
+
+
+def read_corner(folder):
+    """G0, the OP1dB drive's source amplitude and the figures of each drive, from a finished bench folder."""
+    g0 = characterise.s21_at(characterise.read_sparam(Path(folder) / "sparam.s2p"))
+    names = [run_name(drive_db) for drive_db in DRIVES_DB]
+    drive, waveforms = characterise.read_drives(folder, names)
     points = {drive_db: characterise.large_signal(waveforms[name], drive, drive[f"vpk_{name}"])
-              for drive_db, (name, _) in zip(DRIVES_DB, runs)}
-    return g0, vpk, points
+              for drive_db, name in zip(DRIVES_DB, names)}
+    return g0, drive[f"vpk_{run_name(0.0)}"], points
 
 
 def figures(g0, vpk, points):

@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: signoff test pytest sim rugged-long crossed sweep linearity plots clean layout extract layout-png
+.PHONY: signoff test pytest sim rugged-long crossed sweep linearity model-basis plots clean layout extract layout-png
 
 # drawn core and its extracted netlist
 layout:
@@ -56,9 +56,14 @@ crossed: build/layout/pa_core.extracted.spice
 sweep: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/sweep.py --output runs/sweep.csv --collector runs/collector-load.csv
 
-# model IM3 and ACPR over output power at every corner of the drive-sweep record
-linearity:
+# model IM3, ACPR and EVM at every corner of the drive-sweep record, against a lookup
+# table of the record and a transistor two-tone at tt and fast_cold
+linearity: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/linearity.py --input runs/sweep.csv --output runs/model-linearity.csv
+
+# candidate bases of the model against the drive-sweep record
+model-basis:
+	PYTHONPATH=. $(PYTHON) tools/model_basis.py --input runs/sweep.csv --output runs/model-basis.csv
 
 # doc/small_signal.png, doc/power_sweep.png, doc/am_am_am_pm.png and doc/collector_load.png are drawn by
 #   tools/plots.py from build/sweep/model/spec/model/CORNER/sparam.s2p, runs/sweep.csv and

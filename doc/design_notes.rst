@@ -352,8 +352,9 @@ Agreement at the slow corners
    With the emitter-count mirror the agreement is 0.46 dB at slow_cold and
    0.43 dB at slow_hot (CI run), inside the 0.5 dB row and outside the
    plan's 0.3 dB aim. A longer base feed resistor (about 160 and 215 ohm,
-   scratch copies) moved it the wrong way, to 0.52 and 0.54 dB. The form and the fit points
-   are the plan's, so the aim stays open.
+   scratch copies) moved it the wrong way, to 0.52 and 0.54 dB. The fit
+   points are the specification's, and no two-term basis fitted at them
+   reaches the aim (see the choice of basis below), so the aim stays open.
 
 EVM and the mirror
    With the resistive mirror the EVM was -26.1 dB at fast_cold, where the
@@ -375,6 +376,173 @@ A fault that trips the support rule is no catch
    follower. The quiescent current falls by about 30%, and the EVM row
    fails with a figure at every corner, by 3.4 dB at fast_cold (-21.6 dB,
    scratch copy, model bench, extracted core).
+
+Choice of basis
+~~~~~~~~~~~~~~~
+
+The model is ``G(x) = G0 (1 + c1 |x|^p + c2 |x|^q)``. G0 is S21 at 28 GHz,
+and c1 and c2 still come from one 2 x 2 complex solve at the drives 6 dB
+below and 3 dB above the OP1dB drive, so only the powers p and q are a
+design choice. ``make model-basis`` fits every pair of whole powers from 1
+to 6 at each corner of runs/sweep.csv as recorded (``make sweep``,
+extracted core, one 40-period transient at T/200 a drive). It compares each
+fit with the recorded gain and phase at every drive up to +3 dB, and runs
+the model bench's EVM through each fit and through a lookup table of the
+sweep. It writes runs/model-basis.csv. The curve error below is
+``20 log10(1 + r)``, where r is the RMS of ``|G/Gt - 1|`` over those
+drives and Gt is the transistors' gain, and the table gives its worst
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Powers p, q
+     - Agreement at the OP1dB drive, tt / slow_hot / slow_cold / fast_cold
+     - Curve error
+     - Phase error at the OP1dB drive
+     - EVM against the lookup table
+   * - 2, 4
+     - -0.27 / -0.43 / -0.46 / -0.16 dB
+     - 0.262 dB
+     - up to -3.5 degrees
+     - -0.96 to +6.55 dB
+   * - 2, 3
+     - -0.37 / -0.41 / -0.40 / -0.40 dB
+     - 0.277 dB
+     - up to -4.6 degrees
+     - -1.36 to +6.13 dB
+   * - 2, 5
+     - -0.18 / -0.44 / -0.52 / +0.06 dB
+     - 0.276 dB
+     - up to -3.0 degrees
+     - -0.51 to +6.88 dB
+   * - 1, 2
+     - -0.57 / -0.38 / -0.29 / -0.88 dB
+     - 0.522 dB
+     - up to -7.0 degrees
+     - -1.96 to +5.45 dB
+   * - 1, 3
+     - -0.56 / -0.37 / -0.31 / -0.83 dB
+     - 0.425 dB
+     - up to -5.2 degrees
+     - -3.64 to +3.79 dB
+   * - 1, 6
+     - -0.51 / -0.37 / -0.36 / -0.69 dB
+     - 0.298 dB
+     - up to -1.9 degrees
+     - -6.64 to +1.33 dB
+
+A negative agreement means the model reads low, and a positive EVM
+difference means the model is pessimistic. The pairs with p of 3 or more
+read the OP1dB drive 0.66 dB off or worse, and (4, 5), (4, 6) and (5, 6)
+put EVM samples beyond their fitted output peak, so the support rule
+refuses them.
+
+We kept p = 2 and q = 4. The tool picks the least worst-corner curve error
+among the bases that the support rule never refuses and that agree within
+the specification's 0.5 dB at every corner, and that is the present form.
+It also has the smallest EVM error at fast_cold (0.13 dB, pessimistic), the
+corner of largest AM-PM where the EVM row is tightest. (2, 3) reads the
+OP1dB drive 0.05 dB better at its worst corner, but it is worse over the
+curve and turns 0.8 dB optimistic in EVM at fast_cold. The bases that start
+at ``|x|`` read the OP1dB drive 0.5 to 0.9 dB low at tt and fast_cold.
+
+No basis meets the plan's 0.3 dB aim, and the fit points are the reason.
+For any basis the fit sets the model's excess ``E = G/G0 - 1`` at the
+OP1dB drive to ``a E(-6 dB) + b E(+3 dB)``, where the real weights a and b
+depend on the basis alone and are the same at every corner. The tool
+searches a and b directly. The best pair that keeps the phase at the OP1dB
+drive within 10 degrees still reads 0.408 dB off at its worst corner. At
+the slow corners the gain dips below S21 at -6 dB, rises above it at the
+OP1dB drive and falls below it again by +3 dB, and no fixed mix of the two
+fit points follows both turns.
+Meeting the aim would take a third coefficient or another fit point.
+
+``make model-basis`` exits with an error when its choice differs from the
+basis in the model, so it must be rerun whenever runs/sweep.csv is
+re-recorded.
+
+Model against the lookup table and the transistor two-tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make linearity`` writes both comparisons to runs/model-linearity.csv.
+The lookup table interpolates the recorded gain in dB and the unwrapped
+phase linearly against the drive in dB. It goes through the model bench's
+EVM chain with the same symbols and seed, and with its average output 6 dB
+below its own output at the OP1dB drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model EVM
+     - Lookup-table EVM
+     - Model minus table
+   * - tt
+     - -34.73 dB
+     - -33.77 dB
+     - -0.96 dB
+   * - slow_hot
+     - -43.32 dB
+     - -44.63 dB
+     - +1.31 dB
+   * - slow_cold
+     - -40.38 dB
+     - -46.93 dB
+     - +6.55 dB
+   * - fast_cold
+     - -28.06 dB
+     - -28.19 dB
+     - +0.13 dB
+
+The 1 dB aim is met at tt and fast_cold and missed at the slow corners,
+where the model is pessimistic and both EVMs are more than 15 dB inside the
+specification's -25 dB.
+
+For the two-tone, the same make target runs the model bench through
+``signoff sim`` at tt and fast_cold (extracted core, the other blocks as
+schematics) and then one transient a corner on that bench's header and
+netlist. A second sine source in series with the input port adds the
+second tone, because ``alter @Vin[am]`` gives a constant in ngspice 45.
+The tones are at 27.8 and 28.2 GHz. Each run lasts 30 ns (twelve beats)
+at the power bench's step (T/200 of 28 GHz, gear, reltol 1e-4, qco zeroed
+after the reset), and an exact-period DFT over the last 10 ns reads the
+tones and the products at 27.4 and 28.6 GHz. The tone level comes from the model
+fitted in the same bench run, for a total output 6 dB below the
+transistors' output at the OP1dB drive. The model and the lookup table are
+then set to the back-off that the transistors actually reached. IM3 is the
+larger product against the mean tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Back-off reached
+     - Transistors
+     - Model
+     - Lookup table
+     - Model minus transistors
+   * - tt
+     - 6.08 dB
+     - -34.66 dBc
+     - -35.19 dBc
+     - -34.16 dBc
+     - -0.53 dB
+   * - fast_cold
+     - 5.93 dB
+     - -29.53 dBc
+     - -27.91 dBc
+     - -27.96 dBc
+     - +1.63 dB
+
+The runs have settled, since a window ending 5 ns earlier reads within
+0.02 dB. Each took about 62 s of ngspice time, two at once. In scratch
+copies at T/400 the transistors read -34.76 dBc at tt and -29.65 dBc at
+fast_cold, 0.1 dB from the T/200 figures. At fast_cold the lookup table of
+the single-tone sweep is as pessimistic as the model, so the 1.6 dB there
+does not come from the basis. We take it to be the bias and the
+self-heating following the 400 MHz envelope, which a memoryless model
+cannot show, but this was not traced further.
 
 Benches
 -------

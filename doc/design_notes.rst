@@ -507,8 +507,8 @@ second tone, because ``alter @Vin[am]`` gives a constant in ngspice 45.
 The tones are at 27.8 and 28.2 GHz. Each run lasts 30 ns (twelve beats)
 at the power bench's step (T/200 of 28 GHz, gear, reltol 1e-4, qco zeroed
 after the reset), and an exact-period DFT over the last 10 ns reads the
-tones and the products at 27.4 and 28.6 GHz. The tone level comes from the model
-fitted in the same bench run, for a total output 6 dB below the
+tones and the products at 27.4 and 28.6 GHz. The tone level comes from the
+model fitted in the same bench run, for a total output 6 dB below the
 transistors' output at the OP1dB drive. The model and the lookup table are
 then set to the back-off that the transistors actually reached. IM3 is the
 larger product against the mean tone.

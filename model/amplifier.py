@@ -14,9 +14,8 @@ class ModelError(Exception):
 FIT_LOW_DB = -6.0
 FIT_HIGH_DB = 3.0
 
-# Powers p and q of |x| in the basis. make model-basis compares the candidate
-# pairs on the recorded drive sweep, and (2, 4) had the least error over the
-# curve at every corner of the record that the design notes name.
+# Powers p and q of |x|. make model-basis compares the candidate pairs on the
+# drive-sweep record and fails when its choice is not this one.
 BASIS = (2, 4)
 
 

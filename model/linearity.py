@@ -121,8 +121,9 @@ def intermodulation(output):
 def im3(amplifier, amplitude_each):
     """Output power per tone (dB) and IM3 (dBc) for two tones of amplitude a each.
 
-    For the even basis (2, 4), write the input as e = a (u1 + u2) with u1 = exp(j w1 t), u2 = exp(j w2 t).
-    The model output is y = G0 (e + c1 |e|^2 e + c2 |e|^4 e), and
+    For the even basis (2, 4), write the input as e = a (u1 + u2) with
+    u1 = exp(j w1 t), u2 = exp(j w2 t). The model output is
+    y = G0 (e + c1 |e|^2 e + c2 |e|^4 e), and
     |e|^2 e = a^3 (u1 + u2)^2 (u1* + u2*)
             = a^3 (3 u1 + 3 u2 + u1^2 u2* + u2^2 u1*).
     The terms u1^2 u2* and u2^2 u1* are the products at 2 f1 - f2 and

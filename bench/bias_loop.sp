@@ -1,4 +1,4 @@
-anglefeed bias loop step response
+anglefeed bias loop response to a load step
 .include spice/anglefeed.spice
 
 * supplies through bump and pad
@@ -20,24 +20,29 @@ Cpad_in rfin 0 35f
 Rout rfout 0 50
 Cpad_out rfout 0 35f
 
-* 2% step of the reference current at 2 ns, 10 ps edge
-Istep 0 xpa.ref dc 0 pulse(0 36u 2n 10p 10p 1 2)
+* 20 uA load step out of the helper's emitter at 2 ns, 10 ps edge
+* The reference current stays put, so the reference devices do not heat up
+* and the node settles back to where it was. A loop with little margin rings
+* back above that level, and 40 ns is long enough for a crossover near
+* 100 MHz.
+Istep xpa.xbias.bias 0 dc 0 pulse(0 20u 2n 10p 10p 1 2)
 
 Xpa rfin rfout vcc vccb iref 0 anglefeed
 
 .save v(xpa.xbias.bias)
 
 .control
-tran 1p 3.2n 0 1p
+tran 2p 42n 0 5p
 meas tran before avg v(xpa.xbias.bias) from=1.5n to=2n
-* The loop crosses over near 1 to 2 GHz, so its response is over 1 ns
-* after the step, while the reference devices' self-heating still drifts for
-* another 5 ns. The settled value is taken at 3 ns.
-meas tran after find v(xpa.xbias.bias) at=3n
-meas tran highest max v(xpa.xbias.bias) from=2n to=3n
-let bias_step_mv = 1e3*(after - before)
-let bias_overshoot_pct = 100*(highest - after)/(after - before)
-echo "bias_step_mv = $&bias_step_mv"
+meas tran lowest min v(xpa.xbias.bias) from=2n to=42n
+meas tran lowest_at min_at v(xpa.xbias.bias) from=2n to=42n
+meas tran settled avg v(xpa.xbias.bias) from=37n to=42n
+meas tran recovered max v(xpa.xbias.bias) from=lowest_at to=42n
+let bias_dip_mv = 1e3*(before - lowest)
+let bias_error_mv = 1e3*(before - settled)
+let bias_overshoot_pct = 100*(recovered - settled)/(settled - lowest)
+echo "bias_dip_mv = $&bias_dip_mv"
+echo "bias_error_mv = $&bias_error_mv"
 echo "bias_overshoot_pct = $&bias_overshoot_pct"
 .endc
 .end

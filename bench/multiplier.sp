@@ -25,7 +25,7 @@ Cpad_out rfout 0 35f
 Xinput rfin base 0 input_match
 Xmult iref vccb mult_out 0 current_multiplier
 Vsense mult_out ref 0
-Xbias ref vccb base 0 bias_gen
+Xbias ref vccb cb base 0 bias_gen
 Xcbias vccb cb 0 cascode_bias
 Xcore base cb col rfout vcc 0 pa_core
 Xout col vcc rfout 0 out_transformer

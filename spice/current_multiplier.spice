@@ -8,8 +8,8 @@ XMn1 iref iref gnd gnd sg13_hv_nmos w=40u l=4u ng=4 m=4 $ 54 uA a unit
 XMn2 pgate iref gnd gnd sg13_hv_nmos w=40u l=4u ng=4 m=1 $ 54 uA to the pmos diode
 
 * pmos mirror
-* XMp2 keeps 0.55 V across it at slow_cold, where the reference node sits at
+* XMp2 keeps 0.58 V across it at slow_cold, where the reference node sits at
 * 1.72 V below a 2.3 V supply.
 XMp1 pgate pgate vccb vccb sg13_hv_pmos w=40u l=2u ng=4 m=1 $ 54 uA
-XMp2 out pgate vccb vccb sg13_hv_pmos w=40u l=2u ng=4 m=31 $ 1.67 mA into the reference, x31
+XMp2 out pgate vccb vccb sg13_hv_pmos w=40u l=2u ng=4 m=29 $ 1.56 mA into the reference, x29
 .ends current_multiplier

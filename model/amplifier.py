@@ -16,7 +16,7 @@ FIT_HIGH_DB = 3.0
 
 # Powers p and q of |x|. make model-basis compares the candidate pairs on the
 # drive-sweep record and fails when its choice is not this one.
-BASIS = (2, 4)
+BASIS = (2, 3)
 
 
 def amplitude(drive_db):

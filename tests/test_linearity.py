@@ -47,7 +47,8 @@ def test_im3_matches_the_closed_form_at_low_drive():
 
 
 def test_im3_matches_the_exact_products_at_high_drive():
-    amplifier = Amplifier(G0, C1, C2)
+    # closed form of the even basis
+    amplifier = Amplifier(G0, C1, C2, (2, 4))
     a = 0.5
     tone_amplitude = abs(G0 * (a + 3 * C1 * a**3 + 10 * C2 * a**5))
     product_amplitude = abs(G0 * (C1 * a**3 + 5 * C2 * a**5))

@@ -279,7 +279,7 @@ def test_garbled_figure_fails(tmp_path, change, message):
     (lambda lines: lines + ["tt,3.0,gain_db,9.3,ok,ok"], "gain_db at 3 dB given twice"),
     (lambda lines: [line.replace("tt,,s21_db,11.5", "tt,,s21_db,") for line in lines],
      "s21_db has no value but its status is ok"),
-    (lambda lines: [line.replace("tt,-6,gain_db,11.2366", "tt,-6,gain_db,-inf") for line in lines],
+    (lambda lines: [line.replace("tt,-6,gain_db,11.2388", "tt,-6,gain_db,-inf") for line in lines],
      "'-inf' is not finite"),
     (lambda lines: [], "no header line"),
 ])

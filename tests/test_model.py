@@ -54,9 +54,10 @@ def test_am_am_and_am_pm_at_known_coefficients():
 
 
 def test_output_peak():
+    # closed forms of the even basis
     # u (1 - u^2 / 4)^2 has its maximum at u^2 = 0.8
-    assert Amplifier(1, 0, -0.25).output_peak() == pytest.approx(0.8 ** 0.25, rel=1e-9)
-    assert Amplifier(1, 0.35, 0).output_peak() == math.inf
+    assert Amplifier(1, 0, -0.25, (2, 4)).output_peak() == pytest.approx(0.8 ** 0.25, rel=1e-9)
+    assert Amplifier(1, 0.35, 0, (2, 4)).output_peak() == math.inf
 
 
 @pytest.mark.parametrize("powers, c1, c2, peak", [
@@ -102,9 +103,10 @@ def test_odd_basis_gain_at_known_drive():
     assert amplifier.gain(-0.5) == pytest.approx(amplifier.gain(0.5), rel=1e-12)
 
 
-def test_default_basis_is_the_even_form():
-    assert BASIS == (2, 4)
-    assert Amplifier(1, 0.1, 0.01).gain(2.0) == pytest.approx(1 + 0.4 + 0.16, rel=1e-12)
+def test_default_basis_is_the_square_and_cube():
+    assert BASIS == (2, 3)
+    assert Amplifier(1, 0.1, 0.01).gain(2.0) == pytest.approx(1 + 0.4 + 0.08, rel=1e-12)
+    assert Amplifier(1, 0.1, 0.01).gain(-2.0) == pytest.approx(1 + 0.4 + 0.08, rel=1e-12)
 
 
 @pytest.mark.parametrize("powers", [(2, 2), (0, 2), (3, 2), (1.5, 3), (1, 2, 3)])
@@ -141,7 +143,7 @@ def test_case_phasors_give_known_gains():
     assert g0 == pytest.approx(G0, rel=1e-8)
     for drive_db, point in points.items():
         x = amplitude(drive_db)
-        truth = G0 * (1 + C1 * x**2 + C2 * x**4)
+        truth = G0 * (1 + C1 * x**2 + C2 * x**3)
         assert point["gain"] == pytest.approx(truth, rel=2e-3)
     assert points[0.0]["phase_deg"] == pytest.approx(math.degrees(np.angle(G0 * (1 + C1 + C2))), abs=0.1)
     assert points[0.0]["pin_dbm"] == pytest.approx(10 * math.log10(VPK**2 / 400 / 1e-3), abs=1e-6)
@@ -271,7 +273,7 @@ def test_am_pm_evm_scales_with_phase():
 
 
 def test_evm_stable_over_seeds():
-    amplifier = Amplifier(G0, C1, C2)
+    amplifier = Amplifier(G0, C1, C2, (2, 4))
     values = [evm.evm(amplifier, seed=seed)[0] for seed in (1, 2, 3)]
     assert max(values) - min(values) < 0.1
 
@@ -279,13 +281,14 @@ def test_evm_stable_over_seeds():
 def test_sample_beyond_output_peak_fails():
     # Expands by 3.5 dB at the OP1dB drive and saturates at x = 1.04
     with pytest.raises(ModelError, match="beyond the fitted output peak"):
-        evm.evm(Amplifier(G0, 1.5, -1.0))
+        evm.evm(Amplifier(G0, 1.5, -1.0, (2, 4)))
 
 
+# output peaks of the even basis: 0.946 and, for -0.1, 1.19
 @pytest.mark.parametrize("amplifier, largest, message", [
-    (Amplifier(G0, 0, -0.25), 0.95, "beyond the fitted output peak"),
-    (Amplifier(G0, 0, 3), 1.42, r"beyond the \+3 dB drive"),
-    (Amplifier(G0, 0, -0.1), 1.2, "beyond the fitted output peak"),
+    (Amplifier(G0, 0, -0.25, (2, 4)), 0.95, "beyond the fitted output peak"),
+    (Amplifier(G0, 0, 3, (2, 4)), 1.42, r"beyond the \+3 dB drive"),
+    (Amplifier(G0, 0, -0.1, (2, 4)), 1.2, "beyond the fitted output peak"),
 ])
 def test_support_rule(amplifier, largest, message):
     with pytest.raises(ModelError, match=message):
@@ -293,8 +296,8 @@ def test_support_rule(amplifier, largest, message):
 
 
 def test_support_rule_passes_inside():
-    evm.check_support(Amplifier(G0, 0, -0.25), 0.94)
-    evm.check_support(Amplifier(G0, 0, 3), 1.41)
+    evm.check_support(Amplifier(G0, 0, -0.25, (2, 4)), 0.94)
+    evm.check_support(Amplifier(G0, 0, 3, (2, 4)), 1.41)
 
 
 def test_garbled_symbols_fail():

@@ -95,7 +95,7 @@ def test_relative_response_of_the_case(corner):
 def test_relative_phase_is_folded():
     sweep = read_sweep(CASE / "sweep.csv")
     _, _, phase = plots.relative_response(sweep["fast_cold"])
-    assert phase[-1] == pytest.approx(-13.04, abs=0.01)
+    assert phase[-1] == pytest.approx(-13.22, abs=0.01)
 
 
 def test_largest_am_pm_of_the_case():

@@ -159,7 +159,8 @@ def model_case(folder):
         drive[f"vpk_{name}"] = vpk
 
         # Output phasor G(x) Vs / 2 against the source phasor -j vpk
-        gain = MODEL_G0 * (1 + MODEL_C1 * x**2 + MODEL_C2 * x**4)
+        # in the model's basis, |x|^2 and |x|^3
+        gain = MODEL_G0 * (1 + MODEL_C1 * x**2 + MODEL_C2 * x**3)
         output = gain * (-1j * vpk) / 2
         write_waveform(folder / f"{name}.dat", {
             "time": time,

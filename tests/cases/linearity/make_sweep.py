@@ -23,7 +23,8 @@ def rows_of(corner, s21_db, s21_deg, c1, c2):
             (corner, "", "op1db_drive_dbm", op1db_drive_dbm)]
     for drive_db in DRIVES_DB:
         x = 10 ** (drive_db / 20)
-        gain = 10 ** (s21_db / 20) * cmath.exp(1j * math.radians(s21_deg)) * (1 + c1 * x**2 + c2 * x**4)
+        # in the model's basis, |x|^2 and |x|^3
+        gain = 10 ** (s21_db / 20) * cmath.exp(1j * math.radians(s21_deg)) * (1 + c1 * x**2 + c2 * x**3)
         pin_dbm = op1db_drive_dbm + drive_db
         gain_db = 20 * math.log10(abs(gain))
         rows += [(corner, drive_db, "pin_dbm", pin_dbm), (corner, drive_db, "pout_dbm", pin_dbm + gain_db),

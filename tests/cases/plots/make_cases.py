@@ -37,7 +37,8 @@ def gain(corner, drive_db):
     s21_db, s21_deg, am_pm_deg = CORNERS[corner]
     c1, c2 = coefficients(am_pm_deg)
     x = 10 ** (drive_db / 20)
-    return 10 ** (s21_db / 20) * cmath.exp(1j * math.radians(s21_deg)) * (1 + c1 * x**2 + c2 * x**4)
+    # in the model's basis, |x|^2 and |x|^3
+    return 10 ** (s21_db / 20) * cmath.exp(1j * math.radians(s21_deg)) * (1 + c1 * x**2 + c2 * x**3)
 
 
 def sweep_rows(corner):

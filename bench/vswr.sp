@@ -32,18 +32,19 @@ Xpa rfin rfout vcc vccb iref 0 anglefeed
 
 * Halving the T/200 step moves every peak and the cb shift by under 6 mV at
 * fast_cold. reltol=1e-3 moved them by up to 40 mV.
-.param periods=40 steps=200 phase=-1 phase_step=22.5
+.param periods=40 steps=200 phase=-1 phase_step=22.5 drive_db=0
 .csparam periods={periods}
 .csparam steps={steps}
 .csparam phase={phase}
 .csparam phase_step={phase_step}
+.csparam drive_db={drive_db}
 .option method=gear reltol=1e-4
 
 .control
-* drive from the small-signal gain into 50 ohm
+* drive from the small-signal gain into 50 ohm, drive_db above the OP1dB drive
 sp lin 1 28e9 28e9
 let gain = db(mag(s_2_1))
-let pin_dbm = 7 - (gain - 1)
+let pin_dbm = 7 - (gain - 1) + $&drive_db
 let vpk = sqrt(8*50*1e-3*10^(pin_dbm/10))
 let tstep = 1/(28e9*$&steps)
 let tstop = $&periods/28e9
@@ -59,6 +60,7 @@ echo "periods $&periods" >> drive.txt
 echo "steps $&steps" >> drive.txt
 echo "phase $&phase" >> drive.txt
 echo "phase_step $&phase_step" >> drive.txt
+echo "drive_db $&drive_db" >> drive.txt
 echo "window 10" >> drive.txt
 
 set wr_singlescale

@@ -6,7 +6,8 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: signoff test pytest sim rugged-long crossed sweep linearity plots clean layout extract layout-png
+.PHONY: signoff test pytest sim rugged-long crossed sweep linearity plots clean layout extract layout-png \
+	saturation-step overdrive
 
 # drawn core and its extracted netlist
 layout:
@@ -47,6 +48,14 @@ sim: build/layout/pa_core.extracted.spice
 # 30 ns steady state at the OP1dB drive and over the VSWR load phase
 rugged-long: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/rugged_long.py --output runs/rugged-long.csv
+
+# mean base current of one saturated npn13G2 against the step, term by term
+saturation-step:
+	PYTHONPATH=. $(PYTHON) tools/saturation_step.py --output runs/saturation-step.csv
+
+# settled peaks at 3.6:1 from the OP1dB drive to 4 dB above it, and the largest safe drive
+overdrive: build/layout/pa_core.extracted.spice
+	PYTHONPATH=. $(PYTHON) tools/overdrive.py --output runs/overdrive.csv
 
 # short benches once at the crossed corners, outside CI
 crossed: build/layout/pa_core.extracted.spice

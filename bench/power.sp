@@ -22,9 +22,10 @@ Cpad_out rfout 0 35f
 
 Xpa rfin rfout vcc vccb iref 0 anglefeed
 
-* Halving the T/200 step moves the output power by under 0.01 dB and the PAE
-* by under 0.05 points at fast_cold.
-.param periods=40 steps=200
+* T/800, as in the vswr bench. From T/800 to T/1600 the output power moves
+* by 0.004 dB, the PAE by 0.02 points and the peaks by 1 mV at fast_cold,
+* where T/400 to T/800 moved them by 0.027 dB and 0.07 points.
+.param periods=40 steps=800
 .csparam periods={periods}
 .csparam steps={steps}
 .option method=gear reltol=1e-4

@@ -15,7 +15,7 @@ from model.amplifier import ModelError
 F0 = 28e9
 Z0 = 50.0
 PERIODS = 40
-STEPS = 200
+STEPS = 800
 WINDOW = 10
 TARGET_DBM = 7.0
 COLUMNS = ["vout", "ivcc", "ivccb", "iref"]

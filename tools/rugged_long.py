@@ -18,10 +18,10 @@ PHASES = sorted({22.5 * step for step in range(16)} | set(range(275, 315, 5)))
 OUTPUT = Path("build/rugged-long")
 
 
-def simulate(bench, settings, cores):
+def simulate(bench, settings, cores, corners=CORNERS):
     """One signoff sim over every corner and setting, each point in its own folder."""
     out = OUTPUT / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(cores), "--out", str(out)]
     for name, values in settings.items():
         command += ["--at", f"{name}={','.join(f'{value:g}' for value in values)}"]
@@ -86,15 +86,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default="runs/rugged-long.csv")
     parser.add_argument("--cores", type=int, default=6)
+    parser.add_argument("--benches", default="power,vswr", help="a part of the record, while checking the tool")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--phases", default=",".join(f"{phase:g}" for phase in PHASES))
     args = parser.parse_args()
 
-    runs = [("power", {"periods": [PERIODS]}),
-            ("vswr", {"periods": [PERIODS], "phase": PHASES})]
+    corners = args.corners.split(",")
+    if any(corner not in CORNERS for corner in corners):
+        parser.error(f"corners are {', '.join(CORNERS)}")
+    settings = {"power": {"periods": [PERIODS]},
+                "vswr": {"periods": [PERIODS], "phase": [float(phase) for phase in args.phases.split(",")]}}
+    runs = [(bench, settings[bench]) for bench in args.benches.split(",")]
     header, rows = [], []
     for bench, settings in runs:
-        command, netlist, folders = simulate(bench, settings, args.cores)
+        command, netlist, folders = simulate(bench, settings, args.cores, corners)
         found = rows_of(bench, folders)
-        expected = len(CORNERS) * len(settings.get("phase", [None]))
+        expected = len(corners) * len(settings.get("phase", [None]))
         points = {(row[1], row[2]) for row in found}
         if len(points) != expected:
             found.append([bench, "", "", "", "", f"{len(points)} of {expected} runs found", ""])

@@ -34,6 +34,7 @@ def test_figures_of_a_known_run(monkeypatch):
     assert figures["vce_lower_peak_drift_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["pin_dbm"] == pytest.approx(10 * math.log10(0.625), abs=1e-6)
     assert figures["ib_upper_ua"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["steps"] == 20
 
 
 def test_short_or_missing_run_fails(monkeypatch):
@@ -59,7 +60,7 @@ def test_rows_record_failures(monkeypatch, tmp_path):
 
 def row(corner, drive_db, phase, vcb, vce, drift=0.0, status="ok"):
     values = {"pin_dbm": -2 + drive_db, "vcb_peak_v": vcb, "vce_lower_peak_v": vce, "cb_shift_mv": 20,
-              "ib_upper_ua": 50, "vcb_peak_drift_mv": drift, "vce_lower_peak_drift_mv": 0}
+              "ib_upper_ua": 50, "vcb_peak_drift_mv": drift, "vce_lower_peak_drift_mv": 0, "steps": 800}
     return ["refine", corner, f"{drive_db:g}", f"{phase:g}",
             *[f"{values[name]:g}" for name in overdrive.COLUMNS[4:-2]], status, "ok"]
 

@@ -33,15 +33,17 @@ OUTPUT = Path("build/overdrive")
 FIGURES = ["vcb_peak_v", "vce_lower_peak_v", "cb_shift_mv", "ib_upper_ua"]
 
 
-def simulate(stage, corners, drives, phases, periods, cores):
-    """One signoff sim over corners, drives and phases, each point in its own folder."""
+def simulate(stage, corners, drives, phases, periods, cores, steps=None):
+    """One signoff sim over corners, drives and phases, each point in its own folder, at the bench's step unless given."""
     out = OUTPUT / stage
     command = ["signoff", "sim", CONFIG, "vswr", "--corner", ",".join(corners), "--samples", "0",
                "-j", str(cores), "--out", str(out),
                "--at", f"periods={periods}",
                "--at", f"drive_db={','.join(f'{drive:g}' for drive in drives)}",
                "--at", f"phase={','.join(f'{phase:g}' for phase in phases)}"]
-    result = subprocess.run(command, capture_output=True, text=True)
+    if steps:
+        command += ["--at", f"steps={steps}"]
+    subprocess.run(command, capture_output=True, text=True)
     return " ".join(command), sorted((out / "spec" / "vswr").glob("*"))
 
 
@@ -75,16 +77,17 @@ def settle_figures(waveform, drive, settle_periods):
 
 
 def measure_point(folder, phase, settle_periods=None):
-    drive = read_drive(folder, vswr.DRIVE_KEYS + ["vpk"])
+    drive = read_drive(folder, vswr.DRIVE_KEYS + ["vpk", "steps"])
     waveform = read_run(folder / f"load{phase:g}.dat", vswr.COLUMNS, drive)
     figures = {name: value for name, value in vswr.phase_figures(waveform, drive).items() if name in FIGURES}
     figures.update(settle_figures(waveform, drive, settle_periods or SETTLE_PERIODS))
     figures["pin_dbm"] = dbm(available_power(drive["vpk"], 50))
+    figures["steps"] = drive["steps"]
     return figures
 
 
-COLUMNS = ["stage", "corner", "drive_db", "phase_deg", "pin_dbm", *FIGURES,
-           "vcb_peak_drift_mv", "vce_lower_peak_drift_mv", "ngspice", "measurement"]
+MEASURED = ["pin_dbm", *FIGURES, "vcb_peak_drift_mv", "vce_lower_peak_drift_mv", "steps"]
+COLUMNS = ["stage", "corner", "drive_db", "phase_deg", *MEASURED, "ngspice", "measurement"]
 
 
 def rows_of(stage, folders, settle_periods=None):
@@ -92,7 +95,7 @@ def rows_of(stage, folders, settle_periods=None):
     for folder in folders:
         point = point_of(folder)
         if point is None:
-            rows.append([stage, "", "", "", *[""] * 7, "", f"run folder {folder.name} not understood"])
+            rows.append([stage, "", "", "", *[""] * len(MEASURED), "", f"run folder {folder.name} not understood"])
             continue
         corner, drive_db, phase = point
         status = ngspice_status(folder)
@@ -101,8 +104,7 @@ def rows_of(stage, folders, settle_periods=None):
             measured = "ok"
         except MeasureError as error:
             figures, measured = {}, str(error)
-        values = [f"{figures[name]:.6g}" if name in figures else ""
-                  for name in ["pin_dbm", *FIGURES, "vcb_peak_drift_mv", "vce_lower_peak_drift_mv"]]
+        values = [f"{figures[name]:.6g}" if name in figures else "" for name in MEASURED]
         rows.append([stage, corner, f"{drive_db:g}", f"{phase:g}", *values, status, measured])
     return rows
 
@@ -185,29 +187,33 @@ def main():
     parser.add_argument("--coarse-phases", default=",".join(f"{phase:g}" for phase in np.arange(0, 360, 22.5)))
     parser.add_argument("--coarse-periods", type=int, default=COARSE_PERIODS)
     parser.add_argument("--periods", type=int, default=PERIODS)
+    parser.add_argument("--steps", type=int, help="steps a period, in place of the bench's own")
     parser.add_argument("--refine-span", type=int, default=REFINE_SPAN)
     parser.add_argument("--settle-periods", type=int, default=SETTLE_PERIODS,
                         help="periods between the two windows whose peaks must agree")
     args = parser.parse_args()
 
-
     corners = args.corners.split(",")
     drives = [float(drive) for drive in args.drives.split(",")]
     coarse = [float(phase) for phase in args.coarse_phases.split(",")]
 
-    command, folders = simulate("coarse", corners, drives, coarse, args.coarse_periods, args.cores)
+    command, folders = simulate("coarse", corners, drives, coarse, args.coarse_periods, args.cores, args.steps)
     header = [command]
     rows = rows_of("coarse", folders, args.settle_periods)
+    expected = len(corners) * len(drives) * len(coarse)
+    if len(rows) != expected:
+        rows.append(["coarse", "", "", "", *[""] * len(MEASURED), "", f"{len(rows)} of {expected} coarse runs found"])
     phases = refine_phases(worst_phases(rows), args.refine_span)
     if phases:
-        command, folders = simulate("refine", corners, drives, phases, args.periods, args.cores)
+        command, folders = simulate("refine", corners, drives, phases, args.periods, args.cores, args.steps)
         header.append(command)
         refined = rows_of("refine", folders, args.settle_periods)
     else:
         refined = []
     expected = len(corners) * len(drives) * len(phases)
     if len(refined) != expected or not phases:
-        refined.append(["refine", "", "", "", *[""] * 7, "", f"{len(refined)} of {expected} refined runs found"])
+        refined.append(["refine", "", "", "", *[""] * len(MEASURED), "",
+                        f"{len(refined)} of {expected} refined runs found"])
     rows += refined
 
     summary = drive_summary([row for row in refined if row[1]], corners, drives)
@@ -220,11 +226,11 @@ def main():
             print(f"{corner} +{drive_db:g} dB ({entry['pin_dbm']:.2f} dBm): peak Vcb {entry['vcb_peak_v'][0]:.3f} V "
                   f"at {entry['vcb_peak_v'][1]:g}, lower Vce {entry['vce_lower_peak_v'][0]:.3f} V at "
                   f"{entry['vce_lower_peak_v'][1]:g}, {entry['failed']} failed, {entry['unsettled']} unsettled, "
-                  f"{'within' if entry['pass'] else 'outside'}")
+                  f"{'passes' if entry['pass'] else 'does not pass'}")
         else:
             print(f"{corner} +{drive_db:g} dB: no good run of {entry['points']}")
     if largest is None:
-        print("maximum drive at 3.6:1: none, the OP1dB drive itself is outside or failed")
+        print("maximum drive at 3.6:1: none, the OP1dB drive itself is outside the limits, unsettled or failed")
         return 1
     inputs = [summary[corner, largest]["pin_dbm"] for corner in corners]
     print(f"maximum drive at 3.6:1: {largest:g} dB above the OP1dB drive, available input power "

@@ -127,6 +127,134 @@ Step-dependent base current in saturation
    benches keep the kit's model as it is. A bench that drives the stage into
    saturation later (the model's +3 dB drive) needs the same treatment.
 
+Step dependence left with qco at zero
+   With qco at zero the settled vswr bench still moved with the step. At
+   fast_cold, phase 280, OP1dB drive and 840 periods, the upper base current
+   read 47 uA at T/200 and 89 uA at T/800, and the peak Vcb rose from 3.137 V
+   to 3.188 V with the larger cb sag. We first looked for a second model term
+   that misbehaves like qco.
+
+   ``make saturation-step`` (tools/saturation_step.py, runs/saturation-step.csv)
+   runs one cascode unit with its collector and lower base forced by the
+   waveforms of the bench (the first five harmonics of the last period) and
+   its upper base fed through 10 ohm from a fixed cb. The fast_cold case
+   comes from the run above at T/200, and the fast_hot_3db case from a
+   40-period run at 2.5 V, 85 C, 3 dB above the OP1dB drive and phase 292.5.
+   The upper base-collector junction is forward-biased by up to 1 V for
+   almost half of each period. Each variant zeroes some terms of the upper
+   device only, with qco at zero on both devices, and runs 840 periods. The
+   table gives the mean upper base current of the unit over the last ten
+   periods in uA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant (fast_cold)
+        - T/100
+        - T/200
+        - T/400
+        - T/800
+        - T/1600
+      * - kit's terms, qco zero
+        - 33.4
+        - 23.9
+        - 19.8
+        - 19.0
+        - 19.1
+      * - qco at the kit's 1e-18 C
+        - 100.5
+        - 152.6
+        - 258.8
+        - 438.1
+        - 692.5
+      * - tr = 0
+        - 69.7
+        - 72.3
+        - 55.5
+        - 54.8
+        - 58.2
+      * - cjc = 0
+        - 32.9
+        - 25.7
+        - 20.5
+        - 18.8
+        - 18.6
+      * - cjep = 0 (extrinsic base-collector)
+        - 29.3
+        - 22.5
+        - 19.4
+        - 18.5
+        - 18.6
+      * - cbco = 0
+        - 32.2
+        - 23.4
+        - 19.6
+        - 18.7
+        - 18.9
+      * - cjcp = 0
+        - 33.7
+        - 24.2
+        - 20.1
+        - 19.2
+        - 19.2
+      * - qtf = 0
+        - 33.4
+        - 23.9
+        - 19.8
+        - 19.0
+        - 19.1
+      * - self-heating off (rth = 0)
+        - 32.1
+        - 22.7
+        - 18.7
+        - 17.8
+        - 17.9
+      * - avalanche off (avc1 = avc2 = 0)
+        - 34.6
+        - 25.1
+        - 21.1
+        - 20.2
+        - 20.3
+      * - all base-collector charges off
+        - 65.4
+        - 73.4
+        - 75.6
+        - 72.4
+        - 98.0
+
+   With the kit's terms the current converges with the square of the step,
+   and T/800 and T/1600 agree within 0.5%. At the overdrive it reads 181.6,
+   172.6, 167.3, 162.8 and 164.0 uA (fast_hot_3db, same steps), and with
+   cjc zeroed 182.5, 175.2, 168.9, 163.3 and 164.1 uA. Zeroing cjc, cjep,
+   cbco, cjcp, qtf, self-heating or avalanche leaves the same convergence
+   and moves the converged current by at most 6%, so none of them carries a
+   step-dependent current. qco at the kit's value still grows sevenfold over
+   the same steps. The reverse transit time is the exception: with tr at
+   zero the current triples and wanders by 20% with the step, and with every
+   base-collector charge zeroed it is worse. The diffusion charge is real
+   and smooths the exit from saturation, so it stays. No term is zeroed
+   beyond qco.
+
+   The base current is no narrow pulse at the collector trough. It peaks at
+   8 mA with about 11 ps above half its peak, a third of the period. Forcing
+   time points at T/1600 within an eighth of a period of each trough, with
+   T/200 elsewhere, gives 23.85 uA, the same as T/200 alone. The error at
+   coarse steps comes from the exit from saturation, where the current
+   swings from +8 mA to -20 mA in a few picoseconds.
+
+   Forced with fixed waveforms the unit converges, so what moves in the
+   bench is the circuit's own waveform. In scratch copies of the bench deck
+   (40 periods, fast_cold, phase 280) the upper base current read 31.0,
+   29.8, 61.2 and 63.5 uA at T/200, T/400, T/800 and T/1600. With tr or rth
+   zeroed on every device of the core the jump from T/400 to T/800 went
+   away (90.4 and 86.3 uA, and 19.4 and 16.7 uA, at T/200 and T/800), and
+   with avalanche off it stayed (32.3 and 61.8 uA). At 3 dB above the
+   OP1dB drive at fast_hot, phase 292.5, 40 periods is no settled state (cb
+   still moves by 2 mV a period), and the peak Vcb read 3.426, 3.470,
+   3.508, 3.535 and 3.490 V from T/200 to T/3200. The saturating benches
+   therefore run at T/800 (see the step of the saturating benches under
+   Benches), and the overdrive record checks its own step.
+
 Most of the cb sag was the same artefact
    The 267 mV settled sag and the settled peaks of 3.42 V (phase 0) and
    3.76 V (phase 315) found at fast_cold before came from that false base
@@ -257,6 +385,58 @@ Settled figures
    upper base current at slow_hot against 0.09 mA at fast_cold), but the
    peak Vcb there is lowest.
 
+   These figures were taken at T/200, which reads the settled peak Vcb at
+   fast_cold about 50 mV low and the cb sag about half its size, and they
+   will be taken again at T/800. ``make rugged-long`` follows the bench's
+   step, and one point of it at T/800 (``tools/rugged_long.py --benches vswr
+   --corners fast_cold --phases 285``, 5.5 minutes) gives 3.184 V of peak
+   Vcb, 1.269 V of lower Vce, 48.5 mV of cb shift and 101 uA of upper base
+   current. The cb shift is close to the 50 mV of the design review's row
+   there. The whole record is 3 power runs and 72 vswr runs of 840 periods,
+   at least 6 hours of CPU at T/800, or 2 hours with three runs at once.
+
+Overdrive record
+   ``make overdrive`` (tools/overdrive.py, runs/overdrive.csv) records the
+   settled peak Vcb and lower Vce at 3.6:1 from the OP1dB drive to 4 dB
+   above it in 1 dB steps, at fast_cold and at fast_hot (ff, bcs, 2.5 V,
+   85 C). fast_hot lies inside the specification's ranges but is no sign-off
+   corner, so it is defined in tools/overdrive.toml, which includes
+   signoff/anglefeed.toml and stays out of CI. The vswr bench's drive_db
+   parameter sets the drive above the OP1dB drive. At 0 the bench's
+   waveforms are bit-identical to those of the deck without it (fast_cold,
+   phase 292.5).
+
+   The worst phase is found in two passes. Every 22.5-degree phase of the
+   bench runs for 300 periods, which is not settled but ranks the phases,
+   and then every 5 degrees within 10 degrees of the worst Vcb phase and of
+   the worst lower Vce phase runs for 840 periods. A point counts as settled
+   when both peaks moved by less than 5 mV over its last 140 periods. At
+   fast_cold, phase 280, the peak Vcb moved by 0.6 mV from 700 to 840
+   periods and by 13 mV from 300 to 840 (T/800). Every run is recorded with
+   its ngspice status, its measurement status, its step and the drift of
+   both peaks, and a corner and drive with a failed or unsettled point
+   passes nothing. The tool prints the largest drive for which it and every
+   smaller drive keep the settled peak Vcb within 3.5 V and the lower Vce
+   within 1.5 V at both corners, with the available input power at each
+   corner. The datasheet quotes the lower of the two.
+
+   A reduced run (``--drives 0,3 --coarse-phases 270,292.5 --coarse-periods
+   40 --periods 60 --settle-periods 20 --refine-span 5 --cores 1``, 32 runs
+   at T/800) took 12.4 minutes. At 60 periods no point was settled (the peak
+   Vcb still rose by 17 to 118 mV over 20 periods), so the tool printed no
+   maximum drive, as it should. Its unsettled worst figures at +3 dB were
+   3.51 V (fast_cold) and 3.59 V (fast_hot) at 287.5 degrees.
+
+   The full record is 160 coarse runs and about 100 refined runs (every
+   corner and drive runs the refined phases of all of them), 11 to 14 hours
+   of CPU at T/800, or 4 to 5 hours with three runs at once. Its step is
+   not settled yet. At 3 dB above the OP1dB drive at fast_hot the settled
+   peak Vcb read 3.60, 3.65, 3.71 and 3.76 V from T/200 to T/1600 in
+   earlier scratch runs, so the record must be run at the step that the
+   fast_hot overdrive needs (``--steps``), checked first with settled runs
+   at T/800, T/1600 and T/3200.
+
+
 Drive sweep
 -----------
 
@@ -384,6 +564,11 @@ Upper base current read low
    10 ohm upper base resistors (6 uA against 42 uA per unit in a 3 ns run at
    the high-impedance phase, and a wrong sign at the operating point). The
    benches take the upper base current from those resistor drops instead.
+   Note that the drop is divided by 10 ohm, while one of these rsil
+   resistors alone passes 1.34 times the current of an ideal 10 ohm at
+   fast_cold (res_bcs, -20 C, scratch run, the same at every step from T/100
+   to T/1600), so it is about 7.4 ohm there and the figure reads about 26%
+   low at that corner.
 
 Clamp current included the junction capacitance
    ngspice's diode ``id`` carries the capacitive current, which read 2.5 mA
@@ -398,90 +583,123 @@ Second transient stalled
    before it and trapezoidal integration with reltol 1e-4 fixed it.
 
 Step and tolerance of the saturating benches
-   The power and vswr transients run at a fixed step of T/200 with gear
-   integration and reltol 1e-4. Trapezoidal integration gives the same peaks
-   within 0.5 mV at T/200, and reltol 1e-3 moved them by up to 40 mV. The
-   table below is the vswr bench at fast_cold on the extracted core at three
-   steps (40 periods, peak Vcb, peak lower Vce and cb shift at T/100, T/200
-   and T/400).
+   The power and vswr transients and the model bench's drives run at a fixed
+   step of T/800 with gear integration and reltol 1e-4 (reltol 1e-3 moved
+   the peaks by up to 40 mV). A bench counts as converged where each of two
+   successive halvings of its step moves the peaks and the cb shift by less
+   than 20 mV, at fast_cold at the worst phase. One halving is not enough:
+   T/200 and T/400 agree within 3 mV, yet both read the settled peak Vcb
+   about 50 mV low (see the step dependence left with qco at zero, under
+   Ruggedness). The table is the vswr bench at fast_cold, phase 280 and the
+   OP1dB drive, settled over 840 periods (``signoff sim signoff/anglefeed.toml
+   vswr --corner fast_cold --at phase=280 --at periods=840 --at steps=N``,
+   extracted core). The upper base current is the total of the four units.
 
    .. list-table::
       :header-rows: 1
 
-      * - Phase (degrees)
+      * - Step
         - Peak Vcb (V)
         - Peak lower Vce (V)
         - cb shift (mV)
-      * - 0
-        - 2.505, 2.509, 2.512
-        - 1.321, 1.321, 1.321
-        - 10.5, 10.6, 10.8
-      * - 22.5
-        - 2.201, 2.205, 2.207
-        - 1.297, 1.297, 1.297
-        - 5.3, 4.7, 4.6
-      * - 45
-        - 1.827, 1.829, 1.831
-        - 1.264, 1.264, 1.264
-        - 1.9, 1.7, 1.6
-      * - 67.5
-        - 1.445, 1.447, 1.447
-        - 1.229, 1.229, 1.229
-        - 0.8, 0.7, 0.3
-      * - 90
-        - 1.175, 1.175, 1.176
-        - 1.202, 1.202, 1.202
-        - 1.1, 1.1, 0.9
-      * - 112.5
-        - 1.162, 1.164, 1.166
-        - 1.183, 1.183, 1.183
-        - 1.6, 1.6, 1.4
-      * - 135
-        - 1.244, 1.246, 1.248
-        - 1.169, 1.169, 1.169
-        - 1.8, 1.8, 1.6
-      * - 157.5
-        - 1.358, 1.360, 1.361
-        - 1.164, 1.164, 1.164
-        - 1.8, 1.8, 1.6
-      * - 180
-        - 1.516, 1.519, 1.521
-        - 1.163, 1.163, 1.164
-        - 1.7, 1.7, 1.3
-      * - 202.5
-        - 1.711, 1.714, 1.716
-        - 1.165, 1.165, 1.165
-        - 1.3, 1.3, 1.0
-      * - 225
-        - 1.952, 1.954, 1.956
-        - 1.169, 1.169, 1.169
-        - 0.5, 0.5, 0.3
-      * - 247.5
-        - 2.262, 2.264, 2.265
-        - 1.177, 1.177, 1.177
-        - 0.7, 0.7, 0.9
-      * - 270
-        - 3.053, 3.046, 3.044
-        - 1.237, 1.234, 1.233
-        - 8.3, 7.7, 7.4
-      * - 292.5
-        - 3.069, 3.075, 3.079
-        - 1.339, 1.337, 1.336
-        - 20.8, 21.5, 21.9
-      * - 315
-        - 2.901, 2.907, 2.909
-        - 1.347, 1.346, 1.346
-        - 23.5, 24.3, 24.2
-      * - 337.5
-        - 2.732, 2.737, 2.740
-        - 1.338, 1.337, 1.336
-        - 17.7, 18.2, 18.6
+        - Upper base current (uA)
+        - CPU time
+      * - T/200
+        - 3.137
+        - 1.283
+        - 21.2
+        - 47.0
+        - 1.4 min
+      * - T/400
+        - 3.140
+        - 1.281
+        - 21.7
+        - 45.7
+        - 2.3 min
+      * - T/800
+        - 3.188
+        - 1.251
+        - 42.7
+        - 89.0
+        - 4.1 min
+      * - T/1600
+        - 3.190
+        - 1.250
+        - 43.5
+        - 90.8
+        - 7.1 min
+      * - T/3200
+        - 3.186
+        - 1.253
+        - 42.0
+        - 87.6
+        - 13.7 min
 
-   Halving T/200 moves no peak by more than 3.4 mV and no cb shift by more
-   than 0.6 mV. The power bench at fast_cold moves by 0.003 dB in output
-   power, 0.006 points in PAE at the OP1dB drive, 0.03 points 6 dB below it,
-   0.3 mV in cb shift and 0.03 mV in base droop (signoff sim with
-   ``--at steps=100``, 200 and 400, extracted core).
+   From T/800 to T/1600 and on to T/3200 the peaks move by at most 4.1 mV
+   and the cb shift by 1.6 mV, so T/800 is converged. The 40-period bench as
+   signed off behaves alike at phase 280: 3.073, 3.075, 3.087 and 3.092 V of
+   peak Vcb and 12.2, 12.3, 18.4 and 20.1 mV of cb shift from T/200 to
+   T/1600 (scratch copies of the deck that signoff sim wrote, with only the
+   step changed). Its sweep of 16 phases at T/800 gives 3.079 V at 292.5,
+   1.323 V of lower Vce and 33.5 mV of cb shift at 315, and takes 3.3 min of
+   CPU, so the vswr bench at fast_cold stays well inside the 20 minutes of a
+   sign-off run.
+
+   The power bench into 50 ohm barely saturates the upper devices (3 to
+   5 uA of base current), and it is converged at every step. The table is
+   fast_cold at the OP1dB drive (``signoff sim signoff/anglefeed.toml power
+   --corner fast_cold --at steps=200,400,800,1600``, extracted core). The
+   peaks come from a scratch copy of the deck that also saved the collector
+   and the lower collectors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Output power (dBm)
+        - PAE (%)
+        - PAE 6 dB below (%)
+        - Peak Vcb (V)
+        - Peak lower Vce (V)
+        - cb shift (mV)
+        - Upper base current (uA)
+      * - T/200
+        - 10.096
+        - 23.43
+        - 7.77
+        - 1.914
+        - 1.193
+        - 1.6
+        - 4.9
+      * - T/400
+        - 10.100
+        - 23.44
+        - 7.79
+        - 1.915
+        - 1.193
+        - 1.3
+        - 3.8
+      * - T/800
+        - 10.127
+        - 23.51
+        - 7.80
+        - 1.919
+        - 1.194
+        - 1.0
+        - 2.6
+      * - T/1600
+        - 10.131
+        - 23.51
+        - 7.79
+        - 1.920
+        - 1.193
+        - 1.4
+        - 4.4
+
+   One power run (both transients) takes about 21 s of CPU at T/800, against
+   7 s at T/200. The sign-off's 64 power runs (four corners, and 30
+   mismatch samples at slow_cold and at slow_hot) take about 22 minutes of
+   CPU, or under 3 minutes on 8 cores.
 
 A run that stops early looks complete
    After a stall, ngspice pads the vectors to the stop time, so the written

@@ -30,10 +30,10 @@ Vout port_node 0 dc 0 ac 0 portnum 2 z0 50
 
 Xpa rfin rfout vcc vccb iref 0 anglefeed
 
-* T/800, because the upper base current in saturation roughly doubles from
-* T/400 to T/800, which read the settled peak Vcb 48 mV low at fast_cold,
-* phase 280. From T/800 to T/1600 the settled peaks and the cb shift move by
-* under 3 mV. reltol=1e-3 moved them by up to 40 mV.
+* T/800. At fast_cold, phase 280, the saturated upper base current doubles
+* from T/400 to T/800, and T/400 reads the settled peak Vcb 48 mV low. From
+* T/800 to T/1600 and on to T/3200 the settled peaks and the cb shift move by
+* under 5 mV. reltol=1e-3 moved them by up to 40 mV.
 .param periods=40 steps=800 phase=-1 phase_step=22.5 drive_db=0
 .csparam periods={periods}
 .csparam steps={steps}

@@ -1,15 +1,8 @@
-"""Mean base current of one saturated upper npn13G2 against the transient step, one VBIC term at a time.
-
-One cascode unit has its collector and lower base forced with waveforms of the
-vswr bench near its worst load phase, so the upper device's base-collector
-junction forward-biases at every collector trough. Each variant
-zeroes some model terms of the upper device and is run at every step.
-"""
+"""Mean base current of one saturated upper npn13G2 against the transient step, one VBIC term at a time."""
 
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasureError, read_waveform, window_mean, window_samples
+from measure.waveform import MeasureError, window_mean, window_samples
 from tools.records import write_record
+from tools.rugged_long import ngspice_status
 
 F0 = 28e9
 PERIODS = 840
@@ -27,11 +21,12 @@ STEPS = [100, 200, 400, 800, 1600]
 OUTPUT = Path("build/saturation-step")
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
-# Unit forcing, from the last period of vswr bench runs on the extracted core: the
-# DC level, then amplitude in volts and cosine phase in degrees of harmonics 1 to 5.
-# fast_cold is the OP1dB drive at phase 280 (840 periods at T/200), and
-# fast_hot_3db is 2.5 V, 85 C, 3 dB above the OP1dB drive at phase 292.5
-# (40 periods at T/800).
+# The collector and the lower base are forced with the last period of vswr bench
+# runs on the extracted core, so the upper base-collector junction forward-biases
+# at every trough. Each waveform is a DC level, then the amplitude in volts and
+# cosine phase in degrees of harmonics 1 to 5. fast_cold is the OP1dB drive at
+# phase 280 (840 periods at T/200), and fast_hot_3db is 2.5 V, 85 C, 3 dB above
+# the OP1dB drive at phase 292.5 (40 periods at T/800).
 CASES = {
     "fast_cold": {
         "temp": -20,
@@ -47,7 +42,7 @@ CASES = {
     },
 }
 
-# Model terms zeroed on the upper device, on top of qco = 0 on both
+# Terms set on the upper device once qco is zeroed on both (qco_kit puts it back)
 VARIANTS = {
     "qco_kit": {"qco": 1e-18},
     "reference": {},
@@ -162,19 +157,10 @@ def simulate(case, variant, mesh, periods):
     with (folder / "run.log").open("w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env={**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())})
-    status = ngspice_status(folder / "run.log")
+    status = ngspice_status(folder)
     if status == "ok" and result.returncode != 0:
         status = f"ngspice exit {result.returncode}"
     return folder, status
-
-
-def ngspice_status(log):
-    if not log.exists():
-        return "no run.log"
-    for line in log.read_text(errors="replace").splitlines():
-        if re.search(r"\berror\b|too small|Transient op", line, re.IGNORECASE):
-            return line.strip()
-    return "ok"
 
 
 # Measurement
@@ -292,7 +278,7 @@ def main():
 
     if args.no_run:
         folders = [OUTPUT / case / f"{variant}_{mesh}" for case, variant, mesh in points]
-        runs = [(folder, ngspice_status(folder / "run.log")) for folder in folders]
+        runs = [(folder, ngspice_status(folder)) for folder in folders]
     else:
         with ThreadPoolExecutor(args.cores) as pool:
             runs = list(pool.map(lambda point: simulate(*point, args.periods), points))

@@ -1,7 +1,6 @@
 """Settled peak Vcb and lower Vce at the worst 3.6:1 load phase against drive, and the largest safe drive."""
 
 import argparse
-import math
 import re
 import subprocess
 import sys

@@ -246,12 +246,14 @@ Step dependence left with qco at zero
    bench is the circuit's own waveform. In scratch copies of the bench deck
    (40 periods, fast_cold, phase 280) the upper base current read 31.0,
    29.8, 61.2 and 63.5 uA at T/200, T/400, T/800 and T/1600. With tr or rth
-   zeroed on every device of the core the jump from T/400 to T/800 went
+   zeroed on every npn13G2 of the amplifier the jump from T/400 to T/800 went
    away (90.4 and 86.3 uA, and 19.4 and 16.7 uA, at T/200 and T/800), and
    with avalanche off it stayed (32.3 and 61.8 uA). At 3 dB above the
    OP1dB drive at fast_hot, phase 292.5, 40 periods is no settled state (cb
    still moves by 2 mV a period), and the peak Vcb read 3.426, 3.470,
-   3.508, 3.535 and 3.490 V from T/200 to T/3200. The saturating benches
+   3.508, 3.535 and 3.490 V from T/200 to T/3200. There zeroing rth left
+   the jump (483 and 623 uA at T/200 and T/800), and the unit forced with
+   that run's waveforms converged as above. The saturating benches
    therefore run at T/800 (see the step of the saturating benches under
    Benches), and the overdrive record checks its own step.
 

@@ -271,7 +271,7 @@ def main():
     cases = [name for name in args.cases.split(",") if name]
     if any(name not in CASES for name in cases):
         parser.error(f"cases are {', '.join(CASES)}")
-    steps = [int(step) for step in args.steps.split(",")]
+    steps = [int(step) for step in args.steps.split(",") if step]
     points = [(case, variant, step) for case in cases for variant in variants for step in steps]
     points += [(case, variant, "trough") for case in cases for variant in args.trough.split(",")
                if variant in variants]

@@ -224,8 +224,10 @@ Step dependence left with qco at zero
 
    With the kit's terms the current converges with the square of the step,
    and T/800 and T/1600 agree within 0.5%. At the overdrive it reads 181.6,
-   172.6, 167.3, 162.8 and 164.0 uA (fast_hot_3db, same steps), and with
-   cjc zeroed 182.5, 175.2, 168.9, 163.3 and 164.1 uA. Zeroing cjc, cjep,
+   172.6, 167.3, 162.8 and 164.0 uA (fast_hot_3db, same steps). There every
+   variant but tr converges alike, with T/800 and T/1600 within 1%, and the
+   converged current moves by at most 8% (151 uA with self-heating off,
+   168 uA with avalanche off). Zeroing cjc, cjep,
    cbco, cjcp, qtf, self-heating or avalanche leaves the same convergence
    and moves the converged current by at most 6%, so none of them carries a
    step-dependent current. qco at the kit's value still grows sevenfold over

@@ -434,11 +434,16 @@ Overdrive record
    The full record is 160 coarse runs and about 100 refined runs (every
    corner and drive runs the refined phases of all of them), 11 to 14 hours
    of CPU at T/800, or 4 to 5 hours with three runs at once. Its step is
-   not settled yet. At 3 dB above the OP1dB drive at fast_hot the settled
-   peak Vcb read 3.60, 3.65, 3.71 and 3.76 V from T/200 to T/1600 in
-   earlier scratch runs, so the record must be run at the step that the
-   fast_hot overdrive needs (``--steps``), checked first with settled runs
-   at T/800, T/1600 and T/3200.
+   not settled yet. At 3 dB above the OP1dB drive at fast_hot, phase 292.5,
+   the settled peak Vcb read 3.60, 3.65, 3.71 and 3.76 V from T/200 to
+   T/1600 in earlier scratch runs, and 3.691 V at T/3200 (``signoff sim
+   tools/overdrive.toml vswr --corner fast_hot --at phase=292.5 --at
+   drive_db=3 --at periods=840 --at steps=3200``, 226 mV of cb shift and
+   642 uA of upper base current, 19 minutes of CPU). The peak wanders by
+   70 mV and does not converge there, although it stays above 3.5 V at
+   every step. A drive is therefore quoted only where the settled peaks of
+   its worst point agree within 20 mV at two successive steps, which the
+   record does not check yet.
 
 
 Drive sweep

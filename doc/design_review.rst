@@ -16,7 +16,15 @@ D7 come from a review of the last changes (the mirror ratio set by emitter
 count, the model bench, the model fault and the records outside CI) by a
 reader who had only the requirements and a summary of those changes. That
 reader rebuilt the bias generator from the kit's models, ran it at DC over
-the corners and over 120 mismatch samples, and had no RF netlist.
+the corners and over 120 mismatch samples, and had no RF netlist. Rows S1 to
+S4 come from a rerun of the design that first signed off, over 30 mismatch
+samples, at finer steps and beyond the specification, with the landed
+decks and only the samples, step, run length, drive or load changed. Rows B1
+to B6 come from a review of the changed plan (the beta-helper bias with its
+current multiplier, the split core, and the bias_loop and multiplier
+benches) by a reader who had only the requirements and the changed plan.
+That reader built a stand-in of its own from the kit's models, with an
+untuned RF part, and opened the bias loop by double injection.
 
 .. list-table::
    :header-rows: 1
@@ -354,5 +362,132 @@ the corners and over 120 mismatch samples, and had no RF netlist.
        them, where memory effects would show.
      - low
      - The datasheet states both records as memoryless-model estimates and
-       names the slow nodes. No transistor two-tone run was made.
+       names the slow nodes. A transistor two-tone at tt and fast_cold is
+       now recorded by ``make linearity`` (S2).
      - doc/datasheet.md, linearity estimates.
+   * - S1
+     - Over 30 mismatch samples at fast_cold the EVM ran from -36.8 to
+       -21.2 dB, 7 samples beyond -25 dB, with the gain at 28 GHz from 11.0
+       to 16.3 dB. OP1dB fell to 7.34 dBm at slow_cold and PAE to 16.8% at
+       slow_hot over 30 samples. The quiescent current rested on single
+       instances and spread by about 16%, and the EVM moves by about 0.4 dB
+       a percent of it.
+     - high
+     - A beta-helper mirror of eight reference instances at the core's
+       emitter density, cascoded on cb, fed by an nmos and pmos current
+       multiplier (a new block) from iref. The core's lower devices are
+       split into 12 instances. The ratio is 3 by emitter count, and the
+       quiescent current at fast_cold rose from 4.44 to about 5.0 mA.
+     - Locked rows ``op1db_mismatch_slow``, ``pae_mismatch_slow``,
+       ``stability_mismatch``, ``evm_mismatch`` and
+       ``model_agreement_mismatch``; project rows ``icq_spread`` (sigma at
+       most 5% of the mean at tt), ``evm_mismatch_margin`` (-27 dB in every
+       sample at fast_cold) and ``multiplier_spread``, all over 30 samples.
+   * - S2
+     - The model was exact only at its fit points: against the EVM of a
+       lookup table of the transistors' own sweep it was 1.0 dB optimistic
+       at tt and 6.4 dB pessimistic at slow_cold, its IM3 was 1.8 dB
+       pessimistic at fast_cold against a transistor two-tone, and its
+       agreement reached 0.89 dB over 30 samples at fast_cold.
+     - high
+     - The basis is chosen on the whole drive sweep by ``make
+       model-basis`` and is now ``|x|^2`` and ``|x|^3``, with the fit points
+       and the support rule unchanged. No two-term basis fitted at -6 and
+       +3 dB reaches the 0.3 dB aim, because at the slow corners both fit
+       points sit near S21 while the stage expands between them. ``make
+       linearity`` records the model against the lookup table and against
+       a transistor two-tone.
+     - Rows ``model_agreement`` and ``model_agreement_mismatch``;
+       runs/model-basis.csv and runs/model-linearity.csv; the pending row
+       ``model_agreement_aim``.
+   * - S3
+     - With qco zeroed the vswr figures still moved with the step: at
+       fast_cold, phase 280, 840 periods, the peak Vcb read 3.137, 3.140,
+       3.188 and 3.190 V from T/200 to T/1600, and the upper base current
+       doubled from T/400 to T/800. At 3 dB overdrive at fast_hot it did not
+       level.
+     - high
+     - ``make saturation-step`` ran one saturated cascode unit with each
+       VBIC charge, self-heating and avalanche term of the upper device off
+       in turn, from T/100 to T/1600. No term carries a false current, and
+       the forced unit converges by T/800, so the error is the circuit's
+       own exit from saturation being under-resolved. The power, vswr and
+       model transients run at T/800, where each of the next two halvings
+       moves every peak and the cb shift by under 5 mV at fast_cold.
+     - runs/saturation-step.csv and the convergence tables in the design
+       notes; rows ``vswr_vcb``, ``vswr_vce`` and ``cb_shift``; ``make
+       rugged-long`` at T/800 (runs/rugged-long.csv).
+   * - S4
+     - Beyond the specification the settled peak Vcb reached 3.49 V at
+       fast_cold and 3.60 V at fast_hot with the drive 3 dB above the OP1dB
+       drive, and more at finer steps. The datasheet gave no maximum input
+       power.
+     - medium
+     - ``make overdrive`` records the settled peak Vcb and lower Vce at the
+       worst load phase at 3.6:1 against drive at fast_cold and fast_hot
+       (ff, 2.5 V, 85 C), and the datasheet gives the largest drive that
+       stays within 3.5 V and 1.5 V at both.
+     - runs/overdrive.csv; doc/datasheet.md, ruggedness.
+   * - B1
+     - The first bias_loop bench stepped the reference current by 2% and read
+       the overshoot between 2 and 3 ns only. A loop slowed to a 218 MHz
+       crossover with 24 degrees of margin (standing load 60 kohm and 6 pF
+       on the helper's emitter, reader's stand-in) read -0.06% there while
+       it overshot by about 60% over 12 ns.
+     - medium
+     - The bench now draws a 20 uA load step out of the helper's emitter
+       and watches the recovery for 40 ns. The reference current stays put,
+       so self-heating does not drift the node. In scratch copies opened at
+       XRcomp (1 kH and 1 F, tt) the bench read 5.1% at 67 degrees of
+       margin, 13% at 55, 42% at 25 and 56% at 16, and the row allows 25%.
+     - bias_loop bench, row ``bias_overshoot`` at every corner; the
+       opened-loop figures in the design notes (bias loop).
+   * - B2
+     - The reference devices sat at two Vbe, 1.62 V at tt, 1.72 V at
+       slow_cold and 1.69 V at fast_cold, above the kit's 1.6 V Vce rating,
+       and the helper at 1.65 V at fast_cold. The Vce difference against
+       the core's lower devices (about 1.0 V) also shifted the ratio through
+       the Early effect.
+     - medium
+     - A cascode XQcascode (Nx = 8) on cb holds the reference near 1.0 V,
+       and 1.5 kohm in the helper's collector holds it near 1.4 V at
+       fast_cold. The quiescent current rose by 6% with the cascode, and the
+       multiplier went from 31 to 29 units to keep it near 5.0 mA.
+     - quiescent bench (``icq_ma``, ``pdc_mw``); row ``quiescent_target``.
+   * - B3
+     - The plan did not say whether the PAE figure counts vccb. With the
+       bias's 1.9 mA from vccb counted, a hand budget at 17% core
+       efficiency gives 14.2%, below the 15% limit.
+     - medium
+     - No change. The power bench counts vcc, vccb and iref (it always
+       has), and the measured PAE is given in the design notes with the
+       bias included.
+     - rows ``pae``, ``pae_mismatch_slow`` and ``pae_target``.
+   * - B4
+     - The iref headroom row guards a node that never binds (1.31 V at
+       slow_cold). The node that binds is XMp2's drain at the reference,
+       with 0.58 V across it against a saturation voltage of 0.27 V, and
+       mult_headroom_v had no limit.
+     - low
+     - Row ``multiplier_headroom``, at least 0.45 V at every corner.
+     - multiplier bench (``mult_headroom_v``).
+   * - B5
+     - The multiplier bench might take its ratio against the nominal
+       200 uA, while the 100 kohm source gives 213 to 216 uA into the pin.
+     - low
+     - No change. The bench divides the sensed output current by the whole
+       current of the reference source (i(Vref)), which carries both the
+       200 uA source and the 100 kohm path.
+     - multiplier bench (``mult_ratio`` near 7.28 at tt against 29/4).
+   * - B6
+     - The planted fault's catch was shown only at fast_cold and tt.
+     - low
+     - The locked EVM row runs at every corner, so the fault run must give
+       a figure at each of them. Once the reference was cascoded, six units
+       in XMn1 missed the row by only 0.3 dB (-24.7 dB at fast_cold), and
+       eight tripped the support rule at slow_hot, which leaves the row
+       unmeasured. The fault now draws seven units. In a scratch copy
+       (extracted core, T/200) it read -23.1, -22.7, -26.2 and -22.6 dB at
+       tt, slow_hot, slow_cold and fast_cold.
+     - faults check of ``signoff run signoff/anglefeed.toml``
+       (``multiplier_sink_units``).

@@ -640,10 +640,21 @@ A fault that trips the support rule is no catch
    try typed the base feed resistor ten times long. It failed the agreement
    row at slow_cold (0.61 dB, CI run), but only 0.15 dB beyond the
    unfaulted figure, so the catch rested on how well the polynomial fits.
-   The fault now planted gives XQdiode1 three emitters, as many as the
-   follower. The quiescent current falls by about 30%, and the EVM row
-   fails with a figure at every corner, by 3.4 dB at fast_cold (-21.6 dB,
-   scratch copy, model bench, extracted core).
+   The next fault gave XQdiode1 three emitters, as many as the follower.
+   The quiescent current fell by about 30%, and the EVM row failed with a
+   figure at every corner, by 3.4 dB at fast_cold (-21.6 dB, scratch copy,
+   model bench, extracted core).
+
+   The beta-helper bias has no XQdiode1, so the fault moved to the
+   multiplier. Six units in the iref sink XMn1 where four are meant cut the
+   quiescent current by a third and failed the row at fast_cold and tt
+   (-22.1 and -24.2 dB, schematic, before the reference was cascoded). With
+   the cascode and the |x|^2, |x|^3 basis the same slip read only -24.7 dB
+   at fast_cold, 0.3 dB past the limit (scratch copy, extracted core,
+   T/200). Eight units tripped the support rule at slow_hot. The fault now
+   planted draws seven units, which cuts the current by 43% (2.81 mA at
+   tt), and read -23.1, -22.7, -26.2 and -22.6 dB at tt, slow_hot,
+   slow_cold and fast_cold in the same scratch copy.
 
 Choice of basis
 ~~~~~~~~~~~~~~~

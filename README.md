@@ -131,10 +131,13 @@ little margin.
 | `make extract` | the core's netlist, `build/layout/pa_core.extracted.spice`: Magic's capacitance-only extraction plus the clamp diode, which Magic does not extract |
 | `make layout-png` | redraws `doc/pa_core_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
-| `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase, tt, slow_hot and fast_cold, written to `runs/rugged-long.csv` (about 20 minutes on six cores) |
-| `make sweep` | the drive sweep from -25 dBm to 6 dB above the OP1dB drive and the collector load with and without C12, at the four corners, written to `runs/sweep.csv` and `runs/collector-load.csv` (about 2 minutes on four cores) |
-| `make linearity` | the model's IM3 and ACPR over output power at every corner of `runs/sweep.csv`, written to `runs/model-linearity.csv` (about 3 s a corner) |
-| `make crossed` | the short benches and the model bench once at five crossed corners, outside CI, written to `runs/crossed-corners.csv` (about a minute) |
+| `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase, tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv` (about 75 minutes on six cores) |
+| `make overdrive` | settled peak Vcb and lower Vce at the worst 3.6:1 load phase against drive, from the OP1dB drive to 4 dB above it, at fast_cold and fast_hot (ff, 2.5 V, 85 C), written to `runs/overdrive.csv` with the largest drive that keeps within 3.5 V and 1.5 V (several CPU-hours in full; the options narrow the phase search) |
+| `make saturation-step` | one saturated cascode unit at five steps with one VBIC term of its upper device off at a time, written to `runs/saturation-step.csv` |
+| `make sweep` | the drive sweep from -25 dBm to 6 dB above the OP1dB drive and the collector load with and without C12, at the four corners, written to `runs/sweep.csv` and `runs/collector-load.csv` (about 25 minutes on four cores at T/800) |
+| `make model-basis` | fits every pair of powers of the model's basis to `runs/sweep.csv` and writes `runs/model-basis.csv`; it fails when its choice is not the basis in `model/amplifier.py` |
+| `make linearity` | the model's IM3 and ACPR over output power at every corner of `runs/sweep.csv`, the model's EVM against a lookup table of the sweep, and the model's IM3 against a transistor two-tone at tt and fast_cold, written to `runs/model-linearity.csv` |
+| `make crossed` | the short benches and the model bench once at five crossed corners, outside CI, written to `runs/crossed-corners.csv` |
 | `make plots` | redraws the datasheet's pictures in `doc/` from `runs/` and from the S-parameter files that `make sweep` leaves in `build/sweep/` |
 
 CI runs `.ci/run`, which installs the Python packages, prints
@@ -174,8 +177,8 @@ a 50 ohm port, puts 35 fF of pad capacitance on rfin and rfout, and feeds iref
 with 200 uA from a source of 100 kohm output resistance tied to the supply.
 The OP1dB drive is the available input power that gives 7 dBm at 1 dB below
 the corner's small-signal gain at 28 GHz. Large-signal figures come from
-40-period transients started at the operating point, at a fixed step of a
-two-hundredth of the period with gear integration, with the fundamental
+40-period transients started at the operating point, at a fixed step of an
+eight-hundredth of the period with gear integration, with the fundamental
 taken over the last ten periods and its phase against the source's
 open-circuit voltage.
 
@@ -188,6 +191,8 @@ open-circuit voltage.
 | kick | collector ring-down 1 ns after a 1 ps current kick |
 | startup | collector current 2 us after a 1 us supply ramp, against its value at 10 us |
 | quiescent | quiescent power, collector current and iref headroom |
+| multiplier | the blocks wired as in the top cell with a sense source between the current multiplier and the reference: the multiplier's output current, its ratio to the current into the iref pin, and the headroom across its output device |
+| bias_loop | the bias loop's recovery from a 20 uA load step at the helper's emitter, over 40 ns: dip, settled error and overshoot |
 | model | a command (`python3 -m model.bench`) that writes its own decks around the same circuit: S-parameters, then transients at -6, 0 and +3 dB of the OP1dB drive; it fits the behavioural model and prints the agreement at the OP1dB drive, c1, c2, AM-AM and AM-PM and the 64-QAM EVM |
 
 The VSWR load line is 180 degrees longer than the nominal 0 to 168.75
@@ -200,4 +205,9 @@ power and vswr benches and the model bench set qco to zero on every npn13G2
 after each reset.
 The kit's value is 1e-18 C, which carries at most about 13 uA of real
 current, and where no device saturates the figures are bit-identical with
-and without the change. The design notes show the evidence.
+and without the change. With qco at zero no other VBIC term carries a false
+current (`make saturation-step`), but the saturated upper devices' exit
+from saturation needs T/800 before the upper base current and the cb shift
+stop moving: from T/400 to T/800 the settled peak Vcb at fast_cold rose by
+48 mV, and each of the next two halvings moves it by under 5 mV. The design
+notes show the evidence.

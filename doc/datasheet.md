@@ -31,15 +31,16 @@ them.
 ```
  rfin ──[input_match]──┬── base ──[pa_core: 4 cascode units]── col ──[out_transformer]── rfout
                        │                 │ cb                      │ vcc      │ (secondary to gnd)
- iref ──[bias_gen]─────┘  vccb ──[cascode_bias]──┘                 vcc      [diode clamp rfout to vcc, in pa_core]
+ iref ──[current_multiplier]── ref ──[bias_gen]   vccb ──[cascode_bias]──┘   [diode clamp rfout to vcc, in pa_core]
 ```
 
 | Block | Content |
 |---|---|
 | input_match | L-section, shunt inductor at the pad (DC path to gnd) and series inductor, Q of 15 |
-| bias_gen | 24:1 mirror of iref by emitter count, emitter follower with a 0.3 mA standing current, 100 ohm feed to the base |
+| current_multiplier | hv nmos sink at the iref pin and hv pmos mirror, 29/4 of the current into the pin (1.56 mA) into the reference |
+| bias_gen | beta-helper mirror: eight Nx = 1 reference instances cascoded on cb against the core's 12 lower instances (ratio 3 by emitter count), helper follower with a 0.16 mA standing current, 63 ohm to the RF bypass and 100 ohm feed to the base |
 | cascode_bias | rppd divider, 400 ohm Thevenin, ratio 0.78 |
-| pa_core | four cascode units of Nx = 6, 10 ohm upper base resistors, one 1 pF cb bypass at each unit, diodevdd_2kv clamp from rfout to vcc |
+| pa_core | four cascode units, each a lower device split into three Nx = 2 instances under an Nx = 6 upper device, 10 ohm upper base resistors, one 1 pF cb bypass at each unit, diodevdd_2kv clamp from rfout to vcc |
 | out_transformer | one-turn stacked TopMetal2 over TopMetal1, L = 215 pH, k = 0.80, C12 = 88 fF, Q = 12 |
 
 ## Ports

@@ -124,6 +124,19 @@ def test_choose_leaves_out_refusals_and_poor_agreement(order):
     assert model_basis.choose(table) is None
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_keeps_the_mismatch_rise_in_hand(order):
+    table = {
+        (2, 4): {"slow_hot": figures(-0.408, 0.166), "slow_cold": figures(-0.449, 0.246)},
+        (2, 3): {"slow_hot": figures(-0.429, 0.191), "slow_cold": figures(-0.385, 0.256)},
+    }
+    table = dict(list(table.items())[::order])
+    assert model_basis.choose(table) == (2, 4)
+    limit = model_basis.AGREEMENT_LIMIT_DB - model_basis.MISMATCH_RISE_DB
+    assert limit == pytest.approx(0.44)
+    assert model_basis.choose(table, limit) == (2, 3)
+
+
 @pytest.mark.parametrize("values, signed", [((-0.4, 0.3), -0.4), ((0.3, -0.4), -0.4), ((0.4, -0.3), 0.4)])
 def test_worst_keeps_the_sign_of_the_largest_error(values, signed):
     by_corner = {corner: {"agreement_db": value, "curve_rms_db": abs(value), "evm_model_db": -30 - value,

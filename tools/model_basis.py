@@ -14,6 +14,10 @@ from tools.records import write_record
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 CANDIDATES = [(low, high) for low in range(1, 7) for high in range(low + 1, 7)]
 AGREEMENT_LIMIT_DB = 0.5
+# The agreement rows also run over 30 mismatch samples, where the worst sample
+# at slow_cold read 0.055 to 0.056 dB above the nominal figure for both (2, 3)
+# and (2, 4), so the choice keeps that much of the limit in hand.
+MISMATCH_RISE_DB = 0.06
 COLUMNS = ["basis", "corner", "agreement_db", "phase_op1db_deg", "gain_rms_db", "gain_max_db", "phase_rms_deg",
            "phase_max_deg", "curve_rms_db", "evm_model_db", "evm_lookup_db", "evm_difference_db", "status"]
 
@@ -196,7 +200,7 @@ def main(arguments=None, candidates=None):
         rows.append(["any two-term", "worst", number(agreement, 3), number(phase, 2), "", "", "", "", "", "", "", "",
                      f"bound, weights {weights[0]:.2f} and {weights[1]:.2f}"])
 
-    chosen = choose(table, AGREEMENT_LIMIT_DB)
+    chosen = choose(table, AGREEMENT_LIMIT_DB - MISMATCH_RISE_DB)
     verdict = ("no candidate holds the support rule and the agreement at every corner" if chosen is None
                else f"choice {name_of(chosen)}, worst-corner curve error {worst(table[chosen])['curve_rms_db']:.3f} dB "
                     f"and agreement {abs(worst(table[chosen])['agreement_db']):.3f} dB")
@@ -214,7 +218,7 @@ def main(arguments=None, candidates=None):
         "lookup table of the sweep; a worst row holds the signed error of largest magnitude, the highest EVM "
         "and the largest of the other columns over the corners",
         f"choice: least worst-corner curve_rms_db among bases that the support rule never refuses and that "
-        f"agree within {AGREEMENT_LIMIT_DB:g} dB at every corner",
+        f"agree within {AGREEMENT_LIMIT_DB:g} dB less {MISMATCH_RISE_DB:g} dB for mismatch at every corner",
         f"bound: weights searched from {BOUND_LOW[0]:g} to {BOUND_LOW[1]:g} and {BOUND_HIGH[0]:g} to "
         f"{BOUND_HIGH[1]:g} in steps of {BOUND_STEP:g}, phase at the OP1dB drive within {BOUND_PHASE_DEG:g} "
         "degrees at every corner",

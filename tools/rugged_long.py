@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import power, vswr
@@ -13,8 +14,10 @@ from tools.records import write_record
 CONFIG = "signoff/anglefeed.toml"
 PERIODS = 840  # 30 ns at 28 GHz
 CORNERS = ["tt", "slow_hot", "fast_cold"]
-# The bench's 22.5-degree sweep, refined to 5 degrees around the worst phase
-PHASES = sorted({22.5 * step for step in range(16)} | set(range(275, 315, 5)))
+# A 45-degree sweep, refined around the worst peak Vcb of the bench's own
+# 22.5-degree sweep (280 to 292.5 degrees at fast_cold). At T/800 one 30 ns
+# load takes about 5.5 CPU minutes.
+PHASES = sorted({45 * step for step in range(8)} | {280, 285, 292.5, 300})
 OUTPUT = Path("build/rugged-long")
 
 
@@ -98,8 +101,11 @@ def main():
                 "vswr": {"periods": [PERIODS], "phase": [float(phase) for phase in args.phases.split(",")]}}
     runs = [(bench, settings[bench]) for bench in args.benches.split(",")]
     header, rows = [], []
-    for bench, settings in runs:
-        command, netlist, folders = simulate(bench, settings, args.cores, corners)
+
+    # Both benches run at once, the power bench's three runs beside the vswr sweep.
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        results = list(pool.map(lambda run: simulate(run[0], run[1], args.cores, corners), runs))
+    for (bench, settings), (command, netlist, folders) in zip(runs, results):
         found = rows_of(bench, folders)
         expected = len(corners) * len(settings.get("phase", [None]))
         points = {(row[1], row[2]) for row in found}

@@ -14,7 +14,7 @@ from tools.rugged_long import ngspice_status
 
 CONFIG = "tools/crossed_corners.toml"
 CORNERS = ["fast_hot", "slow_hot_fast_rc", "fast_cold_slow_rc", "fast_hot_slow_rc", "slow_cold_fast_rc"]
-BENCHES = ["sparam", "quiescent", "startup", "kick", "power", "model"]
+BENCHES = ["sparam", "quiescent", "multiplier", "bias_loop", "startup", "kick", "power", "model"]
 OUTPUT = Path("build/crossed")
 # The model bench is a command that runs two ngspice decks of its own
 LOGS = {"model": ("sparam.log", "drive.log")}

@@ -663,12 +663,12 @@ The model is ``G(x) = G0 (1 + c1 |x|^p + c2 |x|^q)``. G0 is S21 at 28 GHz,
 and c1 and c2 still come from one 2 x 2 complex solve at the drives 6 dB
 below and 3 dB above the OP1dB drive, so only the powers p and q are a
 design choice. ``make model-basis`` fits every pair of whole powers from 1
-to 6 at each corner of runs/sweep.csv as recorded (``make sweep``,
-extracted core, one 40-period transient at T/200 a drive). It compares each
-fit with the recorded gain and phase at every drive up to +3 dB, and runs
-the model bench's EVM through each fit and through a lookup table of the
-sweep. It writes runs/model-basis.csv. The curve error below is
-``20 log10(1 + r)``, where r is the RMS of ``|G/Gt - 1|`` over those
+to 6 at each corner of runs/sweep.csv (``make sweep``, extracted core, one
+40-period transient at T/800 a drive, with the cascoded beta-helper bias).
+It compares each fit with the recorded gain and phase at every drive up to
++3 dB, and runs the model bench's EVM through each fit and through a lookup
+table of the sweep. It writes runs/model-basis.csv. The curve error below
+is ``20 log10(1 + r)``, where r is the RMS of ``|G/Gt - 1|`` over those
 drives and Gt is the transistors' gain, and the table gives its worst
 corner.
 
@@ -680,62 +680,60 @@ corner.
      - Curve error
      - Phase error at the OP1dB drive
      - EVM against the lookup table
+   * - 2, 3 (landed)
+     - -0.34 / -0.43 / -0.39 / -0.29 dB
+     - 0.256 dB
+     - up to -4.2 degrees
+     - -9.0 to +5.6 dB
    * - 2, 4
-     - -0.27 / -0.43 / -0.46 / -0.16 dB
-     - 0.262 dB
-     - up to -3.5 degrees
-     - -0.96 to +6.55 dB
-   * - 2, 3
-     - -0.37 / -0.41 / -0.40 / -0.40 dB
-     - 0.277 dB
-     - up to -4.6 degrees
-     - -1.36 to +6.13 dB
+     - -0.25 / -0.41 / -0.45 / -0.14 dB
+     - 0.246 dB
+     - up to -3.4 degrees
+     - -11.9 to +6.2 dB
    * - 2, 5
-     - -0.18 / -0.44 / -0.52 / +0.06 dB
-     - 0.276 dB
-     - up to -3.0 degrees
-     - -0.51 to +6.88 dB
-   * - 1, 2
-     - -0.57 / -0.38 / -0.29 / -0.88 dB
-     - 0.522 dB
-     - up to -7.0 degrees
-     - -1.96 to +5.45 dB
+     - -0.17 / -0.39 / -0.51 / -0.01 dB
+     - 0.260 dB
+     - up to -2.8 degrees
+     - -13.0 to +6.7 dB
    * - 1, 3
-     - -0.56 / -0.37 / -0.31 / -0.83 dB
-     - 0.425 dB
-     - up to -5.2 degrees
-     - -3.64 to +3.79 dB
+     - -0.50 / -0.46 / -0.29 / -0.57 dB
+     - 0.337 dB
+     - up to -4.4 degrees
+     - -6.5 to +3.0 dB
    * - 1, 6
-     - -0.51 / -0.37 / -0.36 / -0.69 dB
-     - 0.298 dB
-     - up to -1.9 degrees
-     - -6.64 to +1.33 dB
+     - -0.46 / -0.43 / -0.33 / -0.52 dB
+     - 0.235 dB
+     - up to -1.8 degrees
+     - -16.0 to +1.1 dB
 
 A negative agreement means the model reads low, and a positive EVM
 difference means the model is pessimistic. The pairs with p of 3 or more
-read the OP1dB drive 0.66 dB off or worse, and (4, 5), (4, 6) and (5, 6)
-put EVM samples beyond their fitted output peak, so the support rule
-refuses them.
+read the OP1dB drive 0.66 dB off or worse, and (4, 6) and (5, 6) put EVM
+samples beyond their fitted output peak, so the support rule refuses them.
 
-We kept p = 2 and q = 4. The tool picks the least worst-corner curve error
-among the bases that the support rule never refuses and that agree within
-the specification's 0.5 dB at every corner, and that is the present form.
-It also has the smallest EVM error at fast_cold (0.13 dB, pessimistic), the
-corner of largest AM-PM where the EVM row is tightest. (2, 3) reads the
-OP1dB drive 0.05 dB better at its worst corner, but it is worse over the
-curve and turns 0.8 dB optimistic in EVM at fast_cold. The bases that start
-at ``|x|`` read the OP1dB drive 0.5 to 0.9 dB low at tt and fast_cold.
+The tool takes the least worst-corner curve error among the bases that the
+support rule never refuses and that agree within the specification's
+0.5 dB at every corner, less 0.06 dB kept for mismatch. The agreement rows
+also run over 30 mismatch samples at slow_cold, and there the worst sample
+read 0.441 dB for (2, 3) and 0.504 dB for (2, 4), 0.056 and 0.055 dB above
+their nominal figures (model bench, slow_cold, 30 samples, extracted core,
+T/800, both bases fitted to the same runs). (2, 4) has the smaller curve
+error by 0.01 dB but would fail the row over mismatch, so the choice is
+(2, 3). At T/200, before the step was settled, the tool chose (2, 3) on
+curve error alone. (1, 6) follows the curve best but reads the OP1dB drive
+0.52 dB low at fast_cold.
 
 No basis meets the plan's 0.3 dB aim, and the fit points are the reason.
 For any basis the fit sets the model's excess ``E = G/G0 - 1`` at the
 OP1dB drive to ``a E(-6 dB) + b E(+3 dB)``, where the real weights a and b
 depend on the basis alone and are the same at every corner. The tool
 searches a and b directly. The best pair that keeps the phase at the OP1dB
-drive within 10 degrees still reads 0.408 dB off at its worst corner. At
-the slow corners the gain dips below S21 at -6 dB, rises above it at the
-OP1dB drive and falls below it again by +3 dB, and no fixed mix of the two
-fit points follows both turns.
-Meeting the aim would take a third coefficient or another fit point.
+drive within 10 degrees still reads 0.399 dB off at its worst corner. At
+the slow corners the gain is within 0.05 dB of S21 at both fit points and
+0.4 dB above it at the OP1dB drive (slow_hot: 12.63 dB at -6 dB, 13.01 dB
+at the OP1dB drive and 12.58 dB at +3 dB, with S21 at 12.49 dB, in the
+T/200 sweep), and no fixed mix of the two fit points can rise between
+them. Meeting the aim would take a third coefficient or another fit point.
 
 ``make model-basis`` exits with an error when its choice differs from the
 basis in the model, so it must be rerun whenever runs/sweep.csv is
@@ -748,7 +746,8 @@ Model against the lookup table and the transistor two-tone
 The lookup table interpolates the recorded gain in dB and the unwrapped
 phase linearly against the drive in dB. It goes through the model bench's
 EVM chain with the same symbols and seed, and with its average output 6 dB
-below its own output at the OP1dB drive.
+below its own output at the OP1dB drive. The figures below are from the
+T/800 sweep with the final bias.
 
 .. list-table::
    :header-rows: 1
@@ -758,25 +757,28 @@ below its own output at the OP1dB drive.
      - Lookup-table EVM
      - Model minus table
    * - tt
-     - -34.73 dB
-     - -33.77 dB
-     - -0.96 dB
+     - -36.42 dB
+     - -34.62 dB
+     - -1.80 dB
    * - slow_hot
-     - -43.32 dB
-     - -44.63 dB
-     - +1.31 dB
+     - -47.57 dB
+     - -38.59 dB
+     - -8.99 dB
    * - slow_cold
-     - -40.38 dB
-     - -46.93 dB
-     - +6.55 dB
+     - -41.76 dB
+     - -47.36 dB
+     - +5.60 dB
    * - fast_cold
-     - -28.06 dB
-     - -28.19 dB
-     - +0.13 dB
+     - -31.96 dB
+     - -31.48 dB
+     - -0.48 dB
 
-The 1 dB aim is met at tt and fast_cold and missed at the slow corners,
-where the model is pessimistic and both EVMs are more than 15 dB inside the
-specification's -25 dB.
+The 1 dB aim is met at fast_cold, the corner of largest AM-PM where the EVM
+row is tightest, and missed at the other three. At slow_hot the model is
+9 dB optimistic, because it misses the 0.4 dB hump at the OP1dB drive that
+dominates the table's EVM there, and at slow_cold it is 5.6 dB
+pessimistic. Both tables stay more than 13 dB inside the specification's
+-25 dB at those corners.
 
 For the two-tone, the same make target runs the model bench through
 ``signoff sim`` at tt and fast_cold (extracted core, the other blocks as
@@ -784,7 +786,7 @@ schematics) and then one transient a corner on that bench's header and
 netlist. A second sine source in series with the input port adds the
 second tone, because ``alter @Vin[am]`` gives a constant in ngspice 45.
 The tones are at 27.8 and 28.2 GHz. Each run lasts 30 ns (twelve beats)
-at the power bench's step (T/200 of 28 GHz, gear, reltol 1e-4, qco zeroed
+at the power bench's step (T/800 of 28 GHz, gear, reltol 1e-4, qco zeroed
 after the reset), and an exact-period DFT over the last 10 ns reads the
 tones and the products at 27.4 and 28.6 GHz. The tone level comes from the
 model fitted in the same bench run, for a total output 6 dB below the
@@ -802,26 +804,25 @@ larger product against the mean tone.
      - Lookup table
      - Model minus transistors
    * - tt
-     - 6.08 dB
-     - -34.66 dBc
-     - -35.19 dBc
-     - -34.16 dBc
-     - -0.53 dB
+     - 6.16 dB
+     - -35.88 dBc
+     - -37.24 dBc
+     - -35.03 dBc
+     - -1.36 dB
    * - fast_cold
-     - 5.93 dB
-     - -29.53 dBc
-     - -27.91 dBc
-     - -27.96 dBc
-     - +1.63 dB
+     - 6.07 dB
+     - -33.03 dBc
+     - -32.31 dBc
+     - -31.49 dBc
+     - +0.72 dB
 
 The runs have settled, since a window ending 5 ns earlier reads within
-0.02 dB. Each took about 62 s of ngspice time, two at once. In scratch
-copies at T/400 the transistors read -34.76 dBc at tt and -29.65 dBc at
-fast_cold, 0.1 dB from the T/200 figures. At fast_cold the lookup table of
-the single-tone sweep is as pessimistic as the model, so the 1.6 dB there
-does not come from the basis. We take it to be the bias and the
-self-heating following the 400 MHz envelope, which a memoryless model
-cannot show, but this was not traced further.
+0.02 dB. The two runs took 17.7 minutes of wall time together on a loaded
+machine. At fast_cold the lookup table of the single-tone sweep is 1.5 dB
+more pessimistic than the transistors, so part of the difference is not
+the basis. We take it to be the bias and self-heating following the
+400 MHz envelope, which a memoryless model cannot show, but this was not
+traced further.
 
 Benches
 -------

@@ -730,10 +730,9 @@ depend on the basis alone and are the same at every corner. The tool
 searches a and b directly. The best pair that keeps the phase at the OP1dB
 drive within 10 degrees still reads 0.399 dB off at its worst corner. At
 the slow corners the gain is within 0.05 dB of S21 at both fit points and
-0.4 dB above it at the OP1dB drive (slow_hot: 12.63 dB at -6 dB, 13.01 dB
-at the OP1dB drive and 12.58 dB at +3 dB, with S21 at 12.49 dB, in the
-T/200 sweep), and no fixed mix of the two fit points can rise between
-them. Meeting the aim would take a third coefficient or another fit point.
+0.5 dB above it at the OP1dB drive (slow_hot: S21 12.49 dB, and 12.53,
+12.98 and 12.52 dB at -6 dB, the OP1dB drive and +3 dB in the T/800
+sweep), and no fixed mix of the two fit points can rise between them. Meeting the aim would take a third coefficient or another fit point.
 
 ``make model-basis`` exits with an error when its choice differs from the
 basis in the model, so it must be rerun whenever runs/sweep.csv is

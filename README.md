@@ -4,12 +4,20 @@ anglefeed is a 26 to 30 GHz class-AB power amplifier in IHP SG13G2 for the
 transmit channel of a SATCOM phased-array beamformer. Four npn13G2 cascode
 units drive a lumped 1:1 non-inverting transformer. The transformer's
 inter-winding capacitance and leakage inductance form a trap at 56 GHz, so the
-collector sees a 61 ohm fundamental load and a capacitive second-harmonic load
-that the antenna cannot disturb. An L-section input match, a mirrored bias
-generator with an emitter follower, a resistive cascode base divider and a
-diode clamp from the output pad to vcc complete it. The secondary is grounded,
-so the output pad sits at 0 V and discharges of either sign go to ground
-through the winding.
+collector sees a 60 ohm fundamental load and a capacitive second-harmonic load
+that the antenna cannot disturb. An L-section input match, a bias generator,
+a resistive cascode base divider and a diode clamp from the output pad to vcc
+complete it. The secondary is grounded, so the output pad sits at 0 V and
+discharges of either sign go to ground through the winding.
+
+The bias generator is a beta-helper mirror. Eight single-emitter reference
+transistors, cascoded on the core's cb, run at the core's emitter density
+against the core's 24 lower emitters, and a current multiplier (hv nmos and
+pmos mirrors) turns the 200 uA of iref into the 1.56 mA that they need.
+The kit gives every npn13G2 instance its own area spread, so the ratio
+rests on many instances on both sides: each unit's lower device is three
+separate Nx = 2 transistors. The quiescent current is about 5.0 mA at every
+corner and spreads by under 5% over mismatch.
 
 The core (the four units with their upper base resistors, one cb bypass MIM
 at each unit, the base stabilising network, the collector trim, the vcc
@@ -26,7 +34,7 @@ The picture is drawn by `make layout-png`
 ```
  rfin ──[input_match]──┬── base ──[pa_core: 4 cascode units]── col ──[out_transformer]── rfout
                        │                 │ cb                      │ vcc      │ (secondary to gnd)
- iref ──[bias_gen]─────┘  vccb ──[cascode_bias]──┘                 vcc      [diode clamp rfout to vcc, in pa_core]
+ iref ──[current_multiplier]── ref ──[bias_gen]   vccb ──[cascode_bias]──┘   [diode clamp rfout to vcc, in pa_core]
 ```
 
 | Port | Function |

@@ -156,9 +156,23 @@ Bias over mismatch
    XRiso gave -29.1, -29.2 and -29.2 dB.
 
    The bias current rose from 1.61 to 3.14 mA at tt, which costs about
-   1.5 points of PAE at the OP1dB drive. PAE is 17.7% at slow_hot and 17.5%
-   at slow_cold (power bench, extracted core), against 19.3% and 19.6%
-   before.
+   1.5 points of PAE at the OP1dB drive. PAE was 17.7% at slow_hot and 17.5%
+   at slow_cold (power bench, extracted core, T/200), against 19.3% and
+   19.6% before.
+
+Reference above the Vce rating
+   In that first cut the reference transistors sat at two Vbe, 1.62 V at tt
+   and 1.72 V at slow_cold, above the kit's 1.6 V Vce rating, and the helper
+   reached 1.65 V at fast_cold (design review B2). The reference is now
+   cascoded by one Nx = 8 transistor on the core's cb, which holds it near
+   the lower devices' 1.0 V (1.05 V at tt, 0.93 V at slow_cold), and
+   1.5 kohm in the helper's collector holds the helper near 1.4 V at
+   fast_cold. Without the Vce difference the reference no longer gains on
+   the core through the Early effect, so the quiescent current rose by 6%,
+   to 5.34 mA at tt, and the multiplier went from 31 to 29 units. That
+   gives 4.98 mA and 19.2 mW at tt (quiescent bench, extracted core). The
+   cascode lowered the loop's margin from 72 to 67 degrees at tt (opened at
+   XRcomp as above).
 
 Bias loop
    The reference transconductance, the helper and XRcomp form a loop with

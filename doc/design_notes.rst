@@ -186,15 +186,20 @@ Bias loop
    the RF bypass behind XRiso adds its lag. The landed loop has XCcomp and
    the MIM across XRcomp.
 
-   The bench cannot open the loop inside the block, so it steps the
-   reference current by 2% and reads the overshoot of the helper's emitter.
-   A closed-loop estimate of the loop gain from the same node was tried
-   first and read 74 degrees where the opened loop gave 62, because the
-   reference's Cbc couples the injected current straight into its bases.
-   The step reads 5.5 to 10.6% overshoot over the four corners
-   (schematic). The settled value is taken 1 ns after the step, because
-   self-heating of the reference devices drifts the node by another 0.05 mV
-   over the next 10 ns.
+   The bench cannot open the loop inside the block. Its first cut stepped
+   the reference current by 2% and read the overshoot of the helper's
+   emitter between 2 and 3 ns. A closed-loop estimate of the loop gain from
+   the same node read 74 degrees where the opened loop gave 62, because the
+   reference's Cbc couples the injected current straight into its bases,
+   and the 1 ns window passed a loop slowed to a 218 MHz crossover with
+   24 degrees of margin (design review B1). The bench now draws a 20 uA
+   load step out of the helper's emitter and watches the recovery for
+   40 ns. The reference current stays put, so self-heating does not drift
+   the node. With the loop opened at XRcomp in scratch copies (tt,
+   schematic) the bench read 5.1% overshoot at 67 degrees of margin, 13% at
+   55 degrees (XRiso at 20 ohm), 42% at 25 degrees and 56% at 16 degrees
+   (the standing load raised to 30 and 60 kohm with 3.5 and 6 pF on the
+   helper's emitter). The row allows 25%.
 
 Ruggedness
 ----------

@@ -198,7 +198,7 @@ Bias loop
    the node. With the loop opened at XRcomp in scratch copies (tt,
    schematic) the bench read 5.1% overshoot at 67 degrees of margin, 13% at
    55 degrees (XRiso at 20 ohm), 42% at 25 degrees and 56% at 16 degrees
-   (the standing load raised to 30 and 60 kohm with 3.5 and 6 pF on the
+   (the standing load raised to 30 and 60 kohm with 2.4 and 6 pF on the
    helper's emitter). The row allows 25%.
 
 Ruggedness

@@ -49,49 +49,70 @@ The picture is drawn by `make layout-png`
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the curves, the
-drive sweep, the behavioural model at each corner, the linearity estimates
-and the settled ruggedness figures. The figures below come from the CI run,
+drive sweep, the behavioural model at each corner, the linearity records and
+the settled ruggedness figures. The figures below come from the CI run,
 `signoff run` on both configurations in `signoff/`, with the core simulated
 as its own extracted netlist and the other blocks as schematics ("extracted"
 below), or from the behavioural model fitted at each corner on that netlist
 ("model"). The corners are tt (2.4 V, 27 C), slow_hot (ss, 2.3 V, 85 C),
 slow_cold (ss, 2.3 V, -20 C) and fast_cold (ff, 2.5 V, -20 C), and each
-figure is the worst over the corners that its row names. The last line of
-both runs is `SIGNOFF PASS`. signoff's own table marks every row of the
-amplifier "on the schematic" because the blocks other than the core are
-schematics, and its netlist log shows the core as the project's extraction.
+figure is the worst over the corners that its row names. Mismatch rows run
+30 fixed-seed samples (8 for the typical-corner OP1dB row), and their worst
+sample is given. The amplifier's run ends in `SIGNOFF OPEN`, because one
+design target of the project's own, the quiescent current's spread, is
+missed by 0.03 points and stands on the pending list. signoff's own table
+marks every row of the amplifier "on the schematic" because the blocks
+other than the core are schematics, and its netlist log shows the core as
+the project's extraction.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 9.09 dBm | tt | extracted | met |
-| OP1dB at 28 GHz | at least 7 dBm | 8.11 dBm | slow_cold | extracted | met |
-| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.50 dBm | tt, sample 4 | extracted | met |
-| PAE at the OP1dB drive | at least 15% | 19.3% | slow_hot | extracted | met |
-| Small-signal gain, 26 to 30 GHz | at least 7 dB | 12.37 dB | slow_hot | extracted | met |
-| Rollett K, 1 to 60 GHz | above 1 | 1.73 | slow_hot | extracted | met |
+| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 8.98 dBm | tt | extracted | met |
+| OP1dB at 28 GHz | at least 7 dBm | 8.05 dBm | slow_cold | extracted | met |
+| OP1dB over mismatch, tt, 8 samples | at least 7 dBm | 8.62 dBm | tt, sample 5 | extracted | met |
+| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.72 dBm | slow_cold, sample 11 | extracted | met |
+| PAE at the OP1dB drive | at least 15% | 17.6% | slow_cold | extracted | met |
+| PAE over mismatch, slow corners, 30 samples | at least 15% | 16.6% | slow_cold, sample 11 | extracted | met |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.97 dB | slow_hot | extracted | met |
+| Rollett K, 1 to 60 GHz | above 1 | 1.76 | slow_hot | extracted | met |
+| Rollett K over mismatch, slow_hot, 30 samples | above 1 | 1.28 | sample 5 | extracted | met |
 | Start-up, collector current error 2 us after the ramp | at most 5% | 0.0% | every corner | extracted | met |
-| Peak Vcb, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.04 V | fast_cold | extracted | met |
-| Peak lower Vce, 3.6:1 VSWR, 16 load phases | at most 1.5 V | 1.33 V | fast_cold | extracted | met |
-| Quiescent power | at most 30 mW | 15.5 mW | tt | extracted | met |
-| Model against transistors at the OP1dB drive | at most 0.5 dB | 0.46 dB | slow_cold | model and extracted | met |
-| 64-QAM EVM, 6 dB below the output at the OP1dB drive | at most -25 dB | -28.1 dB | fast_cold, the corner of largest AM-PM | model | met |
-| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.85 dB | slow_hot | extracted | met |
-| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 7.19% | slow_hot | extracted | missed |
+| Peak Vcb, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.02 V | fast_cold | extracted | met |
+| Peak lower Vce, 3.6:1 VSWR, 16 load phases | at most 1.5 V | 1.30 V | fast_cold | extracted | met |
+| Quiescent power | at most 30 mW | 19.2 mW | tt | extracted | met |
+| Model against transistors at the OP1dB drive | at most 0.5 dB | 0.43 dB | slow_hot | model and extracted | met |
+| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.44 dB | slow_cold, sample 15 | model and extracted | met |
+| 64-QAM EVM, 6 dB below the output at the OP1dB drive | at most -25 dB | -32.0 dB | fast_cold, the corner of largest AM-PM | model | met |
+| 64-QAM EVM over mismatch, fast_cold, 30 samples | at most -25 dB | -31.1 dB | sample 15 | model | met |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.44 dB | slow_cold | extracted | met |
+| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 6.25% | fast_cold | extracted | missed |
 
-The project's own rows, from the design review, in the same run (extracted,
-except the transformer, which is a lumped model):
+The project's own rows, from the design review and the plan's targets, in
+the same run (extracted, except the transformer, which is a lumped model):
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| Clamp conduction current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold |
-| Clamp conduction current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold |
-| Base bias droop at the OP1dB drive | at most 20 mV | 6.4 mV | slow_hot |
-| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 21.2 mV | fast_cold |
-| Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold |
-| Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner |
-| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.3 dB | slow_cold |
-| iref headroom | at least 0.35 V | 0.59 V | slow_cold |
-| Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner |
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Quiescent current spread, sigma over mean, 30 samples | at most 5% | 5.03% | tt | missed, pending |
+| EVM over mismatch with margin, 30 samples | at most -27 dB | -31.1 dB | fast_cold, sample 15 | met |
+| PAE at the OP1dB drive, design target | at least 17% | 17.6% | slow_cold | met |
+| Quiescent power, design target | at most 20 mW | 19.2 mW | tt | met |
+| Current multiplier ratio spread, sigma over mean, 30 samples | at most 1% | 0.54% | tt | met |
+| Multiplier headroom (supply less the reference node) | at least 0.45 V | 0.58 V | slow_cold | met |
+| Bias loop overshoot after a 20 uA load step | at most 25% | 5.1% | tt | met |
+| Clamp conduction current, OP1dB drive into 50 ohm | at most 1 uA | 3.4 pA | fast_cold | met |
+| Clamp conduction current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold | met |
+| Base bias droop at the OP1dB drive | at most 20 mV | 5.7 mV | slow_hot | met |
+| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 29.4 mV | fast_cold | met |
+| Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold | met |
+| Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner | met |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 15.1 dB | fast_cold | met |
+| iref headroom | at least 0.35 V | 1.31 V | slow_cold | met |
+| Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner | met |
+
+The quiescent current is 4.90 to 5.04 mA over the corners. Over 100
+samples at tt (signoff sim) its spread is 4.72%, close to the 4.6% that
+12 core and 8 reference instances give by hand, so the 30-sample figure is
+no outlier. The design notes record the attempts.
 
 The drawn core, in `signoff run signoff/pa_core.toml`:
 
@@ -106,28 +127,12 @@ The drawn core, in `signoff run signoff/pa_core.toml`:
 
 The amplifier's two planted circuit faults are caught in the same run. With
 the upper base resistors drawn in rppd (schematic and layout), the stability
-row fails with K at -0.17 at fast_cold. With three emitters in the bias
-generator's XQdiode1 where two are meant, the quiescent current falls by
-about 30% and the EVM row fails with -21.6 dB at fast_cold.
+row fails with K at -0.27 at fast_cold. With seven units in the current
+multiplier's iref sink where four are meant, the quiescent current falls by
+43% and the EVM row fails at three corners, at worst -22.4 dB at fast_cold,
+with a figure at every corner.
 
-`make rugged-long` repeats the OP1dB drive and the VSWR case for 30 ns,
-where the cb node and self-heating have settled, and `make crossed` runs the
-short benches and the model once at five crossed corners (fast transistors
-with slow passives and slow with fast, each hot and cold, and fast and hot
-at the low supply). Every
-row that gates holds in both records at the corners that it names. The
-settled peak Vcb is 3.14 V at fast_cold, and the crossed corners' worst EVM is -27.7 dB at fast_hot. The
-datasheet and the design notes give the tables.
-
-The plan aims at 3.2 V for the settled peak Vcb, 1.3 V for the settled
-lower Vce, 50 mV for the settled cb sag and 0.3 dB for the model's
-agreement. The peak Vcb meets its aim. The lower Vce misses it by 30 mV at
-fast_cold, the cb sag misses it at tt (60 mV) and slow_hot (97 mV), and the
-agreement misses it at the slow corners (0.43 and 0.46 dB). All stay inside
-the specification's limits, and `signoff/pending` lists them with their
-reasons. It also lists the bias reference's mismatch: over 8 mismatch
-samples at fast_cold the EVM reaches -25.1 dB, inside the row but with
-little margin.
+RECORDS_PARAGRAPH
 
 ## Running it
 

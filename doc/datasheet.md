@@ -6,8 +6,10 @@ non-inverting transformer into the antenna element. The transformer's
 inter-winding capacitance C12 and its leakage inductance form a trap at
 56 GHz, so the collector sees a 60 ohm load at 28 GHz and a nearly reactive
 load at the second harmonic that the antenna cannot disturb. It delivers
-8.1 dBm or more at the OP1dB drive with 19% PAE or more, and it holds its
-device voltages into a 3.6:1 VSWR. A behavioural AM-AM and AM-PM model, fitted
+8.0 dBm or more at the OP1dB drive with 17.6% PAE or more, and it holds its
+device voltages into a 3.6:1 VSWR. A beta-helper mirror with a current
+multiplier sets the quiescent current to about 5.0 mA at every corner, and
+the rows hold over 30 mismatch samples. A behavioural AM-AM and AM-PM model, fitted
 at each corner, gives the 64-QAM EVM.
 
 Every figure below names its source:
@@ -22,9 +24,11 @@ Every figure below names its source:
   core.
 
 The electrical table comes from the CI run of `signoff run` on
-`signoff/anglefeed.toml` and `signoff/pa_core.toml`, which ended in
-`SIGNOFF PASS` for both. The other tables name the make target that made
-them.
+`signoff/anglefeed.toml` and `signoff/pa_core.toml`. The amplifier's run
+ends in `SIGNOFF OPEN`, because the project's own target for the spread of
+the quiescent current (5%) is missed by 0.03 points and stands on the
+pending list, and the core's ends in `SIGNOFF PASS`. The other tables name
+the make target that made them.
 
 ## Block diagram
 
@@ -70,70 +74,82 @@ and fast_cold (ff, bcs, 2.5 V, -20 C). The benches feed each supply through
 0.5 nH and 0.3 ohm and put 35 fF of pad capacitance on rfin and rfout. The
 OP1dB drive is the available input power that gives 7 dBm at 1 dB below the
 corner's small-signal gain at 28 GHz, and large-signal figures come from
-40-period transients measured over the last ten periods. The design has no
+40-period transients at a step of T/800, measured over the last ten
+periods. The design has no
 trim, so every figure is untrimmed.
 
 ## Electrical characteristics
 
-Worst over the corners that each row names, from the CI run.
+Worst over the corners that each row names, from the CI run. Mismatch rows
+give their worst of 30 fixed-seed samples (8 for the typical-corner OP1dB
+row).
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Output power at the OP1dB drive, 28 GHz, typical | at least 7 dBm | 9.09 dBm | tt | extracted |
-| OP1dB at 28 GHz (output power at the OP1dB drive) | at least 7 dBm | 8.11 dBm | slow_cold | extracted |
-| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.50 dBm | tt, sample 4 | extracted |
-| PAE at the OP1dB drive, transformer loss and bias included | at least 15% | 19.3% | slow_hot | extracted |
-| Small-signal gain, 26 to 30 GHz | at least 7 dB | 12.37 dB | slow_hot | extracted |
-| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.31 dB | slow_cold | extracted |
-| Rollett K, 1 to 60 GHz | above 1 | 1.73 | slow_hot | extracted |
+| Output power at the OP1dB drive, 28 GHz, typical | at least 7 dBm | 8.98 dBm | tt | extracted |
+| OP1dB at 28 GHz (output power at the OP1dB drive) | at least 7 dBm | 8.05 dBm | slow_cold | extracted |
+| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.62 dBm | tt, sample 5 | extracted |
+| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.72 dBm | slow_cold, sample 11 | extracted |
+| PAE at the OP1dB drive, transformer loss and bias included | at least 15% | 17.6% | slow_cold | extracted |
+| PAE over mismatch, slow corners, 30 samples | at least 15% | 16.6% | slow_cold, sample 11 | extracted |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.97 dB | slow_hot | extracted |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 15.11 dB | fast_cold | extracted |
+| Rollett K, 1 to 60 GHz | above 1 | 1.76 | slow_hot | extracted |
+| Rollett K over mismatch, 30 samples | above 1 | 1.28 | slow_hot, sample 5 | extracted |
 | Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner | extracted |
 | Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold | extracted |
 | Start-up, collector current 2 us after a 1 us ramp | within 5% | 0.0% | every corner | extracted |
-| Peak Vcb of every device, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.04 V | fast_cold | extracted |
-| Peak Vce of every lower device, same case | at most 1.5 V | 1.33 V | fast_cold | extracted |
-| cb shift over the last ten periods, same case | at most 50 mV | 21.2 mV | fast_cold | extracted |
-| Clamp current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold | extracted |
+| Peak Vcb of every device, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.02 V | fast_cold | extracted |
+| Peak Vce of every lower device, same case | at most 1.5 V | 1.30 V | fast_cold | extracted |
+| cb shift over the last ten periods, same case | at most 50 mV | 29.4 mV | fast_cold | extracted |
+| Clamp current, OP1dB drive into 50 ohm | at most 1 uA | 3.4 pA | fast_cold | extracted |
 | Clamp current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold | extracted |
-| Base bias droop at the OP1dB drive | at most 20 mV | 6.4 mV | slow_hot | extracted |
-| Quiescent power, bias included | at most 30 mW | 15.5 mW | tt | extracted |
-| iref headroom (supply less the iref pin) | at least 0.35 V | 0.59 V | slow_cold | extracted |
+| Base bias droop at the OP1dB drive | at most 20 mV | 5.7 mV | slow_hot | extracted |
+| Quiescent power, bias included | at most 30 mW | 19.2 mW | tt | extracted |
+| Quiescent current spread over 30 samples (project target) | at most 5% | 5.03% (missed) | tt | extracted |
+| Current multiplier ratio spread over 30 samples | at most 1% | 0.54% | tt | extracted |
+| Multiplier headroom (supply less the reference node) | at least 0.45 V | 0.58 V | slow_cold | extracted |
+| Bias loop overshoot after a 20 uA load step | at most 25% | 5.1% | tt | extracted |
+| iref headroom (supply less the iref pin) | at least 0.35 V | 1.31 V | slow_cold | extracted |
 | Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner | lumped model |
-| Model against transistors, output power at the OP1dB drive | at most 0.5 dB | 0.46 dB | slow_cold | model and extracted |
-| 64-QAM EVM, RRC 0.35, 6 dB below the output at the OP1dB drive | at most -25 dB | -28.1 dB | fast_cold | model |
-| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.85 dB | slow_hot | extracted |
-| PAE 6 dB below the OP1dB drive (stretch, missed) | at least 8% | 7.19% | slow_hot | extracted |
+| Model against transistors, output power at the OP1dB drive | at most 0.5 dB | 0.43 dB | slow_hot | model and extracted |
+| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.44 dB | slow_cold, sample 15 | model and extracted |
+| 64-QAM EVM, RRC 0.35, 6 dB below the output at the OP1dB drive | at most -25 dB | -32.0 dB | fast_cold | model |
+| 64-QAM EVM over mismatch, 30 samples | at most -25 dB | -31.1 dB | fast_cold, sample 15 | model |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.44 dB | slow_cold | extracted |
+| PAE 6 dB below the OP1dB drive (stretch, missed) | at least 8% | 6.25% | fast_cold | extracted |
 
 The core alone, in `signoff run signoff/pa_core.toml`: the kit's DRC deck
-finds no violation, the kit's KLayout LVS deck matches 23 devices and
-6 ports, the extracted wiring is 273.1 fF, the output power at the OP1dB
-drive is 8.11 dBm at slow_cold, and the core measures 183.3 um by 181.7 um
-(33,299 um2).
+finds no violation, the kit's KLayout LVS deck matches 31 devices and
+6 ports, the extracted wiring is 299.8 fF, the output power at the OP1dB
+drive is 8.12 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
+(37,451 um2).
 
-| Corner | Gain at 28 GHz | Output power | PAE | PAE 6 dB back | K | S11 (26 to 30 GHz) |
-|---|---|---|---|---|---|---|
-| tt | 13.76 dB | 9.09 dBm | 21.3% | 7.45% | 2.12 | -14.7 dB |
-| slow_hot | 12.86 dB | 8.22 dBm | 19.3% | 7.19% | 1.73 | -11.9 dB |
-| slow_cold | 14.30 dB | 8.11 dBm | 19.6% | 7.43% | 1.99 | -12.0 dB |
-| fast_cold | 14.12 dB | 10.10 dBm | 23.4% | 7.77% | 2.96 | -17.4 dB |
+| Corner | Gain at 28 GHz | Quiescent current | Output power | PAE | PAE 6 dB back | K | S11 (26 to 30 GHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 13.95 dB | 4.98 mA | 8.98 dBm | 19.1% | 6.36% | 1.99 | -13.9 dB |
+| slow_hot | 12.49 dB | 4.93 mA | 8.50 dBm | 18.2% | 6.35% | 1.76 | -11.5 dB |
+| slow_cold | 14.43 dB | 4.90 mA | 8.05 dBm | 17.6% | 6.33% | 1.87 | -11.4 dB |
+| fast_cold | 15.03 dB | 5.04 mA | 9.45 dBm | 19.6% | 6.25% | 2.59 | -16.2 dB |
 
 Gain at 28 GHz is from the model bench's S-parameter run, the rest from the
-power and sparam benches, all in the CI run (extracted).
+quiescent, power and sparam benches, all in the CI run (extracted).
 
 ## Drive sweep
 
 `make sweep` drives the amplifier from -25 dBm to 6 dB above the OP1dB drive
 in 1 dB steps at each corner and records every point in `runs/sweep.csv`
-(extracted). The stage expands before it compresses, most at fast_cold, so
+(extracted, one 40-period transient at T/800 a drive). The stage expands before it compresses, most at fast_cold, so
 at the OP1dB drive it sits near its expansion peak. The true 1 dB
 compression point lies 4 dB or more above the specification's 7 dBm at the
 slow corners, and tt and fast_cold do not reach it within the sweep.
 
 | Corner | OP1dB drive | Expansion peak | True OP1dB | Largest Pout in the sweep | Peak PAE |
 |---|---|---|---|---|---|
-| tt | -5.76 dBm | 1.12 dB at +1 dB | not reached by +6 dB | 13.37 dBm | 29.5% at +5 dB |
-| slow_hot | -4.86 dBm | 0.22 dB at 0 dB | 12.10 dBm (0.25 dBm in) | 12.56 dBm | 28.3% at +6 dB |
-| slow_cold | -6.30 dBm | 0.18 dB at +1 dB | 12.23 dBm (-1.07 dBm in) | 12.60 dBm | 29.6% at +6 dB |
-| fast_cold | -6.12 dBm | 2.15 dB at +1 dB | not reached by +6 dB | 14.14 dBm | 30.4% at +4 dB |
+| tt | -5.95 dBm | 1.02 dB at +1 dB | not reached by +6 dB | 13.44 dBm | 28.9% at +6 dB |
+| slow_hot | -4.49 dBm | 0.50 dB at 0 dB | 12.65 dBm (1.16 dBm in) | 12.82 dBm | 27.4% at +6 dB |
+| slow_cold | -6.43 dBm | 0.11 dB at +1 dB | 12.26 dBm (-1.17 dBm in) | 12.64 dBm | 28.5% at +6 dB |
+| fast_cold | -7.03 dBm | 1.57 dB at +1 dB | not reached by +6 dB | 13.98 dBm | 29.6% at +6 dB |
 
 Drives are relative to the OP1dB drive. The largest output power falls at
 the last drive at every corner, so the saturated power is at least that
@@ -141,10 +157,12 @@ high.
 
 ## Behavioural model
 
-The model is a memoryless complex gain G(x) = G0 (1 + c1 x^2 + c2 x^4), with
-x the input amplitude relative to the OP1dB drive. G0 is S21 at 28 GHz, and
-c1 and c2 come from one 2 x 2 complex solve on the transistors' output
-phasors at -6 dB and +3 dB of the OP1dB drive. The model bench (`model` in
+The model is a memoryless complex gain G(x) = G0 (1 + c1 |x|^2 + c2 |x|^3),
+with x the input amplitude relative to the OP1dB drive, so AM-AM is |G(x)| x
+and AM-PM is arg G(x). G0 is S21 at 28 GHz, and c1 and c2 come from one
+2 x 2 complex solve on the transistors' output phasors at -6 dB and +3 dB
+of the OP1dB drive. The powers 2 and 3 were chosen on the whole drive sweep
+by `make model-basis` (runs/model-basis.csv). The model bench (`model` in
 `signoff/anglefeed.toml`) runs the S-parameter analysis and the three
 transients at each corner, at the power bench's step and with the same
 treatment of the npn13G2 epi charge. It then compares the model with the
@@ -153,43 +171,63 @@ transistors at the OP1dB drive, which is not a fit point, and runs the EVM:
 average output 6 dB below the model's output at the OP1dB drive, matched
 filter, and one best-fit complex gain removed. The bench stops with an
 error if any EVM sample lies beyond the fitted output peak or the +3 dB
-drive, where the polynomial has no support.
+drive, where the fit has no support.
 
 | Corner | c1 | c2 | AM-AM at the OP1dB drive, model | Agreement | AM-PM, model | AM-PM, transistors | Largest EVM sample | EVM |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.164 - j0.037 | -0.068 - j0.047 | +0.82 dB | 0.27 dB | -4.4 deg | -1.4 deg | +0.73 dB | -34.7 dB |
-| slow_hot | -0.033 - j0.024 | 0.009 - j0.023 | -0.21 dB | 0.43 dB | -2.8 deg | -0.6 deg | +0.25 dB | -43.3 dB |
-| slow_cold | -0.074 - j0.047 | 0.032 - j0.006 | -0.36 dB | 0.46 dB | -3.2 deg | -0.2 deg | +0.20 dB | -40.4 dB |
-| fast_cold | 0.425 - j0.034 | -0.182 - j0.099 | +1.94 dB | 0.16 dB | -6.1 deg | -2.6 deg | +1.10 dB | -28.1 dB |
+| tt | 0.187 + j0.018 | -0.113 - j0.097 | +0.64 dB | 0.34 dB | -4.2 deg | -0.8 deg | +0.63 dB | -36.4 dB |
+| slow_hot | 0.032 + j0.068 | -0.025 - j0.099 | +0.07 dB | 0.43 dB | -1.8 deg | +0.4 deg | +0.38 dB | -47.6 dB |
+| slow_cold | -0.104 - j0.024 | 0.065 - j0.018 | -0.34 dB | 0.38 dB | -2.5 deg | +0.3 deg | +0.23 dB | -41.8 dB |
+| fast_cold | 0.333 + j0.006 | -0.196 - j0.121 | +1.16 dB | 0.29 dB | -5.8 deg | -1.6 deg | +0.83 dB | -32.0 dB |
 
 All from the model bench in the CI run (model fitted on the extracted core).
 The corner of largest AM-PM is fast_cold, which also has the worst EVM, and
-the fitted output rises over the whole support at every corner. At the slow
-corners the gain dips slightly at -6 dB, rises to the OP1dB drive and falls
-by +3 dB, which a polynomial in x^2 fixed at those two points follows only
-to within 0.43 to 0.46 dB. The model also overstates AM-PM at the OP1dB
-drive by 2 to 3.5 degrees, because AM-PM grows steeply between the OP1dB
-drive and the +3 dB fit point.
+the fitted output rises over the whole support at every corner. Over 30
+mismatch samples the EVM at fast_cold runs from -35.0 to -31.1 dB, and the
+agreement reaches 0.44 dB at slow_cold. At the slow corners the gain is
+within 0.05 dB of S21 at both fit points and about 0.5 dB above it at the
+OP1dB drive, which no two-term form fitted at those points can follow, so
+the agreement stays near 0.4 dB there. The model also overstates AM-PM at
+the OP1dB drive by 2 to 4 degrees, because AM-PM grows steeply between the
+OP1dB drive and the +3 dB fit point.
+
+### Against the transistors' own curve
+
+`make linearity` runs the model's EVM chain through a lookup table of the
+transistors' gain and phase from `runs/sweep.csv`, and compares the model's
+IM3 with a transistor two-tone at 27.8 and 28.2 GHz, 6 dB below the output
+at the OP1dB drive (30 ns at T/800, an exact-period DFT over the last
+10 ns). Both are in `runs/model-linearity.csv` (extracted and model).
+
+| Corner | EVM, model | EVM, lookup table | IM3, transistors | IM3, model |
+|---|---|---|---|---|
+| tt | -36.4 dB | -34.6 dB | -35.9 dBc | -37.2 dBc |
+| slow_hot | -47.6 dB | -38.6 dB | not run | not run |
+| slow_cold | -41.8 dB | -47.4 dB | not run | not run |
+| fast_cold | -32.0 dB | -31.5 dB | -33.0 dBc | -32.3 dBc |
+
+At fast_cold, the corner that sets the EVM row, the model is within 0.5 dB
+of the lookup table and within 0.7 dB of the transistors' IM3. At the slow
+corners it misses the hump at the OP1dB drive, which makes it 9 dB
+optimistic at slow_hot and 5.6 dB pessimistic at slow_cold, more than 13 dB
+inside the -25 dB row in both readings.
 
 ### Linearity estimates
 
-`make linearity` fits the same model from `runs/sweep.csv` and writes
-two-tone IM3 and 64-QAM ACPR over output power to `runs/model-linearity.csv`.
-Both are memoryless-model estimates. They leave out memory effects such as
-bias modulation and self-heating, so the two IM3 products come out equal.
-The circuit's slow nodes (self-heating near 30 MHz, the cb node near
-100 MHz and the follower emitter near 1.7 GHz, from a hand estimate) put the
-400 MHz spacing where such effects could show, and no transistor two-tone
-run was made. The tones are 400 MHz apart. The 64-QAM signal is the EVM's
-at 400 Msym/s, in channels 540 MHz wide and 600 MHz apart, where the
-transmit filter alone gives -68 dBc.
+`make linearity` also writes the model's two-tone IM3 and 64-QAM ACPR over
+output power to `runs/model-linearity.csv`. Both are memoryless-model
+estimates. They leave out memory effects such as bias modulation and
+self-heating, so the two IM3 products come out equal. The tones are
+400 MHz apart. The 64-QAM signal is the EVM's at 400 Msym/s, in channels
+540 MHz wide and 600 MHz apart, where the transmit filter alone gives
+-68 dBc.
 
 | Corner | IM3 at about 0 dBm per tone | ACPR at about 2.8 dBm average |
 |---|---|---|
-| tt | -35.1 dBc | -41.5 dBc |
-| slow_hot | -42.1 dBc | -47.5 dBc |
-| slow_cold | -38.9 dBc | -45.5 dBc |
-| fast_cold | -29.0 dBc | -35.8 dBc |
+| tt | -37.0 dBc at -0.36 dBm | -43.1 dBc at 2.64 dBm |
+| slow_hot | -48.0 dBc at 0.07 dBm | -49.5 dBc at 3.07 dBm |
+| slow_cold | -40.4 dBc at -0.34 dBm | -46.9 dBc at 2.66 dBm |
+| fast_cold | -32.2 dBc at 0.16 dBm | -38.6 dBc at 3.16 dBm |
 
 ## Ruggedness
 

@@ -45,6 +45,12 @@ def test_short_or_missing_run_fails(monkeypatch):
         overdrive.measure_point(COLD, 292.5)
 
 
+def test_run_shorter_than_the_settling_span_fails():
+    # The case runs far fewer than the 140 periods the check looks back.
+    with pytest.raises(MeasureError, match="too short"):
+        overdrive.measure_point(HOT, 292.5)
+
+
 def test_rows_record_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(overdrive, "SETTLE_PERIODS", 5)
     garbled = tmp_path / "fast_cold_phase_oops"

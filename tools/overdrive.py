@@ -65,7 +65,7 @@ def settle_figures(waveform, drive, settle_periods):
     window = drive["window"]
     time = waveform["time"]
     earlier = time <= time[-1] - (settle_periods - 1e-6) / f0
-    if time[earlier][-1] - time[0] < window / f0:
+    if not earlier.any() or time[earlier][-1] - time[0] < window / f0:
         raise MeasureError(f"run too short to compare peaks {settle_periods} periods apart")
     figures = {}
     for name, columns in (("vcb_peak_v", vswr.VCB_COLUMNS), ("vce_lower_peak_v", vswr.VCE_COLUMNS)):

@@ -476,26 +476,40 @@ Resistor model warnings
 
 Settled figures
    ``make rugged-long`` (runs/rugged-long.csv, extracted core, 840 periods
-   at T/200) gives the settled figures. At fast_cold the peak Vcb is
-   3.19 V at 275 degrees (3.18 V at 270 and 280, 3.13 V at 292.5), the lower
-   Vce peaks at 1.34 V near 310 to 315 degrees, and the cb sag is at most
-   41 mV (300 degrees). On the extracted core the worst phase sits near 275
-   degrees rather than the 292.5 of the schematic runs. At tt the peak Vcb
-   is 2.93 V and the sag reaches 74 mV, and at slow_hot 2.71 V and 124 mV,
-   so the plan's 50 mV sag is met only at fast_cold. The sag is largest at
-   the low supply, where the upper devices saturate deepest (0.39 mA of
-   upper base current at slow_hot against 0.09 mA at fast_cold), but the
-   peak Vcb there is lowest.
+   at T/800, with the cascoded beta-helper bias) runs a 45-degree load
+   sweep refined at 280, 285, 292.5 and 300 degrees. The 22.5-degree sweep
+   with 5-degree refinement of the T/200 record is over six CPU-hours at
+   T/800, so the record was cut to 12 phases a corner.
 
-   These figures were taken at T/200, which reads the settled peak Vcb at
-   fast_cold about 50 mV low and the cb sag about half its size, and they
-   will be taken again at T/800. ``make rugged-long`` follows the bench's
-   step, and one point of it at T/800 (``tools/rugged_long.py --benches vswr
-   --corners fast_cold --phases 285``, 5.5 minutes) gives 3.184 V of peak
-   Vcb, 1.269 V of lower Vce, 48.5 mV of cb shift and 101 uA of upper base
-   current. The cb shift is close to the 50 mV of the design review's row
-   there. The whole record is 3 power runs and 72 vswr runs of 840 periods,
-   at least 6 hours of CPU at T/800, or 2 hours with three runs at once.
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Peak Vcb
+        - Peak lower Vce
+        - Largest cb sag
+      * - tt
+        - 2.86 V at 292.5
+        - 1.23 V at 0
+        - 77 mV at 315
+      * - slow_hot
+        - 2.66 V at 292.5
+        - 1.18 V at 0
+        - 119 mV at 300
+      * - fast_cold
+        - 3.10 V at 292.5
+        - 1.29 V at 0
+        - 48.6 mV at 315
+
+   The peak Vcb and the lower Vce meet the plan's 3.2 V and 1.3 V aims at
+   fast_cold. The cb sag meets the 50 mV aim only at fast_cold, as before,
+   and is larger than in the T/200 record (60 and 97 mV at tt and
+   slow_hot), because T/800 resolves the saturated upper devices' base
+   current that T/200 read at half its size. The settled power runs at
+   slow_hot and fast_cold were stopped by signoff's 30-minute run limit,
+   because three long jobs shared the machine, so the record holds tt alone
+   (9.22 dBm and 19.7% PAE settled, against 8.98 dBm and 19.1% in the
+   40-period bench).
 
 Overdrive record
    ``make overdrive`` (tools/overdrive.py, runs/overdrive.csv) records the
@@ -542,6 +556,13 @@ Overdrive record
    every step. A drive is therefore quoted only where the settled peaks of
    its worst point agree within 20 mV at two successive steps, which the
    record does not check yet.
+
+   The full record was not made in this state of the design. A reduced run
+   (``--coarse-phases 285,315 --coarse-periods 150 --refine-span 0
+   --periods 420 --cores 5``) finished its 20 coarse runs and was stopped in
+   its refinement, so that the CI run had the machine. A first try with
+   ``--coarse-periods 40`` crashed on an empty settling window, and the
+   tool now fails such a run as too short instead.
 
 
 Drive sweep

@@ -132,7 +132,24 @@ multiplier's iref sink where four are meant, the quiescent current falls by
 43% and the EVM row fails at three corners, at worst -22.4 dB at fast_cold,
 with a figure at every corner.
 
-RECORDS_PARAGRAPH
+`make rugged-long` repeats the OP1dB drive and the VSWR case for 30 ns at
+T/800, where the cb node and self-heating have settled. The settled peak
+Vcb is 3.10 V and the lower Vce 1.29 V at fast_cold (runs/rugged-long.csv,
+extracted), inside 3.5 V and 1.5 V and inside the plan's 3.2 V and 1.3 V
+aims. The settled cb sag is 48.6 mV at fast_cold, and 77 mV at tt and
+119 mV at slow_hot against the plan's 50 mV aim. Two of its three settled
+power runs were stopped by signoff's 30-minute run limit on a loaded
+machine, and the record says so. `make overdrive`, the peaks against drive
+above the OP1dB drive, is built and tested but was not run in full, so the
+datasheet gives no maximum input power yet. `make crossed` was not rerun
+with the new bias, so runs/crossed-corners.csv still holds the old bias.
+
+The model's agreement (0.43 dB) misses the plan's 0.3 dB aim, and no
+two-term form fitted at -6 and +3 dB can do better than 0.40 dB on the
+recorded sweep. Against a lookup table of the transistors' own sweep its EVM
+is within 0.5 dB at fast_cold, the corner that sets the EVM row, and off by
+up to 9 dB at the slow corners, far inside the row. `signoff/pending`
+lists these with their reasons.
 
 ## Running it
 
@@ -144,7 +161,7 @@ RECORDS_PARAGRAPH
 | `make extract` | the core's netlist, `build/layout/pa_core.extracted.spice`: Magic's capacitance-only extraction plus the clamp diode, which Magic does not extract |
 | `make layout-png` | redraws `doc/pa_core_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
-| `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase, tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv` (about 75 minutes on six cores) |
+| `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase (45-degree sweep refined near the worst phase), tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv` (about 440 CPU-minutes; 2 hours on a machine shared with other jobs) |
 | `make overdrive` | settled peak Vcb and lower Vce at the worst 3.6:1 load phase against drive, from the OP1dB drive to 4 dB above it, at fast_cold and fast_hot (ff, 2.5 V, 85 C), written to `runs/overdrive.csv` with the largest drive that keeps within 3.5 V and 1.5 V (several CPU-hours in full; the options narrow the phase search) |
 | `make saturation-step` | one saturated cascode unit at five steps with one VBIC term of its upper device off at a time, written to `runs/saturation-step.csv` |
 | `make sweep` | the drive sweep from -25 dBm to 6 dB above the OP1dB drive and the collector load with and without C12, at the four corners, written to `runs/sweep.csv` and `runs/collector-load.csv` (about 25 minutes on four cores at T/800) |

@@ -232,18 +232,25 @@ self-heating, so the two IM3 products come out equal. The tones are
 ## Ruggedness
 
 Into 180 ohm behind a 50 ohm line swept over 16 phases in 22.5-degree steps
-(3.6:1), at the OP1dB drive found into 50 ohm, the vswr bench reads 3.04 V
-peak Vcb and 1.33 V peak lower Vce at fast_cold (CI run, extracted). The
-40-period runs do not reach the steady state of the cb node and of
+(3.6:1), at the OP1dB drive found into 50 ohm, the vswr bench reads 3.02 V
+peak Vcb and 1.30 V peak lower Vce at fast_cold (CI run, extracted, T/800).
+The 40-period runs do not reach the steady state of the cb node and of
 self-heating, so `make rugged-long` repeats the case for 30 ns at tt,
-slow_hot and fast_cold, refined to 5-degree steps from 275 to 310 degrees,
-and records every figure in `runs/rugged-long.csv` (extracted).
+slow_hot and fast_cold over a 45-degree sweep refined at 280 to 300
+degrees, and records every figure in `runs/rugged-long.csv` (extracted,
+T/800).
 
 | Corner | Peak Vcb, settled | Worst phase | Peak lower Vce, settled | Largest cb sag |
 |---|---|---|---|---|
-| tt | 2.85 V | 285 degrees | 1.24 V | 60 mV |
-| slow_hot | 2.59 V | 290 degrees | 1.19 V | 97 mV |
-| fast_cold | 3.14 V | 280 degrees | 1.33 V | 35 mV |
+| tt | 2.86 V | 292.5 degrees | 1.23 V | 77 mV |
+| slow_hot | 2.66 V | 292.5 degrees | 1.18 V | 119 mV |
+| fast_cold | 3.10 V | 292.5 degrees | 1.29 V | 48.6 mV |
+
+No maximum input power at 3.6:1 is given yet, because `make overdrive` was
+not run in full (see the open items). The runs of the earlier review put
+the settled peak Vcb at 3.49 V at fast_cold and 3.60 V at fast_hot (ff,
+2.5 V, 85 C) with the drive 3 dB above the OP1dB drive (T/200, old bias),
+so the limit lies below that drive.
 
 ## Curves
 
@@ -282,19 +289,17 @@ and the S-parameter files that `make sweep` leaves in `build/sweep/`.
 
 ## Open items
 
-No row of the specification is open. These stay on the pending list and
-gate nothing:
+These stay on the pending list with their reasons:
 
+- The quiescent current spreads by 5.03% over 30 samples at tt against the
+  project's 5% target (4.72% over 100 samples). The specification's
+  mismatch rows are all met.
 - PAE 6 dB below the OP1dB drive is a stretch row and is missed at every
-  corner (7.19% at slow_hot against 8%).
-- The plan's aims of 0.3 dB for the model's agreement, 1.3 V for the
-  settled lower Vce and 50 mV for the settled cb sag are missed (0.46 dB at
-  slow_cold, 1.33 V at fast_cold, 60 mV at tt and 97 mV at slow_hot). Each
-  stays inside its row.
-- The bias reference is three single transistors, so mismatch spreads the
-  quiescent current and with it the gain and the EVM. Over 8 mismatch
-  samples at fast_cold the model bench reads an EVM from -31.8 to -25.1 dB
-  and a gain at 28 GHz from 13.1 to 15.5 dB (signoff sim, extracted). The
-  specification's mismatch row (OP1dB at tt) is met at 8.50 dBm. More
-  reference transistors at the core's current density need a larger
-  reference current than the 200 uA of iref.
+  corner (6.25% at fast_cold against 8%).
+- The plan's aim of 0.3 dB for the model's agreement is missed (0.43 dB at
+  slow_hot), and the model's EVM is within 1 dB of the lookup table only
+  at fast_cold. The settled cb sag misses the plan's 50 mV aim at tt and
+  slow_hot (77 and 119 mV).
+- `make overdrive` has not been run in full, so no maximum input power is
+  given, `make crossed` has not been rerun with the new bias, and two of
+  the three settled power runs of `make rugged-long` are missing.

@@ -276,13 +276,13 @@ points from `runs/sweep.csv` against the model fitted at -6 and +3 dB
 
 Collector impedance at tt from 20 to 60 GHz, from a current injected into
 the collector with no port loading it, with C12 as designed and with C12
-removed. With C12 the load is 59.6 + j5.7 ohm at 28 GHz and 5.4 - j30.7 ohm
+removed. With C12 the load is 59.8 + j5.5 ohm at 28 GHz and 5.3 - j30.6 ohm
 (about -80 degrees) at 56 GHz. Without it the second harmonic sees
-20.3 - j14.4 ohm. From `runs/collector-load.csv` (`make sweep`, extracted).
+20.3 - j14.5 ohm. From `runs/collector-load.csv` (`make sweep`, extracted).
 
 ![The drawn core](pa_core_layout.png)
 
-The drawn core, 183.3 um by 181.7 um (`make layout-png`).
+The drawn core, 206.1 um by 181.7 um (`make layout-png`).
 
 Every picture above is redrawn by `make plots` from the records in `runs/`
 and the S-parameter files that `make sweep` leaves in `build/sweep/`.

@@ -423,11 +423,13 @@ untuned RF part, and opened the bias loop by double injection.
        drive, and more at finer steps. The datasheet gave no maximum input
        power.
      - medium
-     - ``make overdrive`` records the settled peak Vcb and lower Vce at the
-       worst load phase at 3.6:1 against drive at fast_cold and fast_hot
-       (ff, 2.5 V, 85 C), and the datasheet gives the largest drive that
-       stays within 3.5 V and 1.5 V at both.
-     - runs/overdrive.csv; doc/datasheet.md, ruggedness.
+     - ``make overdrive`` is built to record the settled peak Vcb and lower
+       Vce at the worst load phase at 3.6:1 against drive at fast_cold and
+       fast_hot (ff, 2.5 V, 85 C), and to print the largest drive that
+       stays within 3.5 V and 1.5 V at both. The record itself was not
+       completed, so no maximum input power is given yet.
+     - tests/test_overdrive.py on generated cases; the pending row
+       ``overdrive_record``.
    * - B1
      - The first bias_loop bench stepped the reference current by 2% and read
        the overshoot between 2 and 3 ns only. A loop slowed to a 218 MHz

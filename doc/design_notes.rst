@@ -152,7 +152,7 @@ Bias over mismatch
    quiescent current at tt spreads by 3.9% (sigma over mean, 4.73 to
    5.51 mA), and the EVM at fast_cold runs from -33.5 to -30.5 dB with the
    agreement at most 0.20 dB (model bench, extracted core, T/200, the
-   even-power model). With the cascode below, the same 30 samples read
+   even-power model). With the cascode below, 30 samples read
    5.03% in the CI run, against the 5% target, and 100 samples read 4.72%
    (signoff sim), close to the 4.6% of the instance count. A longer base
    feed is no lever at fast_cold, where beta is high: 63, 150 and 300 ohm in

@@ -122,7 +122,7 @@ The drawn core, in `signoff run signoff/pa_core.toml`:
 | LVS, the kit's KLayout deck (it extracts the ESD diode) | 31 devices and 6 ports match |
 | Extraction (the project's netlist, `make extract`) | 299.8 fF of wiring, accepted |
 | Area | 37,451 um2 (206.1 um by 181.7 um) |
-| OP1dB on the extracted core (core_op1db) | 8.12 dBm at slow_cold, at least 7 dBm, met |
+| OP1dB on the extracted core (core_op1db) | 8.05 dBm at slow_cold, at least 7 dBm, met |
 | Planted faults | one unit's emitter strap left off the plane, and the clamp's vcc via stack left out, both caught by LVS |
 
 The amplifier's two planted circuit faults are caught in the same run. With

@@ -122,7 +122,7 @@ row).
 The core alone, in `signoff run signoff/pa_core.toml`: the kit's DRC deck
 finds no violation, the kit's KLayout LVS deck matches 31 devices and
 6 ports, the extracted wiring is 299.8 fF, the output power at the OP1dB
-drive is 8.12 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
+drive is 8.05 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
 (37,451 um2).
 
 | Corner | Gain at 28 GHz | Quiescent current | Output power | PAE | PAE 6 dB back | K | S11 (26 to 30 GHz) |

@@ -9,10 +9,12 @@ Vvccb vdd_vccb 0 {vdd}
 Lvccb vdd_vccb vccb_bump 0.5n
 Rvccb vccb_bump vccb 0.3
 
-* reference current, 100 kohm source resistance
+* reference current into the pin
+* An ideal source, because a real one tied to the supply adds current and the
+* lower current is the harder case for the rows (expansion, EVM).
+.param iref_ua=200
 Vref vdd_ref 0 {vdd}
-Iref vdd_ref iref 200u
-Rref vdd_ref iref 100k
+Iref vdd_ref iref {iref_ua*1e-6}
 
 * quiet 50 ohm ports and pad estimates
 Rin rfin 0 50

@@ -9,10 +9,12 @@ Vvccb vdd_vccb 0 {vdd}
 Lvccb vdd_vccb vccb_bump 0.5n
 Rvccb vccb_bump vccb 0.3
 
-* reference current, 100 kohm source resistance
+* reference current into the pin
+* An ideal source, because a real one tied to the supply adds current and the
+* lower current is the harder case for the rows (expansion, EVM).
+.param iref_ua=200
 Vref vdd_ref 0 {vdd}
-Iref vdd_ref iref 200u
-Rref vdd_ref iref 100k
+Iref vdd_ref iref {iref_ua*1e-6}
 
 * ports and pad estimates
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50 sin(0 0 28e9)
@@ -22,13 +24,22 @@ Cpad_out rfout 0 35f
 
 Xpa rfin rfout vcc vccb iref 0 anglefeed
 
+* copy of an upper base resistor, fed with 1 mA for its value at the corner
+* It draws its own mismatch sample, about 1% off the core's in a mismatch run.
+Iprobe 0 rprobe 1m
+Xprobe rprobe 0 0 rsil w=8e-6 l=10.1e-6
+
 * T/800, as in the vswr bench. From T/800 to T/1600 the output power moves
 * by 0.004 dB, the PAE by 0.02 points and the peaks by 1 mV at fast_cold,
 * where T/400 to T/800 moved them by 0.027 dB and 0.07 points.
 .param periods=40 steps=800
 .csparam periods={periods}
 .csparam steps={steps}
-.option method=gear reltol=1e-4
+* vntol=1e-5. At fast_cold a lower device's internal emitter node, a few mV
+* above ground as the device turns off, missed the default 1 uV Newton test at
+* T/1600 and finer and stopped the run ('timestep too small'). It runs with the
+* kit's qco or without self-heating. Everywhere else reltol is the looser test.
+.option method=gear reltol=1e-4 vntol=1e-5
 
 .control
 * drive from the small-signal gain
@@ -91,7 +102,7 @@ foreach index 1 2
       quit 1
     end
   end
-  save v(rfout) v(vdd_ref) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+  save v(rfout) v(vdd_ref) v(rprobe) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.base) i(Vvcc) i(Vvccb) i(Vref) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   alter @Vin[sin] = [ 0 $amplitude 28e9 ]
   tran $tstep $tstop 0 $tstep
   let last = time[length(time) - 1]
@@ -107,9 +118,11 @@ foreach index 1 2
   let iref = -i(Vref)
   let vcb = v(xpa.cb)
   let vbase = v(xpa.base)
-  * Upper base current from the drop across the 10 ohm base resistors,
-  * because the VBIC instance's own ib leaves out part of the terminal current.
-  let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/10
+  * Upper base current from the drop across the base resistors, because the
+  * VBIC instance's own ib leaves out part of the terminal current. The
+  * resistors read 7.4 ohm at fast_cold against 10 ohm at tt.
+  let r_upper = mean(v(rprobe))/1e-3
+  let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/r_upper
   let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   linearize vout ivcc ivccb iref vcb vbase ib_upper iclamp
   wrdata {$name}.dat vout ivcc ivccb iref vcb vbase ib_upper iclamp

@@ -9,10 +9,10 @@ Vvccb vdd_vccb 0 pwl(0 0 1u {vdd})
 Lvccb vdd_vccb vccb_bump 0.5n
 Rvccb vccb_bump vccb 0.3
 
-* reference current ramped with the supplies, 100 kohm source resistance
+* reference current into the pin, ramped with the supplies
+.param iref_ua=200
 Vref vdd_ref 0 pwl(0 0 1u {vdd})
-Iref vdd_ref iref pwl(0 0 1u 200u)
-Rref vdd_ref iref 100k
+Iref vdd_ref iref pwl(0 0 1u {iref_ua*1e-6})
 
 * quiet 50 ohm ports and pad estimates
 Rin rfin 0 50

@@ -9,10 +9,12 @@ Vvccb vdd_vccb 0 {vdd}
 Lvccb vdd_vccb vccb_bump 0.5n
 Rvccb vccb_bump vccb 0.3
 
-* reference current, 100 kohm source resistance
+* reference current into the pin
+* An ideal source, because a real one tied to the supply adds current and the
+* lower current is the harder case for the rows (expansion, EVM).
+.param iref_ua=200
 Vref vdd_ref 0 {vdd}
-Iref vdd_ref iref 200u
-Rref vdd_ref iref 100k
+Iref vdd_ref iref {iref_ua*1e-6}
 
 * input port and pad estimates
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50 sin(0 0 28e9)
@@ -30,6 +32,11 @@ Vout port_node 0 dc 0 ac 0 portnum 2 z0 50
 
 Xpa rfin rfout vcc vccb iref 0 anglefeed
 
+* copy of an upper base resistor, fed with 1 mA for its value at the corner
+* It draws its own mismatch sample, about 1% off the core's in a mismatch run.
+Iprobe 0 rprobe 1m
+Xprobe rprobe 0 0 rsil w=8e-6 l=10.1e-6
+
 * T/800. At fast_cold, phase 280, the saturated upper base current doubles
 * from T/400 to T/800, and T/400 reads the settled peak Vcb 48 mV low. From
 * T/800 to T/1600 and on to T/3200 the settled peaks and the cb shift move by
@@ -40,7 +47,11 @@ Xpa rfin rfout vcc vccb iref 0 anglefeed
 .csparam phase={phase}
 .csparam phase_step={phase_step}
 .csparam drive_db={drive_db}
-.option method=gear reltol=1e-4
+* vntol=1e-5. At fast_cold a lower device's internal emitter node, a few mV
+* above ground as the device turns off, missed the default 1 uV Newton test at
+* T/1600 and finer and stopped the run ('timestep too small'). It runs with the
+* kit's qco or without self-heating. Everywhere else reltol is the looser test.
+.option method=gear reltol=1e-4 vntol=1e-5
 
 .control
 * drive from the small-signal gain into 50 ohm, drive_db above the OP1dB drive
@@ -115,7 +126,7 @@ foreach phase $phases
     end
   end
   alter @Vin[sin] = [ 0 $vpk 28e9 ]
-  save v(xpa.col) v(xpa.base) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.xcore.xunit1.mid) v(xpa.xcore.xunit2.mid) v(xpa.xcore.xunit3.mid) v(xpa.xcore.xunit4.mid) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
+  save v(rprobe) v(xpa.col) v(xpa.base) v(xpa.cb) v(xpa.xcore.cb1) v(xpa.xcore.cb2) v(xpa.xcore.cb3) v(xpa.xcore.cb4) v(xpa.xcore.xunit1.mid) v(xpa.xcore.xunit2.mid) v(xpa.xcore.xunit3.mid) v(xpa.xcore.xunit4.mid) @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   tran $tstep $tstop 0 $tstep
   let last = time[length(time) - 1]
   if last < $tstop*(1 - 1e-6)
@@ -135,9 +146,11 @@ foreach phase $phases
   let vce_lower3 = v(xpa.xcore.xunit3.mid)
   let vce_lower4 = v(xpa.xcore.xunit4.mid)
   let vcb = v(xpa.cb)
-  * Upper base current from the drop across the 10 ohm base resistors,
-  * because the VBIC instance's own ib leaves out part of the terminal current.
-  let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/10
+  * Upper base current from the drop across the base resistors, because the
+  * VBIC instance's own ib leaves out part of the terminal current. The
+  * resistors read 7.4 ohm at fast_cold against 10 ohm at tt.
+  let r_upper = mean(v(rprobe))/1e-3
+  let ib_upper = (4*v(xpa.cb) - v(xpa.xcore.cb1) - v(xpa.xcore.cb2) - v(xpa.xcore.cb3) - v(xpa.xcore.cb4))/r_upper
   let iclamp = @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[id] - @d.xpa.xcore.xclamp.xdup.diodevdd_2kv[capcur]
   linearize vcb_upper1 vcb_upper2 vcb_upper3 vcb_upper4 vcb_lower1 vcb_lower2 vcb_lower3 vcb_lower4 vce_lower1 vce_lower2 vce_lower3 vce_lower4 vcb ib_upper iclamp
   wrdata load{$phase}.dat vcb_upper1 vcb_upper2 vcb_upper3 vcb_upper4 vcb_lower1 vcb_lower2 vcb_lower3 vcb_lower4 vce_lower1 vce_lower2 vce_lower3 vce_lower4 vcb ib_upper iclamp

@@ -1,10 +1,15 @@
-"""Settled figures at the OP1dB drive and over the VSWR load-phase sweep, from 30 ns runs."""
+"""Settled figures at the OP1dB drive and over the VSWR load-phase sweep, from 30 ns runs.
+
+Cost at T/800: a 30 ns power run (two transients) takes about 14 CPU-minutes
+and a 30 ns vswr load about 7, so the 3 power runs and the 36 vswr runs take
+about 290 CPU-minutes. The benches run one after the other on every worker,
+about 50 minutes on 7 workers.
+"""
 
 import argparse
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import power, vswr
@@ -15,8 +20,7 @@ CONFIG = "signoff/anglefeed.toml"
 PERIODS = 840  # 30 ns at 28 GHz
 CORNERS = ["tt", "slow_hot", "fast_cold"]
 # A 45-degree sweep, refined around the worst peak Vcb of the bench's own
-# 22.5-degree sweep (280 to 292.5 degrees at fast_cold). At T/800 one 30 ns
-# load takes about 5.5 CPU minutes.
+# 22.5-degree sweep (280 to 292.5 degrees at fast_cold)
 PHASES = sorted({45 * step for step in range(8)} | {280, 285, 292.5, 300})
 OUTPUT = Path("build/rugged-long")
 
@@ -88,7 +92,7 @@ def rows_of(bench, folders):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default="runs/rugged-long.csv")
-    parser.add_argument("--cores", type=int, default=6)
+    parser.add_argument("--cores", type=int, default=7)
     parser.add_argument("--benches", default="power,vswr", help="a part of the record, while checking the tool")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--phases", default=",".join(f"{phase:g}" for phase in PHASES))
@@ -102,10 +106,10 @@ def main():
     runs = [(bench, settings[bench]) for bench in args.benches.split(",")]
     header, rows = [], []
 
-    # Both benches run at once, the power bench's three runs beside the vswr sweep.
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        results = list(pool.map(lambda run: simulate(run[0], run[1], args.cores, corners), runs))
-    for (bench, settings), (command, netlist, folders) in zip(runs, results):
+    # One bench at a time, because two at once oversubscribed the machine and
+    # signoff's 30-minute run limit stopped two of the power runs.
+    for bench, settings in runs:
+        command, netlist, folders = simulate(bench, settings, args.cores, corners)
         found = rows_of(bench, folders)
         expected = len(corners) * len(settings.get("phase", [None]))
         points = {(row[1], row[2]) for row in found}

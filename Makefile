@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: signoff test pytest sim rugged-long crossed sweep linearity model-basis plots clean layout extract \
-	layout-png saturation-step overdrive
+	layout-png saturation-step overdrive convergence
 
 # drawn core and its extracted netlist
 # The kit's PCell library writes and deletes fixed file names in TMPDIR, so
@@ -57,6 +57,10 @@ rugged-long: build/layout/pa_core.extracted.spice
 # mean base current of one saturated npn13G2 against the step, term by term
 saturation-step:
 	PYTHONPATH=. $(PYTHON) tools/saturation_step.py --output runs/saturation-step.csv
+
+# saturating benches at four steps on today's core, and the coarsest step that converges
+convergence: build/layout/pa_core.extracted.spice
+	PYTHONPATH=. $(PYTHON) tools/convergence.py --output runs/convergence.csv
 
 # settled peaks at 3.6:1 from the OP1dB drive to 4 dB above it, and the largest safe drive
 overdrive: build/layout/pa_core.extracted.spice

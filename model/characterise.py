@@ -33,7 +33,6 @@ Rvccb vccb_bump vccb 0.3
 * reference current into the pin
 * An ideal source, because a real one tied to the supply adds current and the
 * lower current is the harder case for the rows (expansion, EVM).
-.param iref_ua=200
 Vref vdd_ref 0 {vdd}
 Iref vdd_ref iref {iref_ua*1e-6}
 
@@ -102,8 +101,11 @@ def includes(header, netlist, root):
 
 
 def _deck(title, header, netlist, root, control):
+    # The default reference goes ahead of signoff's header, so that a value
+    # set with --at, which the header holds, comes later and wins.
     return "\n".join([
         title,
+        ".param iref_ua=200",
         *includes(header, netlist, root),
         "",
         CIRCUIT,

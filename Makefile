@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: signoff test pytest sim rugged-long crossed sweep linearity model-basis plots clean layout extract \
-	layout-png saturation-step overdrive convergence
+	layout-png saturation-step overdrive convergence reference
 
 # drawn core and its extracted netlist
 # The kit's PCell library writes and deletes fixed file names in TMPDIR, so
@@ -62,9 +62,15 @@ saturation-step:
 convergence: build/layout/pa_core.extracted.spice
 	PYTHONPATH=. $(PYTHON) tools/convergence.py --output runs/convergence.csv
 
-# settled peaks at 3.6:1 from the OP1dB drive to 4 dB above it, and the largest safe drive
-overdrive: build/layout/pa_core.extracted.spice
-	PYTHONPATH=. $(PYTHON) tools/overdrive.py --output runs/overdrive.csv
+# settled peaks at 3.6:1 at the worst load phases of runs/rugged-long.csv, 0.5 to 3 dB above
+# the OP1dB drive, and the largest safe drive
+overdrive: build/layout/pa_core.extracted.spice runs/rugged-long.csv
+	PYTHONPATH=. $(PYTHON) tools/overdrive.py --record runs/rugged-long.csv --cores 7 --output runs/overdrive.csv
+
+# quiescent, gain, OP1dB power, PAE and EVM at 150, 200 and 250 uA into iref, and the draw
+# at 0 uA, at tt and fast_cold
+reference: build/layout/pa_core.extracted.spice
+	PYTHONPATH=. $(PYTHON) tools/reference_current.py --output runs/reference-current.csv
 
 # short benches once at the crossed corners, outside CI
 crossed: build/layout/pa_core.extracted.spice

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,20 +11,32 @@ CASES = Path(__file__).parent / "cases" / "overdrive"
 HOT = CASES / "fast_hot_drive_db_3.0_periods_20.0_phase_292.5"
 COLD = CASES / "fast_cold_drive_db_0.0_periods_20.0_phase_280.0"
 SHORT = CASES / "fast_cold_drive_db_1.0_periods_20.0_phase_280.0"
+GARBLED = CASES / "fast_cold_drive_db_2.0_periods_20.0_phase_280.0"
+DOUBLED = CASES / "fast_cold_drive_db_2.5_periods_20.0_phase_280.0"
+CORNERS = ["fast_cold", "fast_hot"]
+DRIVES = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0]
 
+
+# folder names
 
 @pytest.mark.parametrize("name, point", [
-    ("fast_hot_drive_db_3.0_periods_840.0_phase_292.5", ("fast_hot", 3.0, 292.5)),
-    ("fast_hot_periods_840_phase_292.5_drive_db_3", ("fast_hot", 3.0, 292.5)),
-    ("fast_cold_drive_db_0.0_phase_0.0", ("fast_cold", 0.0, 0.0)),
-    ("fast_cold_phase_275_drive_db_4", ("fast_cold", 4.0, 275.0)),
+    ("fast_hot_drive_db_3.0_periods_840.0_phase_292.5", ("fast_hot", 3.0, 292.5, None)),
+    ("fast_hot_periods_840.0_drive_db_2.5_phase_297.5_steps_1600.0", ("fast_hot", 2.5, 297.5, 1600.0)),
+    ("fast_cold_drive_db_0.5_periods_840.0_phase_282.5_steps_3200.0", ("fast_cold", 0.5, 282.5, 3200.0)),
+    ("fast_cold_drive_db_3.0_periods_840.0_phase_0.0_steps_800.0", ("fast_cold", 3.0, 0.0, 800.0)),
+    ("fast_hot_periods_840_phase_292.5_drive_db_3", ("fast_hot", 3.0, 292.5, None)),
+    ("fast_cold_drive_db_0.0_phase_0.0", ("fast_cold", 0.0, 0.0, None)),
+    ("fast_cold_phase_275_drive_db_4", ("fast_cold", 4.0, 275.0, None)),
     ("fast_cold_periods_840_phase_280", None),
+    ("fast_cold_drive_db_1.5_periods_840.0_steps_1600.0", None),
     ("tt_drive_db_1.0_phase_280.0", None),
     ("fast_cold_drive_db_x_phase_280", None),
 ])
 def test_point_from_folder_name(name, point):
     assert overdrive.point_of(Path(name)) == point
 
+
+# one run
 
 def test_figures_of_a_known_run(monkeypatch):
     monkeypatch.setattr(overdrive, "SETTLE_PERIODS", 5)
@@ -41,8 +54,15 @@ def test_short_or_missing_run_fails(monkeypatch):
     monkeypatch.setattr(overdrive, "SETTLE_PERIODS", 5)
     with pytest.raises(MeasureError):
         overdrive.measure_point(SHORT, 280.0)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="missing"):
         overdrive.measure_point(COLD, 292.5)
+
+
+@pytest.mark.parametrize("folder, words", [(GARBLED, "'overflow' is not a number"), (DOUBLED, "expected 'key value'")])
+def test_garbled_run_fails(monkeypatch, folder, words):
+    monkeypatch.setattr(overdrive, "SETTLE_PERIODS", 5)
+    with pytest.raises(MeasureError, match=words):
+        overdrive.measure_point(folder, 280.0)
 
 
 def test_run_shorter_than_the_settling_span_fails():
@@ -55,67 +75,242 @@ def test_rows_record_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(overdrive, "SETTLE_PERIODS", 5)
     garbled = tmp_path / "fast_cold_phase_oops"
     garbled.mkdir()
-    rows = overdrive.rows_of("refine", [COLD, SHORT, garbled])
-    assert [overdrive.good(row) for row in rows] == [False, False, False]
+    rows = overdrive.rows_of("sweep", [COLD, SHORT, GARBLED, garbled])
+    assert [overdrive.good(row) for row in rows] == [False, False, False, False]
     # The cases carry no run.log, so even the whole run is not good
     assert rows[0][overdrive.COLUMNS.index("ngspice")] == "no run.log"
     assert rows[0][overdrive.COLUMNS.index("measurement")] == "ok"
     assert rows[1][overdrive.COLUMNS.index("measurement")] != "ok"
-    assert "not understood" in rows[2][-1]
+    assert "not a number" in rows[2][-1]
+    assert "not understood" in rows[3][-1]
 
 
-def row(corner, drive_db, phase, vcb, vce, drift=0.0, status="ok"):
-    values = {"pin_dbm": -2 + drive_db, "vcb_peak_v": vcb, "vce_lower_peak_v": vce, "cb_shift_mv": 20,
-              "ib_upper_ua": 50, "vcb_peak_drift_mv": drift, "vce_lower_peak_drift_mv": 0, "steps": 800}
-    return ["refine", corner, f"{drive_db:g}", f"{phase:g}",
-            *[f"{values[name]:g}" for name in overdrive.COLUMNS[4:-2]], status, "ok"]
+def test_failed_run_keeps_the_steps_of_its_folder(tmp_path):
+    folder = tmp_path / "fast_hot_drive_db_2.5_periods_840.0_phase_297.5_steps_1600.0"
+    folder.mkdir()
+    row, = overdrive.rows_of("converge", [folder])
+    assert row[1:4] == ["fast_hot", "2.5", "297.5"]
+    assert row[overdrive.COLUMNS.index("steps")] == "1600"
+    assert "drive.txt missing" in row[-1]
+
+
+# phases from the long record
+
+@pytest.mark.parametrize("name, worst, phases", [
+    ("rugged_wrap", (355.0, 90.0), [0, 5, 90, 345, 350, 355]),
+    ("rugged_wrap_reversed", (355.0, 90.0), [0, 5, 90, 345, 350, 355]),
+    ("rugged_inside", (2.5, 352.5), [2.5, 7.5, 12.5, 352.5, 357.5]),
+    ("rugged_inside_reversed", (2.5, 352.5), [2.5, 7.5, 12.5, 352.5, 357.5]),
+])
+def test_phases_from_the_long_record(name, worst, phases):
+    assert overdrive.worst_record_phases(CASES / f"{name}.csv") == worst
+    assert overdrive.sweep_phases(*worst) == phases
+
+
+def test_phases_around_the_record_of_today():
+    assert overdrive.sweep_phases(292.5, 0) == [0, 282.5, 287.5, 292.5, 297.5, 302.5]
+    assert overdrive.sweep_phases(292.5, 297.5) == [282.5, 287.5, 292.5, 297.5, 302.5]
+    assert overdrive.sweep_phases(360, 720) == [0, 5, 10, 350, 355]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("absent", "No such file"),
+    ("rugged_garbled", "line 8 has phase '90' and value '3.09x', not numbers"),
+    ("rugged_no_fast_cold", "no good fast_cold vswr row of vcb_peak_v or vce_lower_peak_v"),
+    ("rugged_no_value", "column value missing"),
+    ("rugged_short_row", "line 7 does not have 7 fields"),
+])
+def test_missing_or_garbled_record_fails(name, words):
+    with pytest.raises(overdrive.RecordError, match=words):
+        overdrive.worst_record_phases(CASES / f"{name}.csv")
+
+
+def test_steps_from_the_deck_of_the_bench(tmp_path):
+    deck = tmp_path / "vswr.sp"
+    deck.write_text("title\n.param periods=40 steps=800 phase=-1\n.end\n")
+    config = tmp_path / "overdrive.toml"
+    config.write_text(f'[[bench]]\nname = "vswr_settled"\ndeck = "{deck}"\nminutes = 90\n')
+    assert overdrive.bench_steps(config) == 800
+    deck.write_text("title\n.param periods=40\n.end\n")
+    with pytest.raises(overdrive.RecordError, match="no .param steps"):
+        overdrive.bench_steps(config)
+    with pytest.raises(overdrive.RecordError, match="no bench"):
+        overdrive.bench_steps(config, "vswr")
+
+
+def test_one_call_for_the_whole_sweep(monkeypatch, tmp_path):
+    called = []
+    monkeypatch.setattr(subprocess, "run", lambda command, **_: called.append(command)
+                        or subprocess.CompletedProcess(command, 0, "Not a sign-off.\n", ""))
+    command, netlist, folders = overdrive.simulate(
+        tmp_path, CORNERS, {"drive_db": DRIVES, "periods": [840], "phase": [0, 282.5, 287.5]}, 7)
+    assert called == [command.split()]
+    assert command == (f"signoff sim tools/overdrive.toml vswr_settled --corner fast_cold,fast_hot --samples 0 "
+                       f"-j 7 --out {tmp_path} --at drive_db=0.5,1,1.5,2,2.5,3 --at periods=840 "
+                       f"--at phase=0,282.5,287.5")
+    assert netlist == "Not a sign-off." and folders == []
+
+
+# rating
+
+def row(corner, drive_db, phase, vcb, vce, drift=0.0, status="ok", cb_shift=20.0, steps=800, stage="sweep"):
+    values = {"pin_dbm": -2 + drive_db, "vcb_peak_v": vcb, "vce_lower_peak_v": vce, "cb_shift_mv": cb_shift,
+              "ib_upper_ua": 50, "vcb_peak_drift_mv": drift, "vce_lower_peak_drift_mv": 0, "steps": steps}
+    return [stage, corner, f"{drive_db:g}", f"{phase:g}",
+            *[f"{values[name]:g}" for name in overdrive.MEASURED], status, "ok"]
+
+
+def sweep(vcb_of, vce=1.3):
+    """Rows at both corners and every drive, the peak Vcb a function of the drive and 20 mV lower at 282.5 degrees."""
+    return [row(corner, drive, phase, vcb_of(drive) - (0.02 if phase == 282.5 else 0), vce)
+            for corner in CORNERS for drive in DRIVES for phase in (282.5, 292.5)]
+
+
+def rated(rows, phases=(282.5, 292.5)):
+    summary = overdrive.drive_summary(rows, CORNERS, DRIVES, list(phases))
+    return summary, overdrive.largest_drive(summary, CORNERS, DRIVES)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_phase_in_either_order(order):
-    rows = [row("fast_cold", 0, 270, 3.1, 1.35), row("fast_cold", 0, 285, 3.2, 1.30),
-            row("fast_cold", 0, 315, 3.0, 1.40), row("fast_cold", 0, 300, 3.3, 1.2, status="Timestep too small")][::order]
-    worst = overdrive.worst_phases(rows)
-    assert worst[("fast_cold", 0.0)]["vcb_peak_v"] == (3.2, 285.0)
-    assert worst[("fast_cold", 0.0)]["vce_lower_peak_v"] == (1.40, 315.0)
-    assert overdrive.refine_phases(worst) == [275, 280, 285, 290, 295, 305, 310, 315, 320, 325]
+def test_largest_drive_within_both_limits_at_both_corners(order):
+    rows = sweep(lambda drive: 3.05 + 0.2 * drive)[::order]
+    summary, largest = rated(rows)
+    # 3.45 V at +2 dB and 3.55 V at +2.5 dB
+    assert summary["fast_hot", 2.0]["vcb_peak_v"] == (pytest.approx(3.45), 292.5)
+    assert summary["fast_hot", 2.0]["vce_lower_peak_v"][0] == pytest.approx(1.3)
+    assert summary["fast_hot", 2.0]["pass"] and not summary["fast_hot", 2.5]["pass"]
+    assert largest == 2.0
+    rows.append(row("fast_hot", 1.5, 287.5, 3.51, 1.3))
+    assert rated(rows[::order])[1] == 1.0
+    rows.append(row("fast_cold", 1.0, 0, 3.0, 1.51))
+    assert rated(rows[::order])[1] == 0.5
 
 
-def test_refine_wraps_at_360():
-    assert overdrive.refine_phases({("fast_cold", 0.0): {"vcb_peak_v": (3.0, 0.0)}}) == [0, 5, 10, 350, 355]
-
-
-def drives_of(rows):
-    summary = overdrive.drive_summary(rows, ["fast_cold", "fast_hot"], [0, 1, 2])
-    return summary, overdrive.largest_drive(summary, ["fast_cold", "fast_hot"], [0, 1, 2])
-
-
-def test_largest_drive_within_both_limits_at_both_corners():
-    rows = [row(corner, drive, 280, 3.0 + 0.2 * drive + (0.05 if corner == "fast_hot" else 0), 1.3)
-            for corner in ("fast_cold", "fast_hot") for drive in (0, 1, 2)]
-    summary, largest = drives_of(rows)
-    # fast_hot reaches 3.45 V at +2 dB and 3.25 V at +1 dB, fast_cold 3.4 V at +2 dB
-    assert summary["fast_hot", 2]["vcb_peak_v"] == (pytest.approx(3.45), 280.0)
-    assert largest == 2
-    rows.append(row("fast_hot", 2, 285, 3.51, 1.3))
-    assert drives_of(rows)[1] == 1
-    rows.append(row("fast_cold", 1, 310, 3.0, 1.51))
-    assert drives_of(rows)[1] == 0
-
-
+@pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("spoiler", [
-    row("fast_hot", 1, 290, 3.0, 1.3, status="doAnalyses: TRAN:  Timestep too small"),
-    row("fast_hot", 1, 290, 3.0, 1.3, drift=6.0),
-    row("fast_hot", 1, 290, 3.0, 1.3, drift=-6.0),
+    row("fast_hot", 1.5, 282.5, 3.0, 1.3, status="doAnalyses: TRAN:  Timestep too small"),
+    row("fast_hot", 1.5, 282.5, 3.0, 1.3, drift=5.0),
+    row("fast_hot", 1.5, 282.5, 3.0, 1.3, drift=-6.0),
+    row("fast_hot", 1.5, 282.5, 3.0, 1.3)[:-1] + ["load282.5.dat: fewer than two samples"],
 ])
-def test_failed_or_unsettled_point_stops_the_drive(spoiler):
-    rows = [row(corner, drive, 280, 3.0, 1.3) for corner in ("fast_cold", "fast_hot") for drive in (0, 1, 2)]
-    assert drives_of(rows)[1] == 2
-    assert drives_of(rows + [spoiler])[1] == 0
+def test_failed_or_unsettled_point_stops_the_drive(order, spoiler):
+    rows = sweep(lambda drive: 3.0)
+    assert rated(rows)[1] == 3.0
+    rows = [spoiler if other[1:4] == spoiler[1:4] else other for other in rows]
+    summary, largest = rated(rows[::order])
+    assert largest == 1.0
+    assert not summary["fast_hot", 1.5]["pass"] and summary["fast_cold", 1.5]["pass"]
 
 
-def test_no_run_at_a_drive_passes_nothing():
-    rows = [row(corner, drive, 280, 3.0, 1.3) for corner in ("fast_cold", "fast_hot") for drive in (0, 2)]
-    summary, largest = drives_of(rows)
-    assert largest == 0
-    assert summary["fast_hot", 1]["points"] == 0 and not summary["fast_hot", 1]["pass"]
+def test_unsettled_peak_under_5_mv_passes():
+    rows = sweep(lambda drive: 3.0)
+    rows[0] = row("fast_cold", 0.5, 282.5, 3.0, 1.3, drift=-4.9)
+    assert rated(rows)[1] == 3.0
+
+
+def test_missing_phase_or_drive_passes_nothing():
+    rows = sweep(lambda drive: 3.0)
+    summary, largest = rated([other for other in rows if other[1:4] != ["fast_hot", "1.5", "292.5"]])
+    assert largest == 1.0
+    assert summary["fast_hot", 1.5]["missing"] == 1 and not summary["fast_hot", 1.5]["pass"]
+    summary, largest = rated([other for other in rows if other[2] != "0.5"])
+    assert largest is None
+    assert summary["fast_cold", 0.5]["points"] == 0
+
+
+@pytest.mark.parametrize("largest, drives", [(2.0, [2.0, 2.5]), (None, [0.5]), (3.0, [3.0]), (0.5, [0.5, 1.0])])
+def test_bracket_of_the_rating(largest, drives):
+    assert overdrive.bracket(largest, DRIVES) == drives
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_is_the_nearest_to_its_limit(order):
+    # 3.3 V is 94.3% of 3.5 V, and 1.45 V is 96.7% of 1.5 V
+    rows = [row("fast_cold", 2.5, 292.5, 3.3, 1.2), row("fast_hot", 2.5, 0, 3.0, 1.45),
+            row("fast_hot", 2.5, 282.5, 3.6, 1.6, status="doAnalyses: TRAN:  Timestep too small"),
+            row("fast_cold", 3.0, 292.5, 3.4, 1.2)][::order]
+    assert overdrive.worst_point(rows, 2.5)[1:4] == ["fast_hot", "2.5", "0"]
+    assert overdrive.worst_point(rows, 3.0)[1:4] == ["fast_cold", "3", "292.5"]
+    assert overdrive.worst_point(rows, 1.0) is None
+
+
+def chain(vcb=(3.0, 3.0, 3.0), vce=(1.3, 1.3, 1.3), cb_shift=(20.0, 20.0, 20.0)):
+    return [row("fast_cold", 2.5, 292.5, *values[:2], cb_shift=values[2], steps=steps)
+            for *values, steps in zip(vcb, vce, cb_shift, (800, 1600, 3200))]
+
+
+@pytest.mark.parametrize("moved", [
+    {"vcb": (3.0, 3.019, 3.0)},
+    {"vcb": (3.0, 3.0, 2.981)},
+    {"vce": (1.3, 1.281, 1.3)},
+    {"cb_shift": (20.0, 20.0, 39.0)},
+])
+def test_moves_under_20_mv_converge(moved):
+    check = overdrive.convergence(chain(**moved))
+    assert check["converges"] and check["within"]
+    assert max(max(halving.values()) for halving in check["moves"]) == pytest.approx(19.0)
+
+
+@pytest.mark.parametrize("moved", [
+    {"vcb": (3.0, 3.021, 3.021)},
+    {"vcb": (3.0, 3.0, 2.979)},
+    {"vce": (1.3, 1.3, 1.321)},
+    {"cb_shift": (20.0, 41.0, 41.0)},
+])
+def test_moves_over_20_mv_do_not_converge(moved):
+    check = overdrive.convergence(chain(**moved))
+    assert not check["converges"]
+    assert "does not converge" in check["note"]
+
+
+def test_finer_step_beyond_a_limit_or_failed_is_not_rated():
+    check = overdrive.convergence(chain(vcb=(3.49, 3.495, 3.505)))
+    assert check["converges"] and not check["within"]
+    runs = chain()
+    runs[2][overdrive.COLUMNS.index("ngspice")] = "doAnalyses: TRAN:  Timestep too small"
+    assert not overdrive.convergence(runs)["converges"]
+    assert not overdrive.convergence(chain()[:2] + [None])["converges"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_convergence_call_where_the_points_share_corner_and_phase(order):
+    worst = {2.5: row("fast_cold", 2.5, 292.5, 3.4, 1.3), 3.0: row("fast_cold", 3.0, 292.5, 3.6, 1.3)}
+    worst = dict(list(worst.items())[::order])
+    calls = overdrive.convergence_calls(worst, Path("build/overdrive"), 840, 800, 7)
+    assert [(folder, corners, settings["phase"], sorted(settings["drive_db"]), settings["steps"], cores)
+            for folder, corners, settings, cores in calls] == [
+        (Path("build/overdrive/converge"), ["fast_cold"], [292.5], [2.5, 3.0], [1600, 3200], 4)]
+    worst[3.0] = row("fast_hot", 3.0, 0, 3.3, 1.45)
+    calls = overdrive.convergence_calls(worst, Path("build/overdrive"), 840, 800, 7)
+    assert [(folder.name, corners, settings["phase"], settings["drive_db"], cores)
+            for folder, corners, settings, cores in calls] == [
+        ("converge-1", ["fast_cold"], [292.5], [2.5], 2), ("converge-2", ["fast_hot"], [0.0], [3.0], 2)]
+
+
+def test_convergence_finds_the_finer_runs_of_each_point():
+    worst = {2.5: row("fast_cold", 2.5, 292.5, 3.4, 1.3)}
+    refined = [row("fast_cold", 2.5, 292.5, 3.43, 1.3, steps=3200, stage="converge"),
+               row("fast_cold", 2.5, 282.5, 3.0, 1.3, steps=1600, stage="converge"),
+               row("fast_cold", 2.5, 292.5, 3.41, 1.3, steps=1600, stage="converge")]
+    check = overdrive.converge_checks(worst, refined, 800)[2.5]
+    assert [halving["vcb_peak_mv"] for halving in check["moves"]] == [pytest.approx(10), pytest.approx(20)]
+    assert not check["converges"]
+    assert not overdrive.converge_checks(worst, refined[:2], 800)[2.5]["converges"]
+
+
+def test_non_converging_drive_lowers_the_rating():
+    good = overdrive.convergence(chain())
+    moving = overdrive.convergence(chain(vcb=(3.0, 3.021, 3.03)))
+    beyond = overdrive.convergence(chain(vcb=(3.49, 3.495, 3.505)))
+    assert overdrive.rating(2.0, DRIVES, {2.0: good, 2.5: moving}) == (2.0, "+2 dB passes and its worst point converges")
+    rated, how = overdrive.rating(2.0, DRIVES, {2.0: moving, 2.5: good})
+    assert rated == 1.5 and "falls to +1.5 dB" in how and "does not converge" in how
+    rated, how = overdrive.rating(3.0, DRIVES, {3.0: beyond})
+    assert rated == 2.5 and "exceeds a limit" in how
+    assert overdrive.rating(0.5, DRIVES, {0.5: moving})[0] is None
+    assert overdrive.rating(None, DRIVES, {0.5: good}) == (None, "no drive of the sweep passes")
+
+
+def test_op1db_drive_of_each_corner():
+    rows = [row("fast_cold", 2.5, 292.5, 3.0, 1.3), row("fast_hot", 1.0, 0, 3.0, 1.3, status="no run.log")]
+    assert overdrive.corner_op1db_pins(rows, CORNERS) == {"fast_cold": pytest.approx(-2.0)}

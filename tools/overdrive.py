@@ -1,12 +1,24 @@
-"""Settled peak Vcb and lower Vce at the worst 3.6:1 load phase against drive, and the largest safe drive."""
+"""Maximum input power at 3.6:1 VSWR, from settled peaks at the worst load phases of the long record.
+
+Cost of the full record at T/800. One 840-period vswr run at fast_cold takes
+about 7 CPU-minutes alone, and fast_hot was not timed. The sweep is 2 corners
+x 6 drives x 6 phases = 72 runs, so 72 x 7 / 7 workers is about 72 minutes,
+or 77 minutes as 11 rounds of 7 runs. The convergence call adds up to 4 runs,
+two at T/1600 (about 14 CPU-minutes each) and two at T/3200 (about 30), about
+88 CPU-minutes and 30 minutes on 4 workers. The whole is about 1 hour
+50 minutes on an otherwise idle machine, longer where other jobs share it.
+"""
 
 import argparse
+import csv
+import math
 import re
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
+from typing import NamedTuple
 
 from measure import vswr
 from measure.power import available_power, dbm
@@ -15,49 +27,137 @@ from tools.records import write_record
 from tools.rugged_long import ngspice_status
 
 CONFIG = "tools/overdrive.toml"
+BENCH = "vswr_settled"
+RUGGED = "runs/rugged-long.csv"
 CORNERS = ["fast_cold", "fast_hot"]
-DRIVES = [0, 1, 2, 3, 4]
+# dB above the OP1dB drive, which the vswr bench signs and the sweep leaves out
+DRIVES = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0]
 PERIODS = 840
-# The phase search runs every bench phase for COARSE_PERIODS, then every
-# REFINE_STEP degrees within REFINE_SPAN of the worst Vcb and Vce phases for PERIODS.
-COARSE_PERIODS = 300
-REFINE_STEP = 5
-REFINE_SPAN = 10
-# The peak is settled when it moves by less than this over the last SETTLE_PERIODS
+PHASE_SPAN = 10
+PHASE_STEP = 5
+# The peak is settled when it moves by less than SETTLE_MV over the last SETTLE_PERIODS
 SETTLE_PERIODS = 140
 SETTLE_MV = 5
+# A point converges when each halving of the step moves its figures by less than CONVERGE_MV
+REFINEMENTS = [2, 4]
+CONVERGE_MV = 20
+CONVERGE_CORES = 4
 VCB_LIMIT = 3.5
 VCE_LIMIT = 1.5
 OUTPUT = Path("build/overdrive")
 FIGURES = ["vcb_peak_v", "vce_lower_peak_v", "cb_shift_mv", "ib_upper_ua"]
 
 
-def simulate(stage, corners, drives, phases, periods, cores, steps=None):
-    """One signoff sim over corners, drives and phases, each point in its own folder, at the bench's step unless given."""
-    out = OUTPUT / stage
-    command = ["signoff", "sim", CONFIG, "vswr", "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(cores), "--out", str(out),
-               "--at", f"periods={periods}",
-               "--at", f"drive_db={','.join(f'{drive:g}' for drive in drives)}",
-               "--at", f"phase={','.join(f'{phase:g}' for phase in phases)}"]
-    if steps:
-        command += ["--at", f"steps={steps}"]
-    subprocess.run(command, capture_output=True, text=True)
-    return " ".join(command), sorted((out / "spec" / "vswr").glob("*"))
+class RecordError(Exception):
+    pass
+
+
+# phases from the long record
+
+def worst_record_phases(path=RUGGED):
+    """Phases of the largest settled peak Vcb and lower Vce of the long record's vswr runs at fast_cold."""
+    path = Path(path)
+    try:
+        numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+                    if line.strip() and not line.startswith("#")]
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    reader = csv.DictReader(line for _, line in numbered)
+    needed = ["bench", "corner", "phase_deg", "figure", "value", "ngspice", "measurement"]
+    missing = [name for name in needed if name not in (reader.fieldnames or [])]
+    if missing:
+        raise RecordError(f"{path}: column {', '.join(missing)} missing")
+
+    found = {"vcb_peak_v": [], "vce_lower_peak_v": []}
+    for entry in reader:
+        number = numbered[reader.line_num - 1][0]
+        if None in entry or None in entry.values():
+            raise RecordError(f"{path}: line {number} does not have {len(reader.fieldnames)} fields")
+        if (entry["bench"], entry["corner"], entry["ngspice"], entry["measurement"]) != ("vswr", "fast_cold", "ok", "ok"):
+            continue
+        if entry["figure"] not in found:
+            continue
+        try:
+            phase, figure = float(entry["phase_deg"]), float(entry["value"])
+        except ValueError:
+            raise RecordError(f"{path}: line {number} has phase {entry['phase_deg']!r} "
+                              f"and value {entry['value']!r}, not numbers") from None
+        if not (math.isfinite(phase) and math.isfinite(figure)):
+            raise RecordError(f"{path}: line {number} is not finite")
+        found[entry["figure"]].append((figure, -phase))
+
+    absent = [name for name, values in found.items() if not values]
+    if absent:
+        raise RecordError(f"{path}: no good fast_cold vswr row of {' or '.join(absent)}")
+    # Ties go to the smaller phase, so the order of the rows does not matter
+    return tuple(-max(values)[1] for values in found.values())
+
+
+def wrap(phase):
+    return round(phase % 360, 6) % 360
+
+
+def sweep_phases(vcb_phase, vce_phase, span=PHASE_SPAN, step=PHASE_STEP):
+    """Phases within span degrees of the worst-Vcb phase in steps of step, and the worst-Vce phase, in 0 to 360."""
+    count = round(span / step)
+    phases = [wrap(vcb_phase + step * index) for index in range(-count, count + 1)]
+    if not any(abs(wrap(vce_phase) - phase) < 1e-6 for phase in phases):
+        phases.append(wrap(vce_phase))
+    return sorted(phases)
+
+
+def bench_steps(config=CONFIG, bench=BENCH):
+    """Steps a period of the bench's deck, from its .param line."""
+    try:
+        with open(config, "rb") as handle:
+            entries = [entry for entry in tomllib.load(handle).get("bench", []) if entry.get("name") == bench]
+        if not entries:
+            raise RecordError(f"{config}: no bench {bench}")
+        deck = Path(entries[0]["deck"])
+        text = deck.read_text()
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{config}: {error}") from None
+    match = re.search(r"(?im)^\s*\.param\b.*?\bsteps\s*=\s*(\d+)\b", text)
+    if not match:
+        raise RecordError(f"{deck}: no .param steps")
+    return int(match[1])
+
+
+# runs
+
+def simulate(out, corners, settings, cores):
+    """One signoff sim over the corners and every combination of the settings, each point in its own folder."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(cores), "--out", str(out)]
+    for name, values in settings.items():
+        command += ["--at", f"{name}={','.join(f'{value:g}' for value in values)}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    lines = result.stdout.strip().splitlines()
+    netlist = lines[-1] if lines else f"signoff sim printed nothing (exit {result.returncode})"
+    return " ".join(command), netlist, sorted((Path(out) / "spec" / BENCH).glob("*"))
+
+
+class Point(NamedTuple):
+    corner: str
+    drive_db: float
+    phase: float
+    steps: float = None
 
 
 def point_of(folder):
-    """Corner, drive and load phase from a run folder's name (fast_hot_periods_840_drive_db_3.0_phase_292.5)."""
+    """Corner, drive, load phase and any steps from a run folder's name (fast_hot_drive_db_3.0_periods_840.0_phase_292.5)."""
     corner = next((name for name in sorted(CORNERS, key=len, reverse=True)
                    if folder.name.startswith(name + "_")), None)
     values = {}
-    for key in ("drive_db", "phase"):
+    for key in ("drive_db", "phase", "steps"):
         match = re.search(rf"_{key}_(-?\d+(?:\.\d+)?)(?:_|$)", folder.name)
         values[key] = float(match[1]) if match else None
-    if corner is None or None in values.values():
+    if corner is None or values["drive_db"] is None or values["phase"] is None:
         return None
-    return corner, values["drive_db"], values["phase"]
+    return Point(corner, values["drive_db"], values["phase"], values["steps"])
 
+
+# measurement of one run
 
 def settle_figures(waveform, drive, settle_periods):
     """Peak Vcb and lower Vce over the last window, and how far each moved since settle_periods before."""
@@ -96,16 +196,21 @@ def rows_of(stage, folders, settle_periods=None):
         if point is None:
             rows.append([stage, "", "", "", *[""] * len(MEASURED), "", f"run folder {folder.name} not understood"])
             continue
-        corner, drive_db, phase = point
         status = ngspice_status(folder)
         try:
-            figures = measure_point(folder, phase, settle_periods)
+            figures = measure_point(folder, point.phase, settle_periods)
             measured = "ok"
         except MeasureError as error:
             figures, measured = {}, str(error)
+        if "steps" not in figures and point.steps is not None:
+            figures["steps"] = point.steps
         values = [f"{figures[name]:.6g}" if name in figures else "" for name in MEASURED]
-        rows.append([stage, corner, f"{drive_db:g}", f"{phase:g}", *values, status, measured])
+        rows.append([stage, point.corner, f"{point.drive_db:g}", f"{point.phase:g}", *values, status, measured])
     return rows
+
+
+def missing_row(stage, found, expected):
+    return [stage, "", "", "", *[""] * len(MEASURED), "", f"{found} of {expected} runs found"]
 
 
 def good(row):
@@ -116,52 +221,40 @@ def value(row, name):
     return float(row[COLUMNS.index(name)])
 
 
-def worst_phases(rows):
-    """Phase of the largest peak Vcb and of the largest lower Vce, for each corner and drive."""
-    worst = {}
-    for row in rows:
-        if not good(row):
-            continue
-        key = (row[1], float(row[2]))
-        for name in ("vcb_peak_v", "vce_lower_peak_v"):
-            best = worst.setdefault(key, {}).get(name)
-            if best is None or value(row, name) > best[0]:
-                worst[key][name] = (value(row, name), float(row[3]))
-    return worst
+def settled(row):
+    return max(abs(value(row, "vcb_peak_drift_mv")), abs(value(row, "vce_lower_peak_drift_mv"))) < SETTLE_MV
 
 
-def refine_phases(worst, span=REFINE_SPAN):
-    """Phases within span degrees of every worst phase, on the REFINE_STEP grid, in 0 to 360."""
-    phases = set()
-    for figures in worst.values():
-        for _, phase in figures.values():
-            for offset in range(-span, span + 1, REFINE_STEP):
-                phases.add(round((phase + offset) % 360, 6))
-    return sorted(phases)
+def at(row, corner=None, drive_db=None):
+    return (bool(row[1]) and (corner is None or row[1] == corner)
+            and (drive_db is None or float(row[2]) == drive_db))
 
 
-def drive_summary(rows, corners, drives):
-    """Worst settled figures of each corner and drive over the refined phases.
+# rating
 
-    A point with a failed run, a failed measurement or an unsettled peak spoils
+def drive_summary(rows, corners, drives, phases):
+    """Worst settled figures of each corner and drive over the phases.
+
+    A missing run, a failed run or measurement, or an unsettled peak spoils
     its corner and drive, which then pass nothing.
     """
     summary = {}
     for corner in corners:
         for drive_db in drives:
-            points = [row for row in rows if row[1] == corner and float(row[2] or "nan") == drive_db]
-            entry = {"points": len(points), "failed": sum(not good(row) for row in points)}
-            settled = [row for row in points if good(row)]
-            unsettled = [row for row in settled
-                         if max(abs(value(row, "vcb_peak_drift_mv")), abs(value(row, "vce_lower_peak_drift_mv")))
-                         >= SETTLE_MV]
-            entry["unsettled"] = len(unsettled)
-            if settled:
-                for name in ("vcb_peak_v", "vce_lower_peak_v"):
-                    top = max(settled, key=lambda row: value(row, name))
+            points = [row for row in rows if at(row, corner, drive_db)]
+            measured = [row for row in points if good(row)]
+            steady = [row for row in measured if settled(row)]
+            ran = [float(row[3]) for row in points]
+            entry = {"points": len(points), "failed": len(points) - len(measured),
+                     "unsettled": len(measured) - len(steady),
+                     "missing": sum(not any(abs(phase - done) < 1e-6 for done in ran) for phase in phases)}
+            for name in ("vcb_peak_v", "vce_lower_peak_v"):
+                if steady:
+                    top = max(steady, key=lambda row: value(row, name))
                     entry[name] = (value(top, name), float(top[3]))
-                entry["pin_dbm"] = value(settled[0], "pin_dbm")
-            entry["pass"] = (bool(points) and not entry["failed"] and not entry["unsettled"]
+            if measured:
+                entry["pin_dbm"] = value(measured[0], "pin_dbm")
+            entry["pass"] = (bool(points) and not entry["missing"] and not entry["failed"] and not entry["unsettled"]
                              and entry["vcb_peak_v"][0] <= VCB_LIMIT and entry["vce_lower_peak_v"][0] <= VCE_LIMIT)
             summary[corner, drive_db] = entry
     return summary
@@ -177,64 +270,211 @@ def largest_drive(summary, corners, drives):
     return largest
 
 
+def bracket(largest, drives):
+    """The largest passing drive and the next larger one, the smallest drive alone if none passes."""
+    drives = sorted(drives)
+    if largest is None:
+        return drives[:1]
+    index = drives.index(largest)
+    return drives[index:index + 2]
+
+
+def nearness(row):
+    """Peak as a fraction of its limit, the nearer of Vcb and lower Vce."""
+    return max(value(row, "vcb_peak_v") / VCB_LIMIT, value(row, "vce_lower_peak_v") / VCE_LIMIT)
+
+
+def worst_point(rows, drive_db):
+    """The measured row of a drive, over corners and phases, whose peak is nearest its limit, or None."""
+    measured = [row for row in rows if at(row, drive_db=drive_db) and good(row)]
+    return max(measured, key=nearness, default=None)
+
+
+def convergence(runs):
+    """Moves of each halving of the step, in mV, from a point's rows at one, two and four times the steps."""
+    if any(run is None or not good(run) for run in runs):
+        return {"moves": [], "converges": False, "within": False, "note": "has a finer run that failed or is missing"}
+    moves = []
+    for coarse, fine in zip(runs, runs[1:]):
+        moves.append({"vcb_peak_mv": abs(value(fine, "vcb_peak_v") - value(coarse, "vcb_peak_v")) * 1e3,
+                      "vce_lower_peak_mv": abs(value(fine, "vce_lower_peak_v") - value(coarse, "vce_lower_peak_v")) * 1e3,
+                      "cb_shift_mv": abs(value(fine, "cb_shift_mv") - value(coarse, "cb_shift_mv"))})
+    converges = all(move < CONVERGE_MV for halving in moves for move in halving.values())
+    within = all(value(run, "vcb_peak_v") <= VCB_LIMIT and value(run, "vce_lower_peak_v") <= VCE_LIMIT
+                 for run in runs[1:])
+    largest = max(max(halving.values()) for halving in moves)
+    note = (("converges" if converges else "does not converge") + f" (largest move {largest:.1f} mV)"
+            + ("" if within else " and exceeds a limit at a finer step"))
+    return {"moves": moves, "converges": converges, "within": within, "note": note}
+
+
+def rating(largest, drives, checks):
+    """The largest passing drive whose bracket point converges within the limits, and how it was reached.
+
+    A passing drive that does not converge bounds the rating from above, so the
+    rating falls to the next smaller drive, whose own convergence is not run.
+    """
+    if largest is None:
+        return None, "no drive of the sweep passes"
+    check = checks.get(largest)
+    if check and check["converges"] and check["within"]:
+        return largest, f"+{largest:g} dB passes and its worst point converges"
+    reason = f"its worst point {check['note'] if check else 'was not rerun'}"
+    below = [drive_db for drive_db in drives if drive_db < largest]
+    if not below:
+        return None, f"+{largest:g} dB passes but {reason}, so no drive of the sweep is rated"
+    fallen = max(below)
+    return fallen, (f"+{largest:g} dB passes but {reason}, so the rating falls to +{fallen:g} dB, "
+                    f"whose worst point was not rerun at finer steps")
+
+
+def corner_op1db_pins(rows, corners):
+    """Available input power of each corner's OP1dB drive, the pin of any measured run less its drive."""
+    pins = {}
+    for corner in corners:
+        measured = [row for row in rows if at(row, corner) and good(row)]
+        if measured:
+            pins[corner] = value(measured[0], "pin_dbm") - float(measured[0][2])
+    return pins
+
+
+# stages
+
+def run_stage(stage, calls, settle_periods):
+    """signoff sim calls run at once, the command lines and a row for every run, failed or missing ones too."""
+    with ThreadPoolExecutor(max_workers=max(len(calls), 1)) as pool:
+        results = list(pool.map(lambda call: simulate(*call), calls))
+    header, rows = [], []
+    for (_, corners, settings, _), (command, netlist, folders) in zip(calls, results):
+        header += [command, netlist]
+        found = rows_of(stage, folders, settle_periods)
+        expected = len(corners) * math.prod(len(values) for values in settings.values())
+        if len(found) != expected:
+            found.append(missing_row(stage, len(found), expected))
+        rows += found
+    return header, sorted(rows, key=order)
+
+
+def order(row):
+    """Corner, drive, phase and steps, with the rows of missing runs last."""
+    return (not row[1], row[1], *(float(row[index] or "inf") for index in (2, 3, COLUMNS.index("steps"))))
+
+
+def convergence_calls(worst, out, periods, steps, cores):
+    """Calls that rerun each bracket drive's worst point at two and four times the steps.
+
+    One signoff sim call runs every combination of its settings, so points that
+    differ in corner or phase go to calls of their own, which share the cores.
+    """
+    groups = {}
+    for drive_db, row in worst.items():
+        groups.setdefault((row[1], float(row[3])), []).append(drive_db)
+    calls = []
+    for index, ((corner, phase), drives) in enumerate(sorted(groups.items()), start=1):
+        folder = out / ("converge" if len(groups) == 1 else f"converge-{index}")
+        settings = {"drive_db": drives, "periods": [periods], "phase": [phase],
+                    "steps": [steps * factor for factor in REFINEMENTS]}
+        calls.append((folder, [corner], settings, max(1, min(cores, CONVERGE_CORES) // len(groups))))
+    return calls
+
+
+def converge_checks(worst, refined, steps):
+    checks = {}
+    for drive_db, row in worst.items():
+        runs = [row]
+        for count in (steps * factor for factor in REFINEMENTS):
+            runs.append(next((other for other in refined if other[1:4] == row[1:4]
+                              and other[COLUMNS.index("steps")] and value(other, "steps") == count), None))
+        checks[drive_db] = convergence(runs)
+    return checks
+
+
+# command line
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--output", default="runs/overdrive.csv")
-    parser.add_argument("--cores", type=int, default=3)
+    parser.add_argument("--out", default=str(OUTPUT), help="folder for the signoff sim runs")
+    parser.add_argument("--cores", type=int, default=7)
+    parser.add_argument("--record", default=RUGGED, help="the long record that gives the worst load phases")
+    parser.add_argument("--phases", help="load phases in place of those of the long record, while checking the tool")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--drives", default=",".join(f"{drive:g}" for drive in DRIVES))
-    parser.add_argument("--coarse-phases", default=",".join(f"{phase:g}" for phase in np.arange(0, 360, 22.5)))
-    parser.add_argument("--coarse-periods", type=int, default=COARSE_PERIODS)
     parser.add_argument("--periods", type=int, default=PERIODS)
     parser.add_argument("--steps", type=int, help="steps a period, in place of the bench's own")
-    parser.add_argument("--refine-span", type=int, default=REFINE_SPAN)
     parser.add_argument("--settle-periods", type=int, default=SETTLE_PERIODS,
                         help="periods between the two windows whose peaks must agree")
     args = parser.parse_args()
 
     corners = args.corners.split(",")
-    drives = [float(drive) for drive in args.drives.split(",")]
-    coarse = [float(phase) for phase in args.coarse_phases.split(",")]
+    if any(corner not in CORNERS for corner in corners):
+        parser.error(f"corners are {', '.join(CORNERS)}")
+    drives = sorted(float(drive) for drive in args.drives.split(","))
+    try:
+        steps = args.steps or bench_steps()
+        if args.phases:
+            phases = sorted({wrap(float(phase)) for phase in args.phases.split(",")})
+            origin = "phases given on the command line"
+        else:
+            vcb_phase, vce_phase = worst_record_phases(args.record)
+            phases = sweep_phases(vcb_phase, vce_phase)
+            origin = (f"phases within {PHASE_SPAN} degrees of the worst peak Vcb ({vcb_phase:g}) and at the worst "
+                      f"lower Vce ({vce_phase:g}) of {args.record} at fast_cold")
+    except RecordError as error:
+        print(f"overdrive: {error}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
 
-    command, folders = simulate("coarse", corners, drives, coarse, args.coarse_periods, args.cores, args.steps)
-    header = [command]
-    rows = rows_of("coarse", folders, args.settle_periods)
-    expected = len(corners) * len(drives) * len(coarse)
-    if len(rows) != expected:
-        rows.append(["coarse", "", "", "", *[""] * len(MEASURED), "", f"{len(rows)} of {expected} coarse runs found"])
-    phases = refine_phases(worst_phases(rows), args.refine_span)
-    if phases:
-        command, folders = simulate("refine", corners, drives, phases, args.periods, args.cores, args.steps)
-        header.append(command)
-        refined = rows_of("refine", folders, args.settle_periods)
-    else:
-        refined = []
-    expected = len(corners) * len(drives) * len(phases)
-    if len(refined) != expected or not phases:
-        refined.append(["refine", "", "", "", *[""] * len(MEASURED), "",
-                        f"{len(refined)} of {expected} refined runs found"])
-    rows += refined
-
-    summary = drive_summary([row for row in refined if row[1]], corners, drives)
+    # sweep over corners, drives and phases
+    settings = {"drive_db": drives, "periods": [args.periods], "phase": phases}
+    if args.steps:
+        settings["steps"] = [args.steps]
+    header, rows = run_stage("sweep", [(out / "sweep", corners, settings, args.cores)], args.settle_periods)
+    summary = drive_summary(rows, corners, drives, phases)
     largest = largest_drive(summary, corners, drives)
-    write_record(args.output, ["generated by tools/overdrive.py (make overdrive), vswr bench at 3.6:1", *header],
-                 COLUMNS, rows)
+
+    # bracket drives at finer steps
+    worst = {drive_db: worst_point(rows, drive_db) for drive_db in bracket(largest, drives)}
+    worst = {drive_db: row for drive_db, row in worst.items() if row}
+    calls = convergence_calls(worst, out, args.periods, steps, args.cores)
+    commands, refined = run_stage("converge", calls, args.settle_periods)
+    checks = converge_checks(worst, refined, steps)
+    rated, how = rating(largest, drives, checks)
+
+    # record
+    notes = [f"phases {', '.join(f'{phase:g}' for phase in phases)}: {origin}"]
+    for drive_db in bracket(largest, drives):
+        if drive_db in checks:
+            counts = ", ".join(f"{steps * factor}" for factor in [1, *REFINEMENTS])
+            notes.append(f"bracket +{drive_db:g} dB, worst point {worst[drive_db][1]} at {worst[drive_db][3]} "
+                         f"degrees, steps {counts}: {checks[drive_db]['note']}")
+        else:
+            notes.append(f"bracket +{drive_db:g} dB: no measured point to rerun")
+    notes.append(f"rating: {how}")
+    if rated is None:
+        notes.append("rating at 3.6:1: none, no drive of the sweep is rated above the OP1dB drive")
+    else:
+        pins = corner_op1db_pins(rows, corners)
+        notes.append("rating at 3.6:1: " + ", ".join(
+            f"{corner} {pins[corner] + rated:.2f} dBm available input power, {rated:g} dB above its "
+            f"OP1dB drive of {pins[corner]:.2f} dBm" for corner in corners))
+    write_record(args.output, ["generated by tools/overdrive.py (make overdrive), vswr_settled bench at 3.6:1, "
+                               f"{args.periods} periods, settled within {SETTLE_MV} mV over "
+                               f"{args.settle_periods} periods", *header, *commands, *notes],
+                 COLUMNS, rows + refined)
 
     for (corner, drive_db), entry in summary.items():
+        counts = (f"{entry['failed']} failed, {entry['unsettled']} unsettled, {entry['missing']} missing, "
+                  f"{'passes' if entry['pass'] else 'does not pass'}")
         if "vcb_peak_v" in entry:
             print(f"{corner} +{drive_db:g} dB ({entry['pin_dbm']:.2f} dBm): peak Vcb {entry['vcb_peak_v'][0]:.3f} V "
                   f"at {entry['vcb_peak_v'][1]:g}, lower Vce {entry['vce_lower_peak_v'][0]:.3f} V at "
-                  f"{entry['vce_lower_peak_v'][1]:g}, {entry['failed']} failed, {entry['unsettled']} unsettled, "
-                  f"{'passes' if entry['pass'] else 'does not pass'}")
+                  f"{entry['vce_lower_peak_v'][1]:g}, {counts}")
         else:
-            print(f"{corner} +{drive_db:g} dB: no good run of {entry['points']}")
-    if largest is None:
-        print("maximum drive at 3.6:1: none, the OP1dB drive itself is outside the limits, unsettled or failed")
-        return 1
-    inputs = [summary[corner, largest]["pin_dbm"] for corner in corners]
-    print(f"maximum drive at 3.6:1: {largest:g} dB above the OP1dB drive, available input power "
-          f"{min(inputs):.2f} dBm (" + ", ".join(f"{corner} {pin:.2f}" for corner, pin in zip(corners, inputs)) + ")")
-    return 0 if all(good(row) for row in rows) else 1
+            print(f"{corner} +{drive_db:g} dB: no settled run of {entry['points']}, {counts}")
+    for note in notes[1:]:
+        print(note)
+    return 0 if rated is not None and all(good(row) for row in rows + refined) else 1
 
 
 if __name__ == "__main__":

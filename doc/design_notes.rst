@@ -871,14 +871,16 @@ Benches
 
 Upper base current read low
    The VBIC instance's own ``ib`` did not match the current through the
-   10 ohm upper base resistors (6 uA against 42 uA per unit in a 3 ns run at
-   the high-impedance phase, and a wrong sign at the operating point). The
-   benches take the upper base current from those resistor drops instead.
-   Note that the drop is divided by 10 ohm, while one of these rsil
-   resistors alone passes 1.34 times the current of an ideal 10 ohm at
-   fast_cold (res_bcs, -20 C, scratch run, the same at every step from T/100
-   to T/1600), so it is about 7.4 ohm there and the figure reads about 26%
-   low at that corner.
+   upper base resistors (6 uA against 42 uA per unit in a 3 ns run at the
+   high-impedance phase, and a wrong sign at the operating point), so the
+   benches take the upper base current from the drops across those
+   resistors. The drop was first divided by a nominal 10 ohm, while one of
+   these rsil resistors reads about 7.4 ohm at fast_cold (res_bcs, -20 C),
+   so the figure read about 26% low there. The power and vswr benches now
+   feed a copy of the resistor (rsil, 8 um by 10.1 um) with 1 mA and divide
+   by its value at the corner. The copy draws its own mismatch sample, so
+   in a mismatch run the figure can be off by the resistors' spread, about
+   1%. No row judges the figure.
 
 Clamp current included the junction capacitance
    ngspice's diode ``id`` carries the capacitive current, which read 2.5 mA

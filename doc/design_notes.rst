@@ -894,6 +894,36 @@ Second transient stalled
    The back-off transient stopped at its first time point. A ``reset``
    before it and trapezoidal integration with reltol 1e-4 fixed it.
 
+Runs below T/800 stopped on the split core
+   Once each lower device was split into three Nx = 2 instances, the vswr
+   bench at fast_cold stopped with 'timestep too small' at T/1600 and
+   T/3200 near the worst phases, about 0.13 ns into the run (phase 292.5,
+   10 periods, extracted core, scratch copies of the deck that signoff sim
+   wrote). The node named was the internal emitter of one lower instance,
+   and the waveforms up to that point were smooth: the lower devices were
+   turning off, with the base falling through 0.77 V. Every run stopped at
+   the same time point whatever the solver setting, with gear or
+   trapezoidal integration, itl4 at 100, gmin at 1e-10, chgtol at 1e-16,
+   maxord at 2, abstol at 1e-10, qco at 1e-22 or a drive started at the
+   operating point, so it was no start-up transient. It ran with the kit's
+   qco or with self-heating off (rth at 0), and it ran with vntol at 1e-5.
+
+   The internal emitter sits a few millivolts above ground, where Newton's
+   test is the absolute vntol (1 uV by default) rather than reltol times
+   the node voltage. With qco at zero and self-heating on, the iterations of
+   a device that is turning off did not settle to 1 uV at any step. The
+   saturating decks (power, vswr and the model bench's drives) now set vntol
+   to 1e-5. At every node above about 0.1 V reltol (1e-4) is still the
+   looser test. Against the default vntol at T/800 and fast_cold, the power
+   bench moved by 0.009 dB of output power, 0.02 points of PAE and 0.2 mV
+   of cb shift, and a 20-period vswr run at phase 292.5 by 0.7 mV of peak
+   Vcb (scratch copies of the decks). The circuit is unchanged.
+
+   The vswr deck also runs on KLU, which took 13.3 s of CPU against 18.5 s
+   for ngspice's default solver in a 20-period run at T/800 (fast_cold,
+   phase 292.5), with the waveforms within 3 uV of each other. The power
+   deck gained nothing from it and stays on the default solver.
+
 Step and tolerance of the saturating benches
    The power and vswr transients and the model bench's drives run at a fixed
    step of T/800 with gear integration and reltol 1e-4 (reltol 1e-3 moved

@@ -926,16 +926,86 @@ Runs below T/800 stopped on the split core
 
 Step and tolerance of the saturating benches
    The power and vswr transients and the model bench's drives run at a fixed
-   step of T/800 with gear integration and reltol 1e-4 (reltol 1e-3 moved
-   the peaks by up to 40 mV). A bench counts as converged where each of two
-   successive halvings of its step moves the peaks and the cb shift by less
-   than 20 mV, at fast_cold at the worst phase. One halving is not enough:
-   T/200 and T/400 agree within 3 mV, yet both read the settled peak Vcb
-   about 50 mV low (see the step dependence left with qco at zero, under
-   Ruggedness). The table is the vswr bench at fast_cold, phase 280 and the
-   OP1dB drive, settled over 840 periods (``signoff sim signoff/anglefeed.toml
-   vswr --corner fast_cold --at phase=280 --at periods=840 --at steps=N``,
-   extracted core). The upper base current is the total of the four units.
+   step of T/800 with gear integration, reltol 1e-4 (reltol 1e-3 moved the
+   peaks by up to 40 mV) and vntol 1e-5. A bench counts as converged where
+   each of two successive halvings of its step moves the peaks and the cb
+   shift by less than 20 mV, at fast_cold at the worst phase. One halving is
+   not enough: T/200 and T/400 agree within 3 mV on the earlier core, yet
+   both read the settled peak Vcb about 50 mV low (see the step dependence
+   left with qco at zero, under Ruggedness).
+
+   ``make convergence`` (tools/convergence.py, runs/convergence.csv)
+   repeats the table on today's core with 200 uA into iref: the vswr bench
+   at fast_cold, phase 292.5 (the worst peak-Vcb phase of the rugged-long
+   record) and the OP1dB drive, settled over 840 periods, and the power
+   bench at its own 40 periods, extracted core. The upper base current is
+   the total of the four units. The wall times are those of the eight runs
+   sharing the machine, without KLU.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Peak Vcb (V)
+        - Peak lower Vce (V)
+        - cb shift (mV)
+        - Upper base current (uA)
+        - Wall time
+        - Power bench cb shift (mV)
+      * - T/400
+        - 3.070
+        - 1.297
+        - 24.8
+        - 69.9
+        - 6.0 min
+        - 1.18
+      * - T/800
+        - 3.125
+        - 1.268
+        - 48.3
+        - 135.2
+        - 9.6 min
+        - 0.63
+      * - T/1600
+        - 3.111
+        - 1.276
+        - 42.0
+        - 117.9
+        - 19.7 min
+        - 0.29
+      * - T/3200
+        - 3.097
+        - 1.283
+        - 36.2
+        - 101.8
+        - 35.4 min
+        - 0.28
+
+   From T/800 to T/1600 the peak Vcb moves by 13.9 mV, the lower Vce by
+   8.1 mV and the cb shift by 6.3 mV, and from T/1600 to T/3200 by 14.0,
+   7.1 and 5.9 mV, so T/800 is the coarsest converged step and the benches
+   stay there. T/400 to T/800 moved the peak Vcb by 55.6 mV, so T/400 is
+   not. Note that the moves below T/800 do not shrink: the peak Vcb falls by
+   about 14 mV a halving and the lower Vce rises by 7 to 8 mV. The finer
+   steps read a smaller upper base current and a smaller cb sag. The
+   T/800 figures therefore overstate the converged peak Vcb by a few tens of
+   millivolts at most and understate the lower Vce by a similar amount, both
+   far inside the 3.5 V and 1.5 V limits. The power bench into 50 ohm
+   barely saturates the upper devices. Its output power moves by at most
+   0.012 dB and its PAE by 0.03 points from T/800 to T/3200 (9.840,
+   9.840 and 9.829 dBm, 21.03, 21.03 and 21.00%), and T/400 already reads
+   within 0.033 dB.
+
+   With the 100 kohm feed of the earlier benches (about 215 uA into iref),
+   the same vswr case read 3.0945 V and 41.9 mV at T/800 and 3.0866 V and
+   38.0 mV at T/1200, so the exact 200 uA raises the settled peak Vcb at
+   T/800 by about 31 mV, because the lower gain calls for a larger drive.
+
+   The earlier table below is the vswr bench at fast_cold, phase 280,
+   settled over 840 periods, on the earlier bias and core (one Nx = 6 lower
+   device a unit), where T/1600 and T/3200 still ran (``signoff sim
+   signoff/anglefeed.toml vswr --corner fast_cold --at phase=280 --at
+   periods=840 --at steps=N``, extracted core).
 
    .. list-table::
       :header-rows: 1

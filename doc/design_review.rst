@@ -24,7 +24,10 @@ to B6 come from a review of the changed plan (the beta-helper bias with its
 current multiplier, the split core, and the bias_loop and multiplier
 benches) by a reader who had only the requirements and the changed plan.
 That reader built a stand-in of its own from the kit's models, with an
-untuned RF part, and opened the bias loop by double injection.
+untuned RF part, and opened the bias loop by double injection. Rows T1 to T6
+come from a rerun of the mismatch-hardened design as it landed, with the
+landed decks and only the step, drive, load phase, run length or seed
+changed.
 
 .. list-table::
    :header-rows: 1
@@ -493,3 +496,61 @@ untuned RF part, and opened the bias loop by double injection.
        tt, slow_hot, slow_cold and fast_cold.
      - faults check of ``signoff run signoff/anglefeed.toml``
        (``multiplier_sink_units``).
+   * - T1
+     - On the split core the vswr bench at fast_cold stopped with
+       'timestep too small' about 0.1 ns into the run at T/1600 and T/3200
+       near the worst phases (280 and 292.5 degrees), on a lower device's
+       internal emitter, so convergence over two halvings could not be shown
+       on the design as signed.
+     - high
+     - The saturating decks set vntol to 1e-5. The stop came from Newton's
+       absolute voltage test on an emitter node a few millivolts above
+       ground while the device turned off, with qco at zero and
+       self-heating on, and no other solver setting moved it (design notes,
+       runs below T/800). The two-halving table was repeated on today's
+       core.
+     - ``make convergence`` (runs/convergence.csv); the step table in the
+       design notes.
+   * - T2
+     - The overdrive record as built needed 11 to 14 CPU-hours, so it was
+       never run and the datasheet gave no maximum input power.
+     - high
+     - ``make overdrive`` now starts from the worst phases of the rugged-long
+       record, steps the drive by 0.5 dB from 0.5 to 3 dB above the OP1dB
+       drive at fast_cold and fast_hot, and reruns the worst point of the two
+       drives that bracket the rating at two halvings of the step.
+     - ``make overdrive`` (runs/overdrive.csv); the maximum input power in
+       the datasheet.
+   * - T3
+     - The crossed-corner record held the earlier bias, and two settled power
+       runs of the rugged-long record were missing.
+     - medium
+     - Both rerun on today's bias, one record at a time. The rugged-long
+       tool runs its benches one after the other and can rerun one of them.
+     - ``make crossed`` (runs/crossed-corners.csv), ``make rugged-long``
+       (runs/rugged-long.csv).
+   * - T4
+     - The bias and divider draw 3.0 mA, and the stretch PAE 6 dB below the
+       OP1dB drive fell to 6.25%.
+     - medium
+     - No change. The stretch row stays missed and says why.
+     - stretch row ``pae_backoff``.
+   * - T5
+     - The upper base current divided each resistor's drop by a nominal
+       10 ohm, about 26% low at fast_cold.
+     - low
+     - The power and vswr benches feed a copy of the resistor with 1 mA and
+       divide by its value at the corner.
+     - power and vswr benches (``ib_upper_ua``).
+   * - T6
+     - The benches fed iref from 200 uA in parallel with 100 kohm to the
+       supply, so about 215 uA flowed into the pin, and an ideal 200 uA
+       source lowered the quiescent current by 7% and the EVM margin by
+       1.7 dB.
+     - medium
+     - The reference is stated as the current into the pin, and every bench
+       feeds exactly 200 uA from an ideal source, the harder end for the
+       rows. The datasheet gives the main figures at 150, 200 and 250 uA and
+       the draw with the reference off.
+     - every row of ``signoff run signoff/anglefeed.toml``; ``make
+       reference`` (runs/reference-current.csv).

@@ -5,7 +5,9 @@ peak-Vcb phase of the rugged-long record, and the power bench runs at its own
 40 periods at fast_cold, each at T/400, T/800, T/1600 and T/3200. Cost: the
 vswr runs take about 3.5, 7, 14 and 30 CPU-minutes and the power runs about
 0.5, 1, 2 and 4, so the eight runs on eight workers take about 30 minutes of
-wall time, set by the T/3200 vswr run alone.
+wall time, set by the T/3200 vswr run alone. The recorded run took 35 minutes
+on the default solver with the machine shared (6.0, 9.6, 19.7 and 35.4
+minutes for the vswr runs).
 """
 
 import argparse

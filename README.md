@@ -161,8 +161,10 @@ lists these with their reasons.
 | `make extract` | the core's netlist, `build/layout/pa_core.extracted.spice`: Magic's capacitance-only extraction plus the clamp diode, which Magic does not extract |
 | `make layout-png` | redraws `doc/pa_core_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
-| `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase (45-degree sweep refined near the worst phase), tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv` (about 440 CPU-minutes; 2 hours on a machine shared with other jobs) |
-| `make overdrive` | settled peak Vcb and lower Vce at the worst 3.6:1 load phase against drive, from the OP1dB drive to 4 dB above it, at fast_cold and fast_hot (ff, 2.5 V, 85 C), written to `runs/overdrive.csv` with the largest drive that keeps within 3.5 V and 1.5 V (several CPU-hours in full; the options narrow the phase search) |
+| `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase (45-degree sweep refined near the worst phase), tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv`; `--benches power` reruns one bench and keeps the other's rows (about 290 CPU-minutes in full, 50 minutes on 7 workers) |
+| `make overdrive` | settled peak Vcb and lower Vce at 3.6:1 at the worst phases of `runs/rugged-long.csv` (10 degrees either side of the worst Vcb phase in 5-degree steps, and the worst lower-Vce phase), 0.5 to 3 dB above the OP1dB drive at fast_cold and fast_hot (ff, 2.5 V, 85 C), 840 periods, with the worst point of the two drives that bracket the rating rerun at T/1600 and T/3200, written to `runs/overdrive.csv` with the maximum input power (76 runs) |
+| `make convergence` | the vswr bench settled at fast_cold at its worst phase and the power bench, each at T/400, T/800, T/1600 and T/3200, with the coarsest step that converges over two halvings, written to `runs/convergence.csv` (35 minutes, set by the T/3200 run) |
+| `make reference` | quiescent current and power, gain at 28 GHz, output power and PAE at the OP1dB drive and EVM at 150, 200 and 250 uA into iref at tt and fast_cold, and the supply draw with iref at zero, written to `runs/reference-current.csv` (26 runs) |
 | `make saturation-step` | one saturated cascode unit at five steps with one VBIC term of its upper device off at a time, written to `runs/saturation-step.csv` |
 | `make sweep` | the drive sweep from -25 dBm to 6 dB above the OP1dB drive and the collector load with and without C12, at the four corners, written to `runs/sweep.csv` and `runs/collector-load.csv` (about 25 minutes on four cores at T/800) |
 | `make model-basis` | fits every pair of powers of the model's basis to `runs/sweep.csv` and writes `runs/model-basis.csv`; it fails when its choice is not the basis in `model/amplifier.py` |
@@ -203,8 +205,9 @@ The project needs these tools:
 ## Benches
 
 Every bench feeds the supplies through 0.5 nH and 0.3 ohm, drives rfin from
-a 50 ohm port, puts 35 fF of pad capacitance on rfin and rfout, and feeds iref
-with 200 uA from a source of 100 kohm output resistance tied to the supply.
+a 50 ohm port, puts 35 fF of pad capacitance on rfin and rfout, and feeds
+exactly 200 uA into the iref pin from an ideal source. A real source tied to
+the supply adds current, and less current is the harder case for the rows.
 The OP1dB drive is the available input power that gives 7 dBm at 1 dB below
 the corner's small-signal gain at 28 GHz. Large-signal figures come from
 40-period transients started at the operating point, at a fixed step of an
@@ -238,6 +241,11 @@ current, and where no device saturates the figures are bit-identical with
 and without the change. With qco at zero no other VBIC term carries a false
 current (`make saturation-step`), but the saturated upper devices' exit
 from saturation needs T/800 before the upper base current and the cb shift
-stop moving: from T/400 to T/800 the settled peak Vcb at fast_cold rose by
-48 mV, and each of the next two halvings moves it by under 5 mV. The design
-notes show the evidence.
+stop moving. On today's core (`make convergence`, runs/convergence.csv,
+fast_cold, phase 292.5, 840 periods) T/400 reads the settled peak Vcb 56 mV
+below T/800, and each of the next two halvings moves the peaks by under
+15 mV and the cb shift by under 7 mV. The same decks set vntol to 1e-5,
+because at T/1600 and finer a lower device's internal emitter node, a few
+millivolts above ground while the device turns off, missed the default 1 uV
+test and stopped the run. The vswr deck runs on KLU, which is about 28%
+faster there. The design notes show the evidence.

@@ -15,6 +15,15 @@ ABSENT = "no result from signoff sim (exit 1)"
 SAME = "the same figures at every iref_ua, so the run may not read it"
 
 
+# The cases hold two of the record's corners
+CASE_CORNERS = ["tt", "fast_cold"]
+
+
+@pytest.fixture(autouse=True)
+def case_corners(monkeypatch):
+    monkeypatch.setattr(reference_current, "CORNERS", CASE_CORNERS)
+
+
 def case(name):
     return (CASES / f"{name}.txt").read_text()
 
@@ -27,7 +36,7 @@ def logs(folder, bench, points, names=("run.log",), text="ok\n"):
             (run / name).write_text(text)
 
 
-def rows_of(bench, output, folder, corners=reference_current.CORNERS):
+def rows_of(bench, output, folder, corners=CASE_CORNERS):
     runs, unreadable = reference_current.read_runs(bench, output)
     currents = reference_current.BENCHES[bench][0]
     return reference_current.rows_of(bench, runs, unreadable, corners, currents, ABSENT, folder)

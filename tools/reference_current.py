@@ -1,10 +1,12 @@
-"""Bias, gain, output power, PAE and EVM against the reference current, at tt and fast_cold.
+"""Bias, gain, output power, PAE and EVM against the reference current, at every sign-off corner.
 
-The record is 26 runs, 8 quiescent, 6 sparam, 6 power and 6 model. On a
-shared machine a quiescent run took under 3 CPU-seconds and a model run at tt
-1.7 CPU-minutes. Taking a power run at about 1 CPU-minute, a model run at up
-to 3 and a sparam run at under 1, the record costs 17 to 30 CPU-minutes, about
-5 minutes on 6 free cores.
+More current into iref lowers the expansion and with it the EVM, and also
+the output power and PAE at the OP1dB drive, so each row has its own hard end
+and every corner is run. The record is 52 runs, 16 quiescent, 12 sparam,
+12 power and 12 model. On a shared machine a quiescent run took under 3
+CPU-seconds and a model run at tt 1.7 CPU-minutes. Taking a power run at
+about 1 CPU-minute, a model run at up to 3 and a sparam run at under 1, the
+record costs 35 to 60 CPU-minutes, about 10 minutes on 6 cores.
 """
 
 import argparse
@@ -20,7 +22,7 @@ from tools.records import write_record
 from tools.rugged_long import ngspice_status
 
 CONFIG = "signoff/anglefeed.toml"
-CORNERS = ["tt", "fast_cold"]
+CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 CURRENTS = [150, 200, 250]
 # The quiescent bench also runs with the reference off, for what a switched-off channel draws.
 BENCHES = {

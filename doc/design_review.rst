@@ -27,7 +27,13 @@ That reader built a stand-in of its own from the kit's models, with an
 untuned RF part, and opened the bias loop by double injection. Rows T1 to T6
 come from a rerun of the mismatch-hardened design as it landed, with the
 landed decks and only the step, drive, load phase, run length or seed
-changed.
+changed. Rows U1 to U7 come from a review of the changed measurement plan
+(the reference fed into the pin, vntol, the resistor copy, the two-halving
+rule and the overdrive rating) by a reader who had only the requirements
+and the changed plan. That reader worked by hand and on a stand-in of its
+own (four cascode units of npn13G2 and rsil at the bcs corners, with no
+bias blocks or transformer), so its figures show how a rule behaves, not
+this design's values.
 
 .. list-table::
    :header-rows: 1
@@ -554,3 +560,69 @@ changed.
        the draw with the reference off.
      - every row of ``signoff run signoff/anglefeed.toml``; ``make
        reference`` (runs/reference-current.csv).
+   * - U1
+     - The overdrive rating can rest on a drive that was never run at a
+       finer step. When the bracket's passing drive fails at T/1600 or
+       T/3200 the rating falls to the next drive, which is not rerun, and
+       one rerun point cannot show both corners or both limits. In the
+       stand-in two points 14 mV apart at T/800 swapped order by T/3200.
+     - high
+     - No change to the record's rule, which reruns the worst point of the
+       two drives that bracket the rating. The record states when the
+       rating falls to a drive that was not rerun, and the datasheet quotes
+       the margin of the rated drive's worst point to the limits next to
+       the largest move of a halving seen in the record, so that a reader
+       can judge the order swap.
+     - ``make overdrive`` (runs/overdrive.csv, its bracket lines); the
+       maximum input power in the datasheet.
+   * - U2
+     - The two-halving rule accepts moves that do not shrink. In the
+       stand-in the cb shift grew by 10, 9 and 6 mV a halving, so T/800
+       met a 50 mV aim that T/3200 missed.
+     - medium
+     - No change to the rule. On today's core the moves below T/800 carry
+       the safe sign for the peak Vcb and the cb shift, which fall by about
+       14 mV and 6 mV a halving, and the lower Vce, which rises by 7 to
+       8 mV a halving, keeps over 200 mV of margin. The design notes give
+       the table and say so.
+     - ``make convergence`` (runs/convergence.csv); the step table in the
+       design notes.
+   * - U3
+     - The convergence table covers the 292.5-degree phase only, while
+       phase 0, where the step dependence was first seen, has the deepest
+       upper-device saturation and the worst lower Vce.
+     - medium
+     - Not run. Phase 0 at fast_cold costs another 35-minute T/3200 run,
+       and it stays on the pending list.
+     - pending row ``convergence_phase_0``.
+   * - U4
+     - A maximum input power given as one number would sit below the
+       OP1dB drive of another corner, because the OP1dB drives differ by
+       the corners' gains.
+     - low
+     - The datasheet gives the rating in dB above each corner's OP1dB
+       drive and in dBm at fast_cold and fast_hot.
+     - ``make overdrive`` (its rating line); the datasheet.
+   * - U5
+     - Less reference current is the harder case for the EVM, but more
+       current lowers the expansion and with it the output power and PAE
+       at the OP1dB drive, which bind at the slow corners.
+     - medium
+     - The reference-current record runs at every sign-off corner, and the
+       datasheet gives each row's figures at 150, 200 and 250 uA.
+     - ``make reference`` (runs/reference-current.csv).
+   * - U6
+     - Figures taken at about 215 uA into the pin were left in the
+       documents: the reference's 1.56 mA (1.45 mA at 200 uA), the bias
+       budget and the 19.2 mW quiescent power.
+     - low
+     - The README and datasheet give them at 200 uA from the CI run, and
+       the draw with iref at zero at each corner from the record.
+     - quiescent bench; ``make reference``.
+   * - U7
+     - The overdrive record does not fit an hour of the machine: 72 runs
+       in 11 rounds of 7 and a serial T/3200 tail.
+     - low
+     - No change to the sweep. Its cost is planned in the tool and its
+       measured wall time is given in the design notes.
+     - ``make overdrive``; the design notes (records and their cost).

@@ -274,13 +274,15 @@ def test_finer_step_beyond_a_limit_or_failed_is_not_rated():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_one_convergence_call_where_the_points_share_corner_and_phase(order):
-    worst = {2.5: row("fast_cold", 2.5, 292.5, 3.4, 1.3), 3.0: row("fast_cold", 3.0, 292.5, 3.6, 1.3)}
+    worst = {(2.5, "fast_cold"): row("fast_cold", 2.5, 292.5, 3.4, 1.3),
+             (3.0, "fast_cold"): row("fast_cold", 3.0, 292.5, 3.6, 1.3)}
     worst = dict(list(worst.items())[::order])
     calls = overdrive.convergence_calls(worst, Path("build/overdrive"), 840, 800, 7)
     assert [(folder, corners, settings["phase"], sorted(settings["drive_db"]), settings["steps"], cores)
             for folder, corners, settings, cores in calls] == [
         (Path("build/overdrive/converge"), ["fast_cold"], [292.5], [2.5, 3.0], [1600, 3200], 4)]
-    worst[3.0] = row("fast_hot", 3.0, 0, 3.3, 1.45)
+    del worst[3.0, "fast_cold"]
+    worst[3.0, "fast_hot"] = row("fast_hot", 3.0, 0, 3.3, 1.45)
     calls = overdrive.convergence_calls(worst, Path("build/overdrive"), 840, 800, 7)
     assert [(folder.name, corners, settings["phase"], settings["drive_db"], cores)
             for folder, corners, settings, cores in calls] == [
@@ -288,29 +290,61 @@ def test_one_convergence_call_where_the_points_share_corner_and_phase(order):
 
 
 def test_convergence_finds_the_finer_runs_of_each_point():
-    worst = {2.5: row("fast_cold", 2.5, 292.5, 3.4, 1.3)}
+    worst = {(2.5, "fast_cold"): row("fast_cold", 2.5, 292.5, 3.4, 1.3)}
     refined = [row("fast_cold", 2.5, 292.5, 3.43, 1.3, steps=3200, stage="converge"),
                row("fast_cold", 2.5, 282.5, 3.0, 1.3, steps=1600, stage="converge"),
                row("fast_cold", 2.5, 292.5, 3.41, 1.3, steps=1600, stage="converge")]
-    check = overdrive.converge_checks(worst, refined, 800)[2.5]
+    check = overdrive.converge_checks(worst, refined, 800)[2.5, "fast_cold"]
     assert [halving["vcb_peak_mv"] for halving in check["moves"]] == [pytest.approx(10), pytest.approx(20)]
     assert not check["converges"]
-    assert not overdrive.converge_checks(worst, refined[:2], 800)[2.5]["converges"]
+    assert not overdrive.converge_checks(worst, refined[:2], 800)[2.5, "fast_cold"]["converges"]
 
 
 def test_non_converging_drive_lowers_the_rating():
     good = overdrive.convergence(chain())
     moving = overdrive.convergence(chain(vcb=(3.0, 3.021, 3.03)))
     beyond = overdrive.convergence(chain(vcb=(3.49, 3.495, 3.505)))
-    assert overdrive.rating(2.0, DRIVES, {2.0: good, 2.5: moving}) == (2.0, "+2 dB passes and its worst point converges")
-    rated, how = overdrive.rating(2.0, DRIVES, {2.0: moving, 2.5: good})
-    assert rated == 1.5 and "falls to +1.5 dB" in how and "does not converge" in how
-    rated, how = overdrive.rating(3.0, DRIVES, {3.0: beyond})
+    cold, hot = (2.0, "fast_cold"), (2.0, "fast_hot")
+    upper = (2.5, "fast_cold")
+    assert overdrive.rating(2.0, DRIVES, {cold: good, hot: good, upper: moving}) == (
+        2.0, "+2 dB passes and its worst point at each corner converges")
+    rated, how = overdrive.rating(2.0, DRIVES, {cold: moving, hot: good, upper: good})
+    assert rated == 1.5 and "falls to +1.5 dB" in how and "at fast_cold does not converge" in how
+    rated, how = overdrive.rating(2.0, DRIVES, {cold: good, hot: moving})
+    assert rated == 1.5 and "at fast_hot does not converge" in how
+    rated, how = overdrive.rating(3.0, DRIVES, {(3.0, "fast_hot"): beyond})
     assert rated == 2.5 and "exceeds a limit" in how
-    assert overdrive.rating(0.5, DRIVES, {0.5: moving})[0] is None
-    assert overdrive.rating(None, DRIVES, {0.5: good}) == (None, "no drive of the sweep passes")
+    rated, how = overdrive.rating(2.0, DRIVES, {upper: good})
+    assert rated == 1.5 and "was not rerun" in how
+    assert overdrive.rating(0.5, DRIVES, {(0.5, "fast_cold"): moving})[0] is None
+    assert overdrive.rating(None, DRIVES, {(0.5, "fast_cold"): good}) == (None, "no drive of the sweep passes")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rated_drive_reruns_the_worst_point_of_each_corner(order):
+    rows = [row("fast_cold", 2.0, 292.5, 3.40, 1.30), row("fast_cold", 2.0, 0, 2.90, 1.32),
+            row("fast_hot", 2.0, 287.5, 3.39, 1.28), row("fast_hot", 2.0, 292.5, 3.30, 1.28),
+            row("fast_cold", 2.5, 292.5, 3.46, 1.31), row("fast_hot", 2.5, 287.5, 3.52, 1.29)][::order]
+    points = overdrive.bracket_points(rows, 2.0, DRIVES, CORNERS)
+    assert {key: value[1:4] for key, value in points.items()} == {
+        (2.0, "fast_cold"): ["fast_cold", "2", "292.5"],
+        (2.0, "fast_hot"): ["fast_hot", "2", "287.5"],
+        (2.5, "fast_hot"): ["fast_hot", "2.5", "287.5"]}
+    points = overdrive.bracket_points(rows, None, DRIVES, CORNERS)
+    assert list(points) == []
 
 
 def test_op1db_drive_of_each_corner():
     rows = [row("fast_cold", 2.5, 292.5, 3.0, 1.3), row("fast_hot", 1.0, 0, 3.0, 1.3, status="no run.log")]
     assert overdrive.corner_op1db_pins(rows, CORNERS) == {"fast_cold": pytest.approx(-2.0)}
+
+
+def test_reused_sweep_runs_nothing(monkeypatch, tmp_path):
+    def refuse(*arguments, **options):
+        raise AssertionError("signoff sim was called")
+    monkeypatch.setattr(overdrive.subprocess, "run", refuse)
+    folder = tmp_path / "spec" / overdrive.BENCH / "fast_cold_drive_db_0.5_periods_840.0_phase_0.0"
+    folder.mkdir(parents=True)
+    command, netlist, folders = overdrive.simulate(tmp_path, ["fast_cold"], {"drive_db": [0.5]}, 7, reuse=True)
+    assert command.startswith("runs reused from an earlier call of signoff sim")
+    assert folders == [folder]

@@ -3,9 +3,9 @@
 Cost of the full record at T/800. One 840-period vswr run at fast_cold takes
 about 7 CPU-minutes alone, and fast_hot was not timed. The sweep is 2 corners
 x 6 drives x 6 phases = 72 runs, so 72 x 7 / 7 workers is about 72 minutes,
-or 77 minutes as 11 rounds of 7 runs. The convergence call adds up to 4 runs,
-two at T/1600 (about 14 CPU-minutes each) and two at T/3200 (about 30), about
-88 CPU-minutes and 30 minutes on 4 workers. The whole is about 1 hour
+or 77 minutes as 11 rounds of 7 runs. The convergence calls add up to 6 runs,
+three at T/1600 (about 14 CPU-minutes each) and three at T/3200 (about 30),
+about 130 CPU-minutes and 30 minutes on 6 workers. The whole is about 1 hour
 50 minutes on an otherwise idle machine, longer where other jobs share it.
 """
 
@@ -41,7 +41,6 @@ SETTLE_MV = 5
 # A point converges when each halving of the step moves its figures by less than CONVERGE_MV
 REFINEMENTS = [2, 4]
 CONVERGE_MV = 20
-CONVERGE_CORES = 4
 VCB_LIMIT = 3.5
 VCE_LIMIT = 1.5
 OUTPUT = Path("build/overdrive")
@@ -125,12 +124,18 @@ def bench_steps(config=CONFIG, bench=BENCH):
 
 # runs
 
-def simulate(out, corners, settings, cores):
-    """One signoff sim over the corners and every combination of the settings, each point in its own folder."""
+def simulate(out, corners, settings, cores, reuse=False):
+    """One signoff sim over the corners and every combination of the settings, each point in its own folder.
+
+    With reuse the runs already in out are read and nothing is simulated.
+    """
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(cores), "--out", str(out)]
     for name, values in settings.items():
         command += ["--at", f"{name}={','.join(f'{value:g}' for value in values)}"]
+    if reuse:
+        return ("runs reused from an earlier call of " + " ".join(command), "not simulated again",
+                sorted((Path(out) / "spec" / BENCH).glob("*")))
     result = subprocess.run(command, capture_output=True, text=True)
     lines = result.stdout.strip().splitlines()
     netlist = lines[-1] if lines else f"signoff sim printed nothing (exit {result.returncode})"
@@ -284,10 +289,29 @@ def nearness(row):
     return max(value(row, "vcb_peak_v") / VCB_LIMIT, value(row, "vce_lower_peak_v") / VCE_LIMIT)
 
 
-def worst_point(rows, drive_db):
-    """The measured row of a drive, over corners and phases, whose peak is nearest its limit, or None."""
-    measured = [row for row in rows if at(row, drive_db=drive_db) and good(row)]
+def worst_point(rows, drive_db, corner=None):
+    """The measured row of a drive, over phases and corners (or one corner), whose peak is nearest its limit, or None."""
+    measured = [row for row in rows if at(row, corner, drive_db) and good(row)]
     return max(measured, key=nearness, default=None)
+
+
+def bracket_points(rows, largest, drives, corners):
+    """Points rerun at finer steps, keyed by (drive, corner).
+
+    The rated drive reruns the worst point of each corner, because two points
+    a few millivolts apart at the bench's step can swap at finer steps. The
+    next drive up reruns its worst point alone, which bounds the rating.
+    """
+    points = {}
+    for drive_db in bracket(largest, drives):
+        if drive_db == largest:
+            found = [worst_point(rows, drive_db, corner) for corner in corners]
+        else:
+            found = [worst_point(rows, drive_db)]
+        for row in found:
+            if row:
+                points[drive_db, row[1]] = row
+    return points
 
 
 def convergence(runs):
@@ -309,17 +333,19 @@ def convergence(runs):
 
 
 def rating(largest, drives, checks):
-    """The largest passing drive whose bracket point converges within the limits, and how it was reached.
+    """The largest passing drive whose rerun points converge within the limits, and how it was reached.
 
-    A passing drive that does not converge bounds the rating from above, so the
-    rating falls to the next smaller drive, whose own convergence is not run.
+    checks are keyed by (drive, corner). A passing drive that does not
+    converge bounds the rating from above, so the rating falls to the next
+    smaller drive, whose own convergence is not run.
     """
     if largest is None:
         return None, "no drive of the sweep passes"
-    check = checks.get(largest)
-    if check and check["converges"] and check["within"]:
-        return largest, f"+{largest:g} dB passes and its worst point converges"
-    reason = f"its worst point {check['note'] if check else 'was not rerun'}"
+    own = [(corner, check) for (drive_db, corner), check in sorted(checks.items()) if drive_db == largest]
+    if own and all(check["converges"] and check["within"] for _, check in own):
+        return largest, f"+{largest:g} dB passes and its worst point at each corner converges"
+    failing = [f"at {corner} {check['note']}" for corner, check in own if not (check["converges"] and check["within"])]
+    reason = f"its worst point {'; '.join(failing) if failing else 'was not rerun'}"
     below = [drive_db for drive_db in drives if drive_db < largest]
     if not below:
         return None, f"+{largest:g} dB passes but {reason}, so no drive of the sweep is rated"
@@ -340,10 +366,10 @@ def corner_op1db_pins(rows, corners):
 
 # stages
 
-def run_stage(stage, calls, settle_periods):
+def run_stage(stage, calls, settle_periods, reuse=False):
     """signoff sim calls run at once, the command lines and a row for every run, failed or missing ones too."""
     with ThreadPoolExecutor(max_workers=max(len(calls), 1)) as pool:
-        results = list(pool.map(lambda call: simulate(*call), calls))
+        results = list(pool.map(lambda call: simulate(*call, reuse=reuse), calls))
     header, rows = [], []
     for (_, corners, settings, _), (command, netlist, folders) in zip(calls, results):
         header += [command, netlist]
@@ -361,31 +387,33 @@ def order(row):
 
 
 def convergence_calls(worst, out, periods, steps, cores):
-    """Calls that rerun each bracket drive's worst point at two and four times the steps.
+    """Calls that rerun each bracket point at two and four times the steps.
 
     One signoff sim call runs every combination of its settings, so points that
-    differ in corner or phase go to calls of their own, which share the cores.
+    differ in corner or phase go to calls of their own. Each call gets a core a
+    run while the cores last, so that the T/3200 runs never wait.
     """
     groups = {}
-    for drive_db, row in worst.items():
+    for (drive_db, _), row in worst.items():
         groups.setdefault((row[1], float(row[3])), []).append(drive_db)
+    share = max(1, cores // max(len(groups), 1))
     calls = []
     for index, ((corner, phase), drives) in enumerate(sorted(groups.items()), start=1):
         folder = out / ("converge" if len(groups) == 1 else f"converge-{index}")
-        settings = {"drive_db": drives, "periods": [periods], "phase": [phase],
+        settings = {"drive_db": sorted(drives), "periods": [periods], "phase": [phase],
                     "steps": [steps * factor for factor in REFINEMENTS]}
-        calls.append((folder, [corner], settings, max(1, min(cores, CONVERGE_CORES) // len(groups))))
+        calls.append((folder, [corner], settings, min(share, len(drives) * len(REFINEMENTS))))
     return calls
 
 
 def converge_checks(worst, refined, steps):
     checks = {}
-    for drive_db, row in worst.items():
+    for key, row in worst.items():
         runs = [row]
         for count in (steps * factor for factor in REFINEMENTS):
             runs.append(next((other for other in refined if other[1:4] == row[1:4]
                               and other[COLUMNS.index("steps")] and value(other, "steps") == count), None))
-        checks[drive_db] = convergence(runs)
+        checks[key] = convergence(runs)
     return checks
 
 
@@ -404,6 +432,8 @@ def main():
     parser.add_argument("--steps", type=int, help="steps a period, in place of the bench's own")
     parser.add_argument("--settle-periods", type=int, default=SETTLE_PERIODS,
                         help="periods between the two windows whose peaks must agree")
+    parser.add_argument("--reuse-sweep", action="store_true",
+                        help="read the sweep's runs from an earlier call instead of running them again")
     args = parser.parse_args()
 
     corners = args.corners.split(",")
@@ -429,13 +459,13 @@ def main():
     settings = {"drive_db": drives, "periods": [args.periods], "phase": phases}
     if args.steps:
         settings["steps"] = [args.steps]
-    header, rows = run_stage("sweep", [(out / "sweep", corners, settings, args.cores)], args.settle_periods)
+    header, rows = run_stage("sweep", [(out / "sweep", corners, settings, args.cores)], args.settle_periods,
+                             args.reuse_sweep)
     summary = drive_summary(rows, corners, drives, phases)
     largest = largest_drive(summary, corners, drives)
 
     # bracket drives at finer steps
-    worst = {drive_db: worst_point(rows, drive_db) for drive_db in bracket(largest, drives)}
-    worst = {drive_db: row for drive_db, row in worst.items() if row}
+    worst = bracket_points(rows, largest, drives, corners)
     calls = convergence_calls(worst, out, args.periods, steps, args.cores)
     commands, refined = run_stage("converge", calls, args.settle_periods)
     checks = converge_checks(worst, refined, steps)
@@ -443,12 +473,13 @@ def main():
 
     # record
     notes = [f"phases {', '.join(f'{phase:g}' for phase in phases)}: {origin}"]
+    counts = ", ".join(f"{steps * factor}" for factor in [1, *REFINEMENTS])
     for drive_db in bracket(largest, drives):
-        if drive_db in checks:
-            counts = ", ".join(f"{steps * factor}" for factor in [1, *REFINEMENTS])
-            notes.append(f"bracket +{drive_db:g} dB, worst point {worst[drive_db][1]} at {worst[drive_db][3]} "
-                         f"degrees, steps {counts}: {checks[drive_db]['note']}")
-        else:
+        keys = [key for key in sorted(checks) if key[0] == drive_db]
+        for key in keys:
+            notes.append(f"bracket +{drive_db:g} dB, worst point {worst[key][1]} at {worst[key][3]} "
+                         f"degrees, steps {counts}: {checks[key]['note']}")
+        if not keys:
             notes.append(f"bracket +{drive_db:g} dB: no measured point to rerun")
     notes.append(f"rating: {how}")
     if rated is None:

@@ -13,11 +13,12 @@ discharges of either sign go to ground through the winding.
 The bias generator is a beta-helper mirror. Eight single-emitter reference
 transistors, cascoded on the core's cb, run at the core's emitter density
 against the core's 24 lower emitters, and a current multiplier (hv nmos and
-pmos mirrors) turns the 200 uA of iref into the 1.56 mA that they need.
+pmos mirrors) turns the 200 uA into the iref pin into the 1.45 mA that they
+need.
 The kit gives every npn13G2 instance its own area spread, so the ratio
 rests on many instances on both sides: each unit's lower device is three
-separate Nx = 2 transistors. The quiescent current is about 5.0 mA at every
-corner and spreads by under 5% over mismatch.
+separate Nx = 2 transistors. With 200 uA into iref the quiescent current is
+about 4.6 mA at every corner, and it spreads by about 5% over mismatch.
 
 The core (the four units with their upper base resistors, one cb bypass MIM
 at each unit, the base stabilising network, the collector trim, the vcc

@@ -8,8 +8,8 @@ inter-winding capacitance C12 and its leakage inductance form a trap at
 load at the second harmonic that the antenna cannot disturb. It delivers
 8.0 dBm or more at the OP1dB drive with 17.6% PAE or more, and it holds its
 device voltages into a 3.6:1 VSWR. A beta-helper mirror with a current
-multiplier sets the quiescent current to about 5.0 mA at every corner, and
-the rows hold over 30 mismatch samples. A behavioural AM-AM and AM-PM model, fitted
+multiplier sets the quiescent current to about 4.6 mA at every corner with
+200 uA into the reference pin, and the rows hold over 30 mismatch samples. A behavioural AM-AM and AM-PM model, fitted
 at each corner, gives the 64-QAM EVM.
 
 Every figure below names its source:
@@ -65,13 +65,14 @@ the make target that made them.
 | Frequency | 26 to 30 GHz |
 | Supply (vcc and vccb) | 2.3 to 2.5 V |
 | Temperature | -20 to 85 C |
-| Reference current | 200 uA, source resistance 100 kohm or more |
+| Reference current | 200 uA into the iref pin |
 | Source and load | 50 ohm, load VSWR up to 3.6:1 |
 
 The sign-off corners are tt (2.4 V, 27 C), slow_hot (ss, resistors,
 capacitors and bipolars wcs, 2.3 V, 85 C), slow_cold (the same at -20 C)
 and fast_cold (ff, bcs, 2.5 V, -20 C). The benches feed each supply through
-0.5 nH and 0.3 ohm and put 35 fF of pad capacitance on rfin and rfout. The
+0.5 nH and 0.3 ohm, put 35 fF of pad capacitance on rfin and rfout, and
+feed exactly 200 uA into iref from an ideal source. The
 OP1dB drive is the available input power that gives 7 dBm at 1 dB below the
 corner's small-signal gain at 28 GHz, and large-signal figures come from
 40-period transients at a step of T/800, measured over the last ten

@@ -51,9 +51,7 @@ Xprobe rprobe 0 0 rsil w=8e-6 l=10.1e-6
 * above ground as the device turns off, missed the default 1 uV Newton test at
 * T/1600 and finer and stopped the run ('timestep too small'). It runs with the
 * kit's qco or without self-heating. Everywhere else reltol is the looser test.
-* KLU runs this deck about 28% faster than the default solver, with the
-* waveforms within 3 uV (fast_cold, phase 292.5, 20 periods, T/800).
-.option method=gear reltol=1e-4 vntol=1e-5 klu
+.option method=gear reltol=1e-4 vntol=1e-5
 
 .control
 * drive from the small-signal gain into 50 ohm, drive_db above the OP1dB drive

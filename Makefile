@@ -74,7 +74,7 @@ reference: build/layout/pa_core.extracted.spice
 
 # short benches once at the crossed corners, outside CI
 crossed: build/layout/pa_core.extracted.spice
-	PYTHONPATH=. $(PYTHON) tools/crossed_corners.py --output runs/crossed-corners.csv
+	PYTHONPATH=. $(PYTHON) tools/crossed_corners.py --cores 5 --output runs/crossed-corners.csv
 
 # drive sweep and collector load at four corners
 sweep: build/layout/pa_core.extracted.spice

@@ -348,3 +348,24 @@ def test_reused_sweep_runs_nothing(monkeypatch, tmp_path):
     command, netlist, folders = overdrive.simulate(tmp_path, ["fast_cold"], {"drive_db": [0.5]}, 7, reuse=True)
     assert command.startswith("runs reused from an earlier call of signoff sim")
     assert folders == [folder]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failed_points_are_rerun_one_call_each_and_replaced(order):
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 3.8e-09"
+    rows = [row("fast_cold", 0.5, 0, 2.6, 1.28), row("fast_cold", 0.5, 282.5, 3.0, 1.2, status=stopped),
+            row("fast_hot", 2.0, 292.5, 3.4, 1.3, status=stopped)][::order]
+    calls = overdrive.rerun_calls(rows, Path("build/overdrive/rerun"), 840)
+    assert sorted((folder.name, corners, settings["drive_db"], settings["phase"], cores)
+                  for folder, corners, settings, cores in calls) == [
+        ("fast_cold_drive_db_0.5_phase_282.5", ["fast_cold"], [0.5], [282.5], 1),
+        ("fast_hot_drive_db_2_phase_292.5", ["fast_hot"], [2.0], [292.5], 1)]
+    reruns = [row("fast_cold", 0.5, 282.5, 3.1, 1.21, stage="sweep, rerun"),
+              row("fast_hot", 2.0, 292.5, 3.45, 1.31, stage="sweep, rerun")]
+    kept, superseded = overdrive.replace_failed(rows, reruns)
+    assert all(overdrive.good(entry) for entry in kept) and len(kept) == 3
+    assert sorted(entry[1:4] for entry in superseded) == [["fast_cold", "0.5", "282.5"], ["fast_hot", "2", "292.5"]]
+    assert {entry[0] for entry in superseded} == {"sweep, failed and rerun"}
+    kept, superseded = overdrive.replace_failed(rows, reruns[:1])
+    assert len(kept) == 3 and not overdrive.good([entry for entry in kept if entry[1] == "fast_hot"][0])
+    assert len(superseded) == 1

@@ -919,10 +919,17 @@ Runs below T/800 stopped on the split core
    of cb shift, and a 20-period vswr run at phase 292.5 by 0.7 mV of peak
    Vcb (scratch copies of the decks). The circuit is unchanged.
 
-   The vswr deck also runs on KLU, which took 13.3 s of CPU against 18.5 s
-   for ngspice's default solver in a 20-period run at T/800 (fast_cold,
-   phase 292.5), with the waveforms within 3 uV of each other. The power
-   deck gained nothing from it and stays on the default solver.
+KLU dropped from the vswr deck
+   KLU took 13.3 s of CPU against 18.5 s for ngspice's default solver in a
+   20-period vswr run at T/800 (fast_cold, phase 292.5), with the waveforms
+   within 3 uV of each other, so the vswr deck was moved to it. In the first
+   overdrive sweep, 53 of the 72 840-period runs then stopped with
+   'timestep too small' about 4 ns in, most on the supply bump node
+   vccb_bump, and three more were stopped with them. A 160-period copy of a
+   failing run finished on either solver, and seven failing runs went past
+   8 ns on the default solver without a stop. The vswr deck is back on the
+   default solver, and the overdrive record kept the 16 runs that had
+   finished on KLU and ran the other 56 again.
 
 Step and tolerance of the saturating benches
    The power and vswr transients and the model bench's drives run at a fixed

@@ -248,5 +248,4 @@ below T/800, and each of the next two halvings moves the peaks by under
 15 mV and the cb shift by under 7 mV. The same decks set vntol to 1e-5,
 because at T/1600 and finer a lower device's internal emitter node, a few
 millivolts above ground while the device turns off, missed the default 1 uV
-test and stopped the run. The vswr deck runs on KLU, which is about 28%
-faster there. The design notes show the evidence.
+test and stopped the run. The design notes show the evidence.

@@ -567,12 +567,13 @@ this design's values.
        one rerun point cannot show both corners or both limits. In the
        stand-in two points 14 mV apart at T/800 swapped order by T/3200.
      - high
-     - No change to the record's rule, which reruns the worst point of the
-       two drives that bracket the rating. The record states when the
-       rating falls to a drive that was not rerun, and the datasheet quotes
-       the margin of the rated drive's worst point to the limits next to
-       the largest move of a halving seen in the record, so that a reader
-       can judge the order swap.
+     - The rated drive now reruns the worst point of each corner at T/1600
+       and T/3200, and the next drive up its worst point, so both corners
+       are shown at the rating. A rating that falls to a drive that was not
+       rerun is stated as such in the record and the datasheet. A fallback
+       that reruns the lower drive in turn, and a rerun of the worst
+       lower-Vce point apart from the worst Vcb point, were not built,
+       because each adds a 35-minute T/3200 round.
      - ``make overdrive`` (runs/overdrive.csv, its bracket lines); the
        maximum input power in the datasheet.
    * - U2

@@ -39,8 +39,36 @@ def read_drive(folder, keys):
 
 # wrdata waveforms
 
+def _fast_table(path):
+    """Header and table of a well-formed wrdata file, or None so that the line-by-line reader names the fault.
+
+    Settled 840-period runs write over 200 MB, which numpy's loadtxt reads in
+    seconds where the line-by-line reader takes over a minute.
+    """
+    try:
+        with open(path) as handle:
+            header = None
+            for line in handle:
+                if line.strip() and not line.lstrip().startswith("#"):
+                    header = line.split()
+                    break
+            if not header:
+                return None
+            table = np.loadtxt(handle, comments="#", ndmin=2)
+    except (OSError, UnicodeDecodeError, ValueError):
+        return None
+    if table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        return None
+    return header, table
+
+
 def read_waveform(path, columns):
     path = Path(path)
+    fast = _fast_table(path)
+    if fast is not None:
+        header, table = fast
+        if header[0] == "time" and all(name in header for name in columns) and len(table) >= 2:
+            return _checked(path, header, table, columns)
     lines = _read_lines(path)
     if not lines:
         raise MeasureError(f"{path.name}: no header line")
@@ -59,8 +87,10 @@ def read_waveform(path, columns):
         rows.append([parse_number(text, f"{path.name} line {number}") for text in fields])
     if len(rows) < 2:
         raise MeasureError(f"{path.name}: fewer than two samples")
-    table = np.array(rows)
+    return _checked(path, header, np.array(rows), columns)
 
+
+def _checked(path, header, table, columns):
     time = table[:, 0]
     step = np.diff(time)
     if np.any(step <= 0):

@@ -95,3 +95,17 @@ def test_drive_file(tmp_path):
     write(tmp_path / "drive.txt", "f0_hz 28e9x\nwindow 10\n")
     with pytest.raises(MeasureError, match="not a number"):
         read_drive(tmp_path, ["f0_hz", "window"])
+
+
+def test_fast_and_line_readers_agree(tmp_path, monkeypatch):
+    from measure import waveform
+    path = tmp_path / "load0.dat"
+    time = np.arange(50) * 1e-12
+    rows = "\n".join(f"{t:.12e} {math.sin(2e10 * t):.12e} {-2.5 * t * 1e12:.6e}" for t in time)
+    path.write_text("# generated here\ntime vout ivcc\n" + rows + "\n")
+    fast = waveform.read_waveform(path, ["vout", "ivcc"])
+    monkeypatch.setattr(waveform, "_fast_table", lambda path: None)
+    slow = waveform.read_waveform(path, ["vout", "ivcc"])
+    for name in ("time", "vout", "ivcc"):
+        assert np.array_equal(fast[name], slow[name])
+    assert fast["ivcc"][10] == pytest.approx(-25.0)

@@ -1507,3 +1507,121 @@ PAE backed off at the crossings with slow passives
    2.85 dBm for 8.36% (power bench, ``make crossed``). The stretch row
    gates nothing.
 
+Results on today's bias
+   ``make crossed`` was run again on the beta-helper bias with the current
+   multiplier and 200 uA into iref (runs/crossed-corners.csv, extracted
+   core, eight benches at five corners, 4.4 minutes on five workers, alone
+   on the machine). Every row that gates is met at every crossed corner, so
+   nothing needed mending. The only miss is the stretch row for PAE 6 dB
+   below the OP1dB drive, at every crossing, as at the sign-off corners. The
+   quiescent collector current now spans 4.55 mA (slow_cold_fast_rc) to
+   4.69 mA (fast_hot_slow_rc), against 4.02 to 5.94 mA with the
+   emitter-count mirror, and the worst EVM is -28.3 dB at fast_hot
+   (2.3 V, 85 C), where it was -27.7 dB. The table gives the worst figure of
+   each row over the five crossed corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - Worst, crossed
+        - Corner
+        - Status
+      * - op1db
+        - at least 7 dBm
+        - 8.46 dBm
+        - slow_cold_fast_rc
+        - met
+      * - pae
+        - at least 15%
+        - 18.4%
+        - slow_cold_fast_rc
+        - met
+      * - gain
+        - at least 7 dB
+        - 10.62 dB
+        - slow_hot_fast_rc
+        - met
+      * - gain_spread
+        - at most 17 dB
+        - 15.65 dB
+        - fast_cold_slow_rc
+        - met
+      * - stability
+        - at least 1
+        - 1.55
+        - fast_hot_slow_rc
+        - met
+      * - stability_mu
+        - at least 1
+        - 1.026
+        - fast_cold_slow_rc
+        - met
+      * - startup
+        - at most 5%
+        - 0%
+        - every corner
+        - met
+      * - quiescent
+        - at most 30 mW
+        - 18.9 mW
+        - fast_cold_slow_rc
+        - met
+      * - quiescent_target
+        - at most 20 mW
+        - 18.9 mW
+        - fast_cold_slow_rc
+        - met
+      * - iref_headroom
+        - at least 0.35 V
+        - 1.32 V
+        - slow_cold_fast_rc
+        - met
+      * - multiplier_headroom
+        - at least 0.45 V
+        - 0.58 V
+        - slow_cold_fast_rc
+        - met
+      * - bias_overshoot
+        - at most 25%
+        - 6.1%
+        - fast_hot
+        - met
+      * - clamp_current
+        - at most 1 uA
+        - 3.5 pA
+        - fast_hot_slow_rc
+        - met
+      * - base_droop
+        - at most 20 mV
+        - 5.9 mV
+        - slow_hot_fast_rc
+        - met
+      * - ring_down
+        - at least 20 dB
+        - 64.0 dB
+        - slow_cold_fast_rc
+        - met
+      * - model_agreement
+        - at most 0.5 dB
+        - 0.43 dB
+        - slow_cold_fast_rc
+        - met
+      * - evm
+        - at most -25 dB
+        - -28.3 dB
+        - fast_hot
+        - met
+      * - s11 (stretch)
+        - at most -10 dB
+        - -12.2 dB
+        - slow_cold_fast_rc
+        - met
+      * - pae_backoff (stretch)
+        - at least 8%
+        - 6.42%
+        - slow_cold_fast_rc
+        - missed
+
+

@@ -136,6 +136,16 @@ drive is 8.05 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
 Gain at 28 GHz is from the model bench's S-parameter run, the rest from the
 quiescent, power and sparam benches, all in the CI run (extracted).
 
+## Crossed corners
+
+`make crossed` runs the short benches and the model bench once at five
+corners that cross the transistors against the passives, the supply and the
+temperature (runs/crossed-corners.csv, extracted, 200 uA into iref). Every
+row that gates is met at all five. The worst figures are 8.46 dBm and
+18.4% PAE at the OP1dB drive (slow_cold_fast_rc), 10.62 to 15.65 dB of
+gain, K of 1.55 (fast_hot_slow_rc) and an EVM of -28.3 dB (fast_hot, ff,
+2.3 V, 85 C). The quiescent current spans 4.55 to 4.69 mA.
+
 ## Drive sweep
 
 `make sweep` drives the amplifier from -25 dBm to 6 dB above the OP1dB drive

@@ -515,58 +515,27 @@ Settled figures
    40-period bench).
 
 Overdrive record
-   ``make overdrive`` (tools/overdrive.py, runs/overdrive.csv) records the
-   settled peak Vcb and lower Vce at 3.6:1 from the OP1dB drive to 4 dB
-   above it in 1 dB steps, at fast_cold and at fast_hot (ff, bcs, 2.5 V,
-   85 C). fast_hot lies inside the specification's ranges but is no sign-off
-   corner, so it is defined in tools/overdrive.toml, which includes
-   signoff/anglefeed.toml and stays out of CI. The vswr bench's drive_db
-   parameter sets the drive above the OP1dB drive. At 0 the bench's
-   waveforms are bit-identical to those of the deck without it (fast_cold,
-   phase 292.5).
+   The first ``make overdrive`` searched every 22.5-degree phase for
+   300 periods and refined the worst ones over 840 periods, 160 coarse and
+   about 100 refined runs, 11 to 14 CPU-hours at T/800. It was never run in
+   full. Its reduced runs showed that 60 periods settle nothing and that
+   the peak at 3 dB above the OP1dB drive at fast_hot still wandered by
+   70 mV from T/200 to T/3200 (3.60 to 3.76 V, phase 292.5).
 
-   The worst phase is found in two passes. Every 22.5-degree phase of the
-   bench runs for 300 periods, which is not settled but ranks the phases,
-   and then every 5 degrees within 10 degrees of the worst Vcb phase and of
-   the worst lower Vce phase runs for 840 periods. A point counts as settled
-   when both peaks moved by less than 5 mV over its last 140 periods. At
-   fast_cold, phase 280, the peak Vcb moved by 0.6 mV from 700 to 840
-   periods and by 13 mV from 300 to 840 (T/800). Every run is recorded with
-   its ngspice status, its measurement status, its step and the drift of
-   both peaks, and a corner and drive with a failed or unsettled point
-   passes nothing. The tool prints the largest drive for which it and every
-   smaller drive keep the settled peak Vcb within 3.5 V and the lower Vce
-   within 1.5 V at both corners, with the available input power at each
-   corner. The datasheet quotes the lower of the two.
-
-   A reduced run (``--drives 0,3 --coarse-phases 270,292.5 --coarse-periods
-   40 --periods 60 --settle-periods 20 --refine-span 5 --cores 1``, 32 runs
-   at T/800) took 12.4 minutes. At 60 periods no point was settled (the peak
-   Vcb still rose by 17 to 118 mV over 20 periods), so the tool printed no
-   maximum drive, as it should. Its unsettled worst figures at +3 dB were
-   3.51 V (fast_cold) and 3.59 V (fast_hot) at 287.5 degrees.
-
-   The full record is 160 coarse runs and about 100 refined runs (every
-   corner and drive runs the refined phases of all of them), 11 to 14 hours
-   of CPU at T/800, or 4 to 5 hours with three runs at once. Its step is
-   not settled yet. At 3 dB above the OP1dB drive at fast_hot, phase 292.5,
-   the settled peak Vcb read 3.60, 3.65, 3.71 and 3.76 V from T/200 to
-   T/1600 in earlier scratch runs, and 3.691 V at T/3200 (``signoff sim
-   tools/overdrive.toml vswr --corner fast_hot --at phase=292.5 --at
-   drive_db=3 --at periods=840 --at steps=3200``, 226 mV of cb shift and
-   642 uA of upper base current, 19 minutes of CPU). The peak wanders by
-   70 mV and does not converge there, although it stays above 3.5 V at
-   every step. A drive is therefore quoted only where the settled peaks of
-   its worst point agree within 20 mV at two successive steps, which the
-   record does not check yet.
-
-   The full record was not made in this state of the design. A reduced run
-   (``--coarse-phases 285,315 --coarse-periods 150 --refine-span 0
-   --periods 420 --cores 5``) finished its 20 coarse runs and was stopped in
-   its refinement, so that the CI run had the machine. A first try with
-   ``--coarse-periods 40`` crashed on an empty settling window, and the
-   tool now fails such a run as too short instead.
-
+   The record now starts from the worst phases of the rugged-long record at
+   fast_cold (292.5 degrees for the peak Vcb and 0 for the lower Vce) and
+   runs 282.5 to 302.5 degrees in 5-degree steps and 0 degrees, at fast_cold
+   and fast_hot (ff, bcs, 2.5 V, 85 C, defined in tools/overdrive.toml),
+   from 0.5 to 3 dB above the OP1dB drive in 0.5 dB steps, each for 840
+   periods at T/800: 72 runs. A point is settled when both peaks moved by
+   less than 5 mV over its last 140 periods. The rating is the largest drive
+   for which it and every smaller drive keep the settled peak Vcb within
+   3.5 V and the lower Vce within 1.5 V at both corners. The worst point of
+   each corner at the rated drive, and the worst point of the next drive
+   up, then run again at T/1600 and T/3200, and a drive whose point moves by
+   20 mV or more in a halving, or crosses a limit at a finer step, cannot be
+   the rating. The planned cost was 72 runs of about 7 CPU-minutes on 7
+   workers, 72 minutes, and 30 minutes for the finer runs.
 
 Drive sweep
 -----------

@@ -257,11 +257,27 @@ T/800).
 | slow_hot | 2.66 V | 292.5 degrees | 1.18 V | 119 mV |
 | fast_cold | 3.10 V | 292.5 degrees | 1.29 V | 48.6 mV |
 
-No maximum input power at 3.6:1 is given yet, because `make overdrive` was
-not run in full (see the open items). The runs of the earlier review put
-the settled peak Vcb at 3.49 V at fast_cold and 3.60 V at fast_hot (ff,
-2.5 V, 85 C) with the drive 3 dB above the OP1dB drive (T/200, old bias),
-so the limit lies below that drive.
+### Maximum input power at 3.6:1
+
+`make overdrive` drives the 3.6:1 load from 0.5 to 3 dB above each corner's
+OP1dB drive at fast_cold and at fast_hot (ff, bcs, 2.5 V, 85 C), over the
+load phases 282.5 to 302.5 degrees in 5-degree steps and 0 degrees (the
+worst phases of the rugged-long record), for 840 periods at T/800, and
+records the settled peaks in `runs/overdrive.csv` (extracted). Every one of
+the 72 points settled within 5 mV.
+
+| Drive above the OP1dB drive | fast_cold input | fast_cold peak Vcb | fast_cold lower Vce | fast_hot input | fast_hot peak Vcb | fast_hot lower Vce |
+|---|---|---|---|---|---|---|
+| +0.5 dB | -5.96 dBm | 3.207 V (282.5) | 1.297 V | -3.91 dBm | 3.270 V (282.5) | 1.401 V |
+| +1.0 dB | -5.46 dBm | 3.258 V (282.5) | 1.306 V | -3.41 dBm | 3.365 V (287.5) | 1.384 V |
+| +1.5 dB | -4.96 dBm | 3.308 V (282.5) | 1.314 V | -2.91 dBm | 3.467 V (282.5) | 1.381 V |
+| +2.0 dB | -4.46 dBm | 3.376 V (282.5) | 1.322 V | -2.41 dBm | 3.575 V (287.5) | 1.384 V |
+| +2.5 dB | -3.96 dBm | 3.457 V (282.5) | 1.337 V | -1.91 dBm | 3.690 V (287.5) | 1.388 V |
+| +3.0 dB | -3.46 dBm | 3.496 V (282.5) | 1.348 V | -1.41 dBm | 3.778 V (287.5) | 1.400 V |
+
+Inputs are available power. fast_hot sets the rating. The peak Vcb there
+crosses 3.5 V between +1.5 and +2.0 dB, while the lower Vce stays below
+1.41 V at every drive.
 
 ## Curves
 

@@ -537,6 +537,26 @@ Overdrive record
    the rating. The planned cost was 72 runs of about 7 CPU-minutes on 7
    workers, 72 minutes, and 30 minutes for the finer runs.
 
+   The first sweep ran on KLU, and 56 of its runs failed (see KLU dropped
+   from the vswr deck under Benches). Its 16 finished runs are kept, and the
+   tool ran the other 56 again on the default solver, one signoff sim call
+   a point on eight workers (``--reuse-sweep --rerun-failed``), so that no
+   worker waited. Those 56 runs took 98 minutes, about 13 CPU-minutes a
+   run with eight runs sharing the machine, against the 7 minutes of a run
+   alone that the plan assumed. With the finer runs the record took over
+   two hours, twice the hour it was planned for.
+
+   Every one of the 72 points settled (the peaks moved by at most 1.8 mV
+   over the last 140 periods). fast_hot sets the rating. Its peak Vcb
+   reads 3.270, 3.365, 3.467, 3.575, 3.690 and 3.778 V from +0.5 to +3 dB,
+   so it crosses 3.5 V between +1.5 and +2 dB, while fast_cold stays within
+   3.5 V up to +3 dB (3.496 V). The lower Vce peaks at 1.401 V (fast_hot,
+   +0.5 dB, phase 0) and never binds. Note that the worst peak Vcb falls at
+   282.5 or 287.5 degrees at every drive, the low edge of the swept window,
+   while at the OP1dB drive the rugged-long record put it at 292.5. The
+   worst phase moves down as the drive rises, so a phase below 282.5 could
+   read higher than the record shows.
+
 Drive sweep
 -----------
 

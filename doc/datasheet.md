@@ -136,6 +136,38 @@ drive is 8.05 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
 Gain at 28 GHz is from the model bench's S-parameter run, the rest from the
 quiescent, power and sparam benches, all in the CI run (extracted).
 
+## Reference current
+
+The rows are signed with exactly 200 uA into the iref pin. More current
+raises the quiescent current and the gain, which lowers the expansion and
+improves the EVM, but it also lowers the output power and PAE at the OP1dB
+drive, so each row has its own hard end. `make reference` runs the
+quiescent, sparam, power and model benches at 150, 200 and 250 uA at every
+sign-off corner, and the quiescent bench with iref at zero
+(`runs/reference-current.csv`, extracted core, model for the EVM).
+
+| Corner | iref | Quiescent current | Quiescent power | Gain at 28 GHz | Output power at the OP1dB drive | PAE | EVM |
+|---|---|---|---|---|---|---|---|
+| tt | 150 uA | 3.44 mA | 14.2 mW | 11.14 dB | 10.77 dBm | 25.0% | -26.7 dB |
+| tt | 200 uA | 4.63 mA | 18.1 mW | 13.42 dB | 9.31 dBm | 20.3% | -34.3 dB |
+| tt | 250 uA | 5.83 mA | 22.0 mW | 15.05 dB | 8.41 dBm | 17.1% | -40.0 dB |
+| slow_hot | 150 uA | 3.43 mA | 13.2 mW | 9.60 dB | 10.26 dBm | 23.4% | -27.5 dB |
+| slow_hot | 200 uA | 4.61 mA | 16.9 mW | 11.98 dB | 8.79 dBm | 19.1% | -43.1 dB |
+| slow_hot | 250 uA | 5.80 mA | 20.7 mW | 13.67 dB | 7.91 dBm | 16.3% | -40.9 dB |
+| slow_cold | 150 uA | 3.42 mA | 13.2 mW | 11.92 dB | 9.68 dBm | 23.1% | -32.8 dB |
+| slow_cold | 200 uA | 4.59 mA | 16.9 mW | 14.00 dB | 8.30 dBm | 18.5% | -44.9 dB |
+| slow_cold | 250 uA | 5.78 mA | 20.6 mW | 15.46 dB | 7.60 dBm | 16.0% | -38.1 dB |
+| fast_cold | 150 uA | 3.46 mA | 15.3 mW | 12.24 dB | 11.35 dBm | 26.1% | -25.0 dB |
+| fast_cold | 200 uA | 4.65 mA | 19.4 mW | 14.46 dB | 9.84 dBm | 21.0% | -30.2 dB |
+| fast_cold | 250 uA | 5.87 mA | 23.5 mW | 16.07 dB | 8.86 dBm | 17.4% | -35.6 dB |
+
+Every nominal row holds from 150 to 250 uA, at its edge in two places. At
+150 uA the EVM at fast_cold reads -25.0 dB against -25 dB, and at 250 uA
+the PAE at slow_cold reads 16.0% against 15%. The mismatch rows were run
+at 200 uA only. With the reference off the cascode divider alone still
+draws 0.97 to 1.33 mA from vccb (2.2 to 3.3 mW), and the core draws under
+1 uA.
+
 ## Crossed corners
 
 `make crossed` runs the short benches and the model bench once at five

@@ -161,10 +161,11 @@ sign-off corner, and the quiescent bench with iref at zero
 | fast_cold | 200 uA | 4.65 mA | 19.4 mW | 14.46 dB | 9.84 dBm | 21.0% | -30.2 dB |
 | fast_cold | 250 uA | 5.87 mA | 23.5 mW | 16.07 dB | 8.86 dBm | 17.4% | -35.6 dB |
 
-Every nominal row holds from 150 to 250 uA, at its edge in two places. At
+The gain, output power, PAE, quiescent power and EVM rows hold from 150 to
+250 uA at every corner without mismatch, two of them near their limits. At
 150 uA the EVM at fast_cold reads -25.0 dB against -25 dB, and at 250 uA
-the PAE at slow_cold reads 16.0% against 15%. The mismatch rows were run
-at 200 uA only. With the reference off the cascode divider alone still
+the PAE at slow_cold reads 16.0% against 15%. The other rows and the
+mismatch rows were run at 200 uA only. With the reference off the cascode divider alone still
 draws 0.97 to 1.33 mA from vccb (2.2 to 3.3 mW), and the core draws under
 1 uA.
 

@@ -531,10 +531,14 @@ this design's values.
      - The crossed-corner record held the earlier bias, and two settled power
        runs of the rugged-long record were missing.
      - medium
-     - Both rerun on today's bias, one record at a time. The rugged-long
-       tool runs its benches one after the other and can rerun one of them.
-     - ``make crossed`` (runs/crossed-corners.csv), ``make rugged-long``
-       (runs/rugged-long.csv).
+     - ``make crossed`` was rerun on today's bias with 200 uA into iref,
+       alone on the machine, and meets every gating row at all five
+       crossings. The rugged-long tool now runs its benches one after the
+       other and can rerun the power bench alone, but the two settled power
+       runs were not made again, for lack of machine time, and stay on the
+       pending list.
+     - ``make crossed`` (runs/crossed-corners.csv); pending row
+       ``rugged_long_power``.
    * - T4
      - The bias and divider draw 3.0 mA, and the stretch PAE 6 dB below the
        OP1dB drive fell to 6.25%.

@@ -1,3 +1,4 @@
+import sys
 import math
 import subprocess
 from pathlib import Path
@@ -369,3 +370,17 @@ def test_failed_points_are_rerun_one_call_each_and_replaced(order):
     kept, superseded = overdrive.replace_failed(rows, reruns[:1])
     assert len(kept) == 3 and not overdrive.good([entry for entry in kept if entry[1] == "fast_hot"][0])
     assert len(superseded) == 1
+
+
+def test_skipped_reruns_rate_no_drive(monkeypatch, tmp_path):
+    rows = [row(corner, drive, phase, 3.3 if drive < 2 else 3.6, 1.3)
+            for corner in CORNERS for drive in DRIVES for phase in (0, 282.5)]
+    monkeypatch.setattr(overdrive, "run_stage", lambda stage, calls, *rest, **options: (["command"], rows)
+                        if stage == "sweep" else pytest.fail("finer-step runs were started"))
+    output = tmp_path / "overdrive.csv"
+    monkeypatch.setattr(sys, "argv", ["overdrive", "--phases", "0,282.5", "--steps", "800", "--reuse-sweep",
+                                      "--skip-converge", "--output", str(output)])
+    assert overdrive.main() == 1
+    text = output.read_text()
+    assert "+1.5 dB passes at the bench's step, but the finer-step reruns were skipped" in text
+    assert "rating at 3.6:1: none" in text

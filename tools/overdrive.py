@@ -459,7 +459,11 @@ def main():
                         help="read the sweep's runs from an earlier call instead of running them again")
     parser.add_argument("--rerun-failed", action="store_true",
                         help="with --reuse-sweep, run every failed point of the sweep again, one call a point")
+    parser.add_argument("--reuse-reruns", action="store_true",
+                        help="with --rerun-failed, read the reruns of an earlier call instead of running them again")
     parser.add_argument("--note", action="append", default=[], help="a comment line for the record")
+    parser.add_argument("--skip-converge", action="store_true",
+                        help="leave out the finer-step reruns, so that no drive is rated")
     args = parser.parse_args()
 
     corners = args.corners.split(",")
@@ -490,7 +494,8 @@ def main():
     superseded = []
     if args.reuse_sweep and args.rerun_failed:
         calls = rerun_calls(rows, out / "rerun", args.periods, args.steps)
-        commands, reruns = run_stage("sweep, rerun", calls, args.settle_periods, workers=args.cores)
+        commands, reruns = run_stage("sweep, rerun", calls, args.settle_periods, args.reuse_reruns,
+                                     workers=args.cores)
         header += commands
         rows, superseded = replace_failed(rows, reruns)
         rows = sorted(rows, key=order)
@@ -499,10 +504,18 @@ def main():
 
     # bracket drives at finer steps
     worst = bracket_points(rows, largest, drives, corners)
-    calls = convergence_calls(worst, out, args.periods, steps, args.cores)
-    commands, refined = run_stage("converge", calls, args.settle_periods)
-    checks = converge_checks(worst, refined, steps)
+    if args.skip_converge:
+        commands, refined, checks = [], [], {}
+        args.note.append("the finer-step reruns of the bracket points were skipped (--skip-converge)")
+    else:
+        calls = convergence_calls(worst, out, args.periods, steps, args.cores)
+        commands, refined = run_stage("converge", calls, args.settle_periods)
+        checks = converge_checks(worst, refined, steps)
     rated, how = rating(largest, drives, checks)
+    if args.skip_converge:
+        rated = None
+        how = ("no drive of the sweep passes" if largest is None else
+               f"+{largest:g} dB passes at the bench's step, but the finer-step reruns were skipped, so no drive is rated")
 
     # record
     notes = [f"phases {', '.join(f'{phase:g}' for phase in phases)}: {origin}", *args.note]

@@ -310,7 +310,13 @@ the 72 points settled within 5 mV.
 
 Inputs are available power. fast_hot sets the rating. The peak Vcb there
 crosses 3.5 V between +1.5 and +2.0 dB, while the lower Vce stays below
-1.41 V at every drive.
+1.41 V at every drive. The maximum input power at 3.6:1 is therefore
+1.5 dB above each corner's OP1dB drive: -4.96 dBm of available power at
+fast_cold and -2.91 dBm at fast_hot, with 33 mV of margin to 3.5 V at
+fast_hot. This rating is provisional. It rests on T/800 alone, because the
+finer-step runs of its worst points were not completed, and the worst
+phase lies at the low edge of the swept window, so a phase below 282.5
+degrees may read higher (see the open items).
 
 ## Curves
 

@@ -557,6 +557,19 @@ Overdrive record
    worst phase moves down as the drive rises, so a phase below 282.5 could
    read higher than the record shows.
 
+   The sweep passes +1.5 dB at both corners and fails +2 dB at fast_hot
+   (3.575 V at 287.5). The finer-step runs of the bracket (the worst point
+   of each corner at +1.5 dB, 282.5 degrees, and fast_hot at +2 dB, 287.5
+   degrees, each at T/1600 and T/3200) were started and then stopped
+   unfinished, because the six runs take about 35 minutes and the CI run
+   had to have the machine alone in the time left. The record was then
+   written from the runs made, with ``--skip-converge``, and rates no drive.
+   The datasheet gives +1.5 dB as a rating at T/800. The convergence table
+   at the OP1dB drive moved the peak Vcb by 14 mV a halving at fast_cold,
+   less than half of the 33 mV margin at fast_hot, but fast_hot above the
+   OP1dB drive was not shown, and the earlier scratch runs there wandered
+   by 70 mV.
+
 Drive sweep
 -----------
 

@@ -134,16 +134,26 @@ multiplier's iref sink where four are meant, the quiescent current falls by
 with a figure at every corner.
 
 `make rugged-long` repeats the OP1dB drive and the VSWR case for 30 ns at
-T/800, where the cb node and self-heating have settled. The settled peak
-Vcb is 3.10 V and the lower Vce 1.29 V at fast_cold (runs/rugged-long.csv,
-extracted), inside 3.5 V and 1.5 V and inside the plan's 3.2 V and 1.3 V
-aims. The settled cb sag is 48.6 mV at fast_cold, and 77 mV at tt and
-119 mV at slow_hot against the plan's 50 mV aim. Two of its three settled
-power runs were stopped by signoff's 30-minute run limit on a loaded
-machine, and the record says so. `make overdrive`, the peaks against drive
-above the OP1dB drive, is built and tested but was not run in full, so the
-datasheet gives no maximum input power yet. `make crossed` was not rerun
-with the new bias, so runs/crossed-corners.csv still holds the old bias.
+T/800, where the cb node and self-heating have settled. Its vswr part, made
+with the earlier feed of about 215 uA into iref, gives a settled peak Vcb of
+3.09 V and a lower Vce of 1.29 V at fast_cold (runs/rugged-long.csv,
+extracted). With 200 uA into iref the settled peak at the worst phase
+(292.5 degrees) is 3.125 V at T/800 (`make convergence`). Two of its three
+settled power runs are still missing and stay on the pending list.
+
+`make overdrive` (runs/overdrive.csv, extracted, 840 periods at T/800) puts
+the maximum input power at 3.6:1 at 1.5 dB above the OP1dB drive, -4.96 dBm
+at fast_cold and -2.91 dBm at fast_hot (ff, 2.5 V, 85 C), where the settled
+peak Vcb reads 3.467 V. At +2 dB fast_hot reads 3.575 V. The rating rests
+on T/800 alone, because the finer-step runs of its worst points were not
+completed, and its worst phase lies at the edge of the swept window, so the
+datasheet gives it as provisional and the pending list keeps both.
+
+`make crossed` (runs/crossed-corners.csv) meets every gating row at all five
+crossed corners on today's bias, with the worst EVM -28.3 dB at fast_hot
+(2.3 V, 85 C). `make reference` (runs/reference-current.csv) gives the main
+figures at 150, 200 and 250 uA into iref at every corner, and the draw with
+the reference off (0.97 to 1.33 mA, the cascode divider alone).
 
 The model's agreement (0.43 dB) misses the plan's 0.3 dB aim, and no
 two-term form fitted at -6 and +3 dB can do better than 0.40 dB on the
@@ -163,7 +173,7 @@ lists these with their reasons.
 | `make layout-png` | redraws `doc/pa_core_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
 | `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase (45-degree sweep refined near the worst phase), tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv`; `--benches power` reruns one bench and keeps the other's rows (about 290 CPU-minutes in full, 50 minutes on 7 workers) |
-| `make overdrive` | settled peak Vcb and lower Vce at 3.6:1 at the worst phases of `runs/rugged-long.csv` (10 degrees either side of the worst Vcb phase in 5-degree steps, and the worst lower-Vce phase), 0.5 to 3 dB above the OP1dB drive at fast_cold and fast_hot (ff, 2.5 V, 85 C), 840 periods, with the worst point of the two drives that bracket the rating rerun at T/1600 and T/3200, written to `runs/overdrive.csv` with the maximum input power (76 runs) |
+| `make overdrive` | settled peak Vcb and lower Vce at 3.6:1 at the worst phases of `runs/rugged-long.csv` (10 degrees either side of the worst Vcb phase in 5-degree steps, and the worst lower-Vce phase), 0.5 to 3 dB above the OP1dB drive at fast_cold and fast_hot (ff, 2.5 V, 85 C), 840 periods, with the worst point of the two drives that bracket the rating rerun at T/1600 and T/3200, written to `runs/overdrive.csv` with the maximum input power (72 runs and six finer ones, over two hours on 8 workers; `--reuse-sweep`, `--rerun-failed` and `--skip-converge` finish a record from runs already made) |
 | `make convergence` | the vswr bench settled at fast_cold at its worst phase and the power bench, each at T/400, T/800, T/1600 and T/3200, with the coarsest step that converges over two halvings, written to `runs/convergence.csv` (35 minutes, set by the T/3200 run) |
 | `make reference` | quiescent current and power, gain at 28 GHz, output power and PAE at the OP1dB drive and EVM at 150, 200 and 250 uA into iref at tt and fast_cold, and the supply draw with iref at zero, written to `runs/reference-current.csv` (26 runs) |
 | `make saturation-step` | one saturated cascode unit at five steps with one VBIC term of its upper device off at a time, written to `runs/saturation-step.csv` |
@@ -197,7 +207,7 @@ The project needs these tools:
 | `measure/` | waveform measurements run after the power and vswr decks, and the reader of the drive sweep |
 | `layout/` | the KLayout script that draws the core, the extraction step and the picture |
 | `model/` | the behavioural model, its EVM and linearity estimates, and the model bench that characterises the transistors |
-| `tools/` | the long records (30 ns runs, drive sweep, crossed corners, model linearity) and the datasheet's pictures |
+| `tools/` | the long records (30 ns runs, overdrive, convergence, drive sweep, crossed corners, reference current, model linearity) and the datasheet's pictures |
 | `signoff/` | the two sign-off configurations, the locked limits (unchanged copies) and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its pictures, the design notes and the design review table |

@@ -59,61 +59,65 @@ below), or from the behavioural model fitted at each corner on that netlist
 slow_cold (ss, 2.3 V, -20 C) and fast_cold (ff, 2.5 V, -20 C), and each
 figure is the worst over the corners that its row names. Mismatch rows run
 30 fixed-seed samples (8 for the typical-corner OP1dB row), and their worst
-sample is given. The amplifier's run ends in `SIGNOFF OPEN`, because one
-design target of the project's own, the quiescent current's spread, is
-missed by 0.03 points and stands on the pending list. signoff's own table
+sample is given. Every bench feeds exactly 200 uA into iref. The amplifier's
+run ends in `SIGNOFF OPEN`, because one design target of the project's own,
+the quiescent current's spread, is missed by 0.04 points and stands on the
+pending list. signoff's own table
 marks every row of the amplifier "on the schematic" because the blocks
 other than the core are schematics, and its netlist log shows the core as
 the project's extraction.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 8.98 dBm | tt | extracted | met |
-| OP1dB at 28 GHz | at least 7 dBm | 8.05 dBm | slow_cold | extracted | met |
-| OP1dB over mismatch, tt, 8 samples | at least 7 dBm | 8.62 dBm | tt, sample 5 | extracted | met |
-| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.72 dBm | slow_cold, sample 11 | extracted | met |
-| PAE at the OP1dB drive | at least 15% | 17.6% | slow_cold | extracted | met |
-| PAE over mismatch, slow corners, 30 samples | at least 15% | 16.6% | slow_cold, sample 11 | extracted | met |
-| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.97 dB | slow_hot | extracted | met |
-| Rollett K, 1 to 60 GHz | above 1 | 1.76 | slow_hot | extracted | met |
-| Rollett K over mismatch, slow_hot, 30 samples | above 1 | 1.28 | sample 5 | extracted | met |
+| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 9.31 dBm | tt | extracted | met |
+| OP1dB at 28 GHz | at least 7 dBm | 8.30 dBm | slow_cold | extracted | met |
+| OP1dB over mismatch, tt, 8 samples | at least 7 dBm | 8.91 dBm | tt, sample 5 | extracted | met |
+| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.91 dBm | slow_cold, sample 11 | extracted | met |
+| PAE at the OP1dB drive | at least 15% | 18.5% | slow_cold | extracted | met |
+| PAE over mismatch, slow corners, 30 samples | at least 15% | 17.3% | slow_cold, sample 11 | extracted | met |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.47 dB | slow_hot | extracted | met |
+| Rollett K, 1 to 60 GHz | above 1 | 1.91 | slow_hot | extracted | met |
+| Rollett K over mismatch, slow_hot, 30 samples | above 1 | 1.39 | sample 5 | extracted | met |
 | Start-up, collector current error 2 us after the ramp | at most 5% | 0.0% | every corner | extracted | met |
-| Peak Vcb, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.02 V | fast_cold | extracted | met |
-| Peak lower Vce, 3.6:1 VSWR, 16 load phases | at most 1.5 V | 1.30 V | fast_cold | extracted | met |
-| Quiescent power | at most 30 mW | 19.2 mW | tt | extracted | met |
-| Model against transistors at the OP1dB drive | at most 0.5 dB | 0.43 dB | slow_hot | model and extracted | met |
-| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.44 dB | slow_cold, sample 15 | model and extracted | met |
-| 64-QAM EVM, 6 dB below the output at the OP1dB drive | at most -25 dB | -32.0 dB | fast_cold, the corner of largest AM-PM | model | met |
-| 64-QAM EVM over mismatch, fast_cold, 30 samples | at most -25 dB | -31.1 dB | sample 15 | model | met |
-| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.44 dB | slow_cold | extracted | met |
-| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 6.25% | fast_cold | extracted | missed |
+| Peak Vcb, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.05 V | fast_cold | extracted | met |
+| Peak lower Vce, 3.6:1 VSWR, 16 load phases | at most 1.5 V | 1.31 V | fast_cold | extracted | met |
+| Quiescent power | at most 30 mW | 18.1 mW | tt | extracted | met |
+| Model against transistors at the OP1dB drive | at most 0.5 dB | 0.45 dB | slow_cold | model and extracted | met |
+| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.50 dB (0.497) | slow_cold, sample 15 | model and extracted | met |
+| 64-QAM EVM, 6 dB below the output at the OP1dB drive | at most -25 dB | -30.2 dB | fast_cold, the corner of largest AM-PM | model | met |
+| 64-QAM EVM over mismatch, fast_cold, 30 samples | at most -25 dB | -29.5 dB | sample 15 | model | met |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.63 dB | slow_cold | extracted | met |
+| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 6.58% | slow_cold | extracted | missed |
 
 The project's own rows, from the design review and the plan's targets, in
 the same run (extracted, except the transformer, which is a lumped model):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Quiescent current spread, sigma over mean, 30 samples | at most 5% | 5.03% | tt | missed, pending |
-| EVM over mismatch with margin, 30 samples | at most -27 dB | -31.1 dB | fast_cold, sample 15 | met |
-| PAE at the OP1dB drive, design target | at least 17% | 17.6% | slow_cold | met |
-| Quiescent power, design target | at most 20 mW | 19.2 mW | tt | met |
-| Current multiplier ratio spread, sigma over mean, 30 samples | at most 1% | 0.54% | tt | met |
+| Quiescent current spread, sigma over mean, 30 samples | at most 5% | 5.04% | tt | missed, pending |
+| EVM over mismatch with margin, 30 samples | at most -27 dB | -29.5 dB | fast_cold, sample 15 | met |
+| PAE at the OP1dB drive, design target | at least 17% | 18.5% | slow_cold | met |
+| Quiescent power, design target | at most 20 mW | 18.1 mW | tt | met |
+| Current multiplier ratio spread, sigma over mean, 30 samples | at most 1% | 0.55% | tt | met |
 | Multiplier headroom (supply less the reference node) | at least 0.45 V | 0.58 V | slow_cold | met |
-| Bias loop overshoot after a 20 uA load step | at most 25% | 5.1% | tt | met |
-| Clamp conduction current, OP1dB drive into 50 ohm | at most 1 uA | 3.4 pA | fast_cold | met |
+| Bias loop overshoot after a 20 uA load step | at most 25% | 5.2% | tt | met |
+| Clamp conduction current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold | met |
 | Clamp conduction current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold | met |
-| Base bias droop at the OP1dB drive | at most 20 mV | 5.7 mV | slow_hot | met |
-| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 29.4 mV | fast_cold | met |
+| Base bias droop at the OP1dB drive | at most 20 mV | 6.1 mV | slow_hot | met |
+| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 32.7 mV | fast_cold | met |
 | Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold | met |
 | Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner | met |
-| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 15.1 dB | fast_cold | met |
-| iref headroom | at least 0.35 V | 1.31 V | slow_cold | met |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.5 dB | fast_cold | met |
+| iref headroom | at least 0.35 V | 1.32 V | slow_cold | met |
 | Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner | met |
 
-The quiescent current is 4.90 to 5.04 mA over the corners. Over 100
-samples at tt (signoff sim) its spread is 4.72%, close to the 4.6% that
-12 core and 8 reference instances give by hand, so the 30-sample figure is
-no outlier. The design notes record the attempts.
+The quiescent current is 4.59 to 4.65 mA over the corners with 200 uA into
+iref (the quiescent bench and `make reference`). With the earlier feed of
+about 215 uA it was 4.90 to 5.04 mA, and its spread over 100 samples at tt
+was 4.72%, close to the 4.6% that 12 core and 8 reference instances give by
+hand. The model's agreement over mismatch moved from 0.44 to 0.497 dB at
+slow_cold with the exact 200 uA, so it now holds the 0.5 dB row by 3 mdB.
+The design notes record the attempts.
 
 The drawn core, in `signoff run signoff/pa_core.toml`:
 
@@ -123,15 +127,15 @@ The drawn core, in `signoff run signoff/pa_core.toml`:
 | LVS, the kit's KLayout deck (it extracts the ESD diode) | 31 devices and 6 ports match |
 | Extraction (the project's netlist, `make extract`) | 299.8 fF of wiring, accepted |
 | Area | 37,451 um2 (206.1 um by 181.7 um) |
-| OP1dB on the extracted core (core_op1db) | 8.05 dBm at slow_cold, at least 7 dBm, met |
+| OP1dB on the extracted core (core_op1db) | 8.30 dBm at slow_cold, at least 7 dBm, met |
 | Planted faults | one unit's emitter strap left off the plane, and the clamp's vcc via stack left out, both caught by LVS |
 
 The amplifier's two planted circuit faults are caught in the same run. With
 the upper base resistors drawn in rppd (schematic and layout), the stability
-row fails with K at -0.27 at fast_cold. With seven units in the current
+row fails with K at -0.23 at fast_cold. With seven units in the current
 multiplier's iref sink where four are meant, the quiescent current falls by
-43% and the EVM row fails at three corners, at worst -22.4 dB at fast_cold,
-with a figure at every corner.
+44% and the EVM row fails at all four corners, at worst -21.2 dB at
+slow_hot, with a figure at every corner.
 
 `make rugged-long` repeats the OP1dB drive and the VSWR case for 30 ns at
 T/800, where the cb node and self-heating have settled. Its vswr part, made

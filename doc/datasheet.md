@@ -26,7 +26,7 @@ Every figure below names its source:
 The electrical table comes from the CI run of `signoff run` on
 `signoff/anglefeed.toml` and `signoff/pa_core.toml`. The amplifier's run
 ends in `SIGNOFF OPEN`, because the project's own target for the spread of
-the quiescent current (5%) is missed by 0.03 points and stands on the
+the quiescent current (5%) is missed by 0.04 points and stands on the
 pending list, and the core's ends in `SIGNOFF PASS`. The other tables name
 the make target that made them.
 
@@ -87,53 +87,54 @@ row).
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Output power at the OP1dB drive, 28 GHz, typical | at least 7 dBm | 8.98 dBm | tt | extracted |
-| OP1dB at 28 GHz (output power at the OP1dB drive) | at least 7 dBm | 8.05 dBm | slow_cold | extracted |
-| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.62 dBm | tt, sample 5 | extracted |
-| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.72 dBm | slow_cold, sample 11 | extracted |
-| PAE at the OP1dB drive, transformer loss and bias included | at least 15% | 17.6% | slow_cold | extracted |
-| PAE over mismatch, slow corners, 30 samples | at least 15% | 16.6% | slow_cold, sample 11 | extracted |
-| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.97 dB | slow_hot | extracted |
-| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 15.11 dB | fast_cold | extracted |
-| Rollett K, 1 to 60 GHz | above 1 | 1.76 | slow_hot | extracted |
-| Rollett K over mismatch, 30 samples | above 1 | 1.28 | slow_hot, sample 5 | extracted |
+| Output power at the OP1dB drive, 28 GHz, typical | at least 7 dBm | 9.31 dBm | tt | extracted |
+| OP1dB at 28 GHz (output power at the OP1dB drive) | at least 7 dBm | 8.30 dBm | slow_cold | extracted |
+| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.91 dBm | tt, sample 5 | extracted |
+| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.91 dBm | slow_cold, sample 11 | extracted |
+| PAE at the OP1dB drive, transformer loss and bias included | at least 15% | 18.5% | slow_cold | extracted |
+| PAE over mismatch, slow corners, 30 samples | at least 15% | 17.3% | slow_cold, sample 11 | extracted |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.47 dB | slow_hot | extracted |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.54 dB | fast_cold | extracted |
+| Rollett K, 1 to 60 GHz | above 1 | 1.91 | slow_hot | extracted |
+| Rollett K over mismatch, 30 samples | above 1 | 1.39 | slow_hot, sample 5 | extracted |
 | Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner | extracted |
 | Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold | extracted |
 | Start-up, collector current 2 us after a 1 us ramp | within 5% | 0.0% | every corner | extracted |
-| Peak Vcb of every device, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.02 V | fast_cold | extracted |
-| Peak Vce of every lower device, same case | at most 1.5 V | 1.30 V | fast_cold | extracted |
-| cb shift over the last ten periods, same case | at most 50 mV | 29.4 mV | fast_cold | extracted |
-| Clamp current, OP1dB drive into 50 ohm | at most 1 uA | 3.4 pA | fast_cold | extracted |
+| Peak Vcb of every device, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.05 V | fast_cold | extracted |
+| Peak Vce of every lower device, same case | at most 1.5 V | 1.31 V | fast_cold | extracted |
+| cb shift over the last ten periods, same case | at most 50 mV | 32.7 mV | fast_cold | extracted |
+| Clamp current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold | extracted |
 | Clamp current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold | extracted |
-| Base bias droop at the OP1dB drive | at most 20 mV | 5.7 mV | slow_hot | extracted |
-| Quiescent power, bias included | at most 30 mW | 19.2 mW | tt | extracted |
-| Quiescent current spread over 30 samples (project target) | at most 5% | 5.03% (missed) | tt | extracted |
-| Current multiplier ratio spread over 30 samples | at most 1% | 0.54% | tt | extracted |
+| Base bias droop at the OP1dB drive | at most 20 mV | 6.1 mV | slow_hot | extracted |
+| Quiescent power, bias included | at most 30 mW | 18.1 mW | tt | extracted |
+| Quiescent current spread over 30 samples (project target) | at most 5% | 5.04% (missed) | tt | extracted |
+| Current multiplier ratio spread over 30 samples | at most 1% | 0.55% | tt | extracted |
 | Multiplier headroom (supply less the reference node) | at least 0.45 V | 0.58 V | slow_cold | extracted |
-| Bias loop overshoot after a 20 uA load step | at most 25% | 5.1% | tt | extracted |
-| iref headroom (supply less the iref pin) | at least 0.35 V | 1.31 V | slow_cold | extracted |
+| Bias loop overshoot after a 20 uA load step | at most 25% | 5.2% | tt | extracted |
+| iref headroom (supply less the iref pin) | at least 0.35 V | 1.32 V | slow_cold | extracted |
 | Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner | lumped model |
-| Model against transistors, output power at the OP1dB drive | at most 0.5 dB | 0.43 dB | slow_hot | model and extracted |
-| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.44 dB | slow_cold, sample 15 | model and extracted |
-| 64-QAM EVM, RRC 0.35, 6 dB below the output at the OP1dB drive | at most -25 dB | -32.0 dB | fast_cold | model |
-| 64-QAM EVM over mismatch, 30 samples | at most -25 dB | -31.1 dB | fast_cold, sample 15 | model |
-| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.44 dB | slow_cold | extracted |
-| PAE 6 dB below the OP1dB drive (stretch, missed) | at least 8% | 6.25% | fast_cold | extracted |
+| Model against transistors, output power at the OP1dB drive | at most 0.5 dB | 0.45 dB | slow_cold | model and extracted |
+| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.497 dB | slow_cold, sample 15 | model and extracted |
+| 64-QAM EVM, RRC 0.35, 6 dB below the output at the OP1dB drive | at most -25 dB | -30.2 dB | fast_cold | model |
+| 64-QAM EVM over mismatch, 30 samples | at most -25 dB | -29.5 dB | fast_cold, sample 15 | model |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.63 dB | slow_cold | extracted |
+| PAE 6 dB below the OP1dB drive (stretch, missed) | at least 8% | 6.58% | slow_cold | extracted |
 
 The core alone, in `signoff run signoff/pa_core.toml`: the kit's DRC deck
 finds no violation, the kit's KLayout LVS deck matches 31 devices and
 6 ports, the extracted wiring is 299.8 fF, the output power at the OP1dB
-drive is 8.05 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
+drive is 8.30 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
 (37,451 um2).
 
 | Corner | Gain at 28 GHz | Quiescent current | Output power | PAE | PAE 6 dB back | K | S11 (26 to 30 GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 13.95 dB | 4.98 mA | 8.98 dBm | 19.1% | 6.36% | 1.99 | -13.9 dB |
-| slow_hot | 12.49 dB | 4.93 mA | 8.50 dBm | 18.2% | 6.35% | 1.76 | -11.5 dB |
-| slow_cold | 14.43 dB | 4.90 mA | 8.05 dBm | 17.6% | 6.33% | 1.87 | -11.4 dB |
-| fast_cold | 15.03 dB | 5.04 mA | 9.45 dBm | 19.6% | 6.25% | 2.59 | -16.2 dB |
+| tt | 13.42 dB | 4.63 mA | 9.31 dBm | 20.3% | 6.70% | 2.14 | -14.2 dB |
+| slow_hot | 11.98 dB | 4.61 mA | 8.79 dBm | 19.1% | 6.63% | 1.91 | -11.8 dB |
+| slow_cold | 14.00 dB | 4.59 mA | 8.30 dBm | 18.5% | 6.58% | 1.99 | -11.6 dB |
+| fast_cold | 14.46 dB | 4.65 mA | 9.84 dBm | 21.0% | 6.64% | 2.77 | -16.4 dB |
 
-Gain at 28 GHz is from the model bench's S-parameter run, the rest from the
+Gain at 28 GHz is from the model bench's S-parameter run (`make reference`
+at 200 uA, the same bench as in CI), the rest from the
 quiescent, power and sparam benches, all in the CI run (extracted).
 
 ## Reference current
@@ -183,7 +184,9 @@ gain, K of 1.55 (fast_hot_slow_rc) and an EVM of -28.3 dB (fast_hot, ff,
 
 `make sweep` drives the amplifier from -25 dBm to 6 dB above the OP1dB drive
 in 1 dB steps at each corner and records every point in `runs/sweep.csv`
-(extracted, one 40-period transient at T/800 a drive). The stage expands before it compresses, most at fast_cold, so
+(extracted, one 40-period transient at T/800 a drive). It was recorded with
+the earlier feed of about 215 uA into iref and was not run again with
+200 uA, so its drives and powers are those of the earlier bias point. The stage expands before it compresses, most at fast_cold, so
 at the OP1dB drive it sits near its expansion peak. The true 1 dB
 compression point lies 4 dB or more above the specification's 7 dBm at the
 slow corners, and tt and fast_cold do not reach it within the sweep.
@@ -219,16 +222,16 @@ drive, where the fit has no support.
 
 | Corner | c1 | c2 | AM-AM at the OP1dB drive, model | Agreement | AM-PM, model | AM-PM, transistors | Largest EVM sample | EVM |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.187 + j0.018 | -0.113 - j0.097 | +0.64 dB | 0.34 dB | -4.2 deg | -0.8 deg | +0.63 dB | -36.4 dB |
-| slow_hot | 0.032 + j0.068 | -0.025 - j0.099 | +0.07 dB | 0.43 dB | -1.8 deg | +0.4 deg | +0.38 dB | -47.6 dB |
-| slow_cold | -0.104 - j0.024 | 0.065 - j0.018 | -0.34 dB | 0.38 dB | -2.5 deg | +0.3 deg | +0.23 dB | -41.8 dB |
-| fast_cold | 0.333 + j0.006 | -0.196 - j0.121 | +1.16 dB | 0.29 dB | -5.8 deg | -1.6 deg | +0.83 dB | -32.0 dB |
+| tt | 0.285 + j0.061 | -0.173 - j0.137 | +0.94 dB | 0.38 dB | -3.9 deg | -0.7 deg | +0.73 dB | -34.3 dB |
+| slow_hot | 0.116 + j0.128 | -0.073 - j0.145 | +0.36 dB | 0.43 dB | -1.0 deg | +0.7 deg | +0.50 dB | -43.1 dB |
+| slow_cold | -0.057 + j0.006 | 0.040 - j0.044 | -0.14 dB | 0.45 dB | -2.2 deg | +0.7 deg | +0.32 dB | -44.9 dB |
+| fast_cold | 0.460 + j0.039 | -0.279 - j0.164 | +1.49 dB | 0.35 dB | -6.0 deg | -1.7 deg | +0.92 dB | -30.2 dB |
 
 All from the model bench in the CI run (model fitted on the extracted core).
 The corner of largest AM-PM is fast_cold, which also has the worst EVM, and
 the fitted output rises over the whole support at every corner. Over 30
-mismatch samples the EVM at fast_cold runs from -35.0 to -31.1 dB, and the
-agreement reaches 0.44 dB at slow_cold. At the slow corners the gain is
+mismatch samples the EVM at fast_cold runs from -33.0 to -29.5 dB, and the
+agreement reaches 0.497 dB at slow_cold, 3 mdB inside the 0.5 dB row. At the slow corners the gain is
 within 0.05 dB of S21 at both fit points and about 0.5 dB above it at the
 OP1dB drive, which no two-term form fitted at those points can follow, so
 the agreement stays near 0.4 dB there. The model also overstates AM-PM at
@@ -276,13 +279,15 @@ self-heating, so the two IM3 products come out equal. The tones are
 ## Ruggedness
 
 Into 180 ohm behind a 50 ohm line swept over 16 phases in 22.5-degree steps
-(3.6:1), at the OP1dB drive found into 50 ohm, the vswr bench reads 3.02 V
-peak Vcb and 1.30 V peak lower Vce at fast_cold (CI run, extracted, T/800).
+(3.6:1), at the OP1dB drive found into 50 ohm, the vswr bench reads 3.05 V
+peak Vcb and 1.31 V peak lower Vce at fast_cold (CI run, extracted, T/800).
 The 40-period runs do not reach the steady state of the cb node and of
 self-heating, so `make rugged-long` repeats the case for 30 ns at tt,
 slow_hot and fast_cold over a 45-degree sweep refined at 280 to 300
 degrees, and records every figure in `runs/rugged-long.csv` (extracted,
-T/800).
+T/800, with the earlier feed of about 215 uA into iref). With exactly
+200 uA the settled peak Vcb at fast_cold, 292.5 degrees, reads 3.125 V at
+T/800 and 3.097 V at T/3200 (`make convergence`).
 
 | Corner | Peak Vcb, settled | Worst phase | Peak lower Vce, settled | Largest cb sag |
 |---|---|---|---|---|
@@ -357,15 +362,18 @@ and the S-parameter files that `make sweep` leaves in `build/sweep/`.
 
 These stay on the pending list with their reasons:
 
-- The quiescent current spreads by 5.03% over 30 samples at tt against the
-  project's 5% target (4.72% over 100 samples). The specification's
-  mismatch rows are all met.
+- The quiescent current spreads by 5.04% over 30 samples at tt against the
+  project's 5% target. The specification's mismatch rows are all met,
+  the model's agreement over mismatch by 3 mdB.
 - PAE 6 dB below the OP1dB drive is a stretch row and is missed at every
-  corner (6.25% at fast_cold against 8%).
-- The plan's aim of 0.3 dB for the model's agreement is missed (0.43 dB at
-  slow_hot), and the model's EVM is within 1 dB of the lookup table only
+  corner (6.58% at slow_cold against 8%).
+- The plan's aim of 0.3 dB for the model's agreement is missed (0.45 dB at
+  slow_cold), and the model's EVM is within 1 dB of the lookup table only
   at fast_cold. The settled cb sag misses the plan's 50 mV aim at tt and
-  slow_hot (77 and 119 mV).
-- `make overdrive` has not been run in full, so no maximum input power is
-  given, `make crossed` has not been rerun with the new bias, and two of
-  the three settled power runs of `make rugged-long` are missing.
+  slow_hot in the earlier record.
+- The maximum input power rests on T/800 alone, and the worst phase of the
+  overdrive record lies at the low edge of its window.
+- Two settled power runs of `make rugged-long` are missing, the convergence
+  table covers one load phase, and the drive sweep, the model's basis
+  choice, its linearity records and the curves were made with the earlier
+  feed of about 215 uA into iref.

@@ -204,6 +204,70 @@ Bias loop
    (the standing load raised to 30 and 60 kohm with 2.4 and 6 pF on the
    helper's emitter). The row allows 25%.
 
+Reference fed into the pin
+   The benches fed iref from 200 uA in parallel with 100 kohm to the supply,
+   so about 215 uA flowed into the pin (design review T6). They now feed
+   exactly 200 uA from an ideal source, the lower end of the stated
+   reference and the harder one for the expansion and the EVM. The table
+   compares the two CI runs (``signoff run signoff/anglefeed.toml``,
+   extracted core, worst over the row's corners). Every locked and project
+   row holds at 200 uA. The EVM lost 1.6 to 1.8 dB, as the review found,
+   and the model's agreement over mismatch came to within 3 mdB of its
+   0.5 dB row at slow_cold (sample 15). The output power and PAE at the
+   OP1dB drive rose, because the lower gain calls for a larger drive.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - About 215 uA into iref
+        - 200 uA into iref
+      * - Quiescent current at tt
+        - 4.98 mA
+        - 4.63 mA
+      * - Quiescent power at tt
+        - 19.2 mW
+        - 18.1 mW
+      * - Quiescent current spread, 30 samples
+        - 5.03%
+        - 5.04%
+      * - OP1dB, worst corner (slow_cold)
+        - 8.05 dBm
+        - 8.30 dBm
+      * - OP1dB over 30 samples, slow corners
+        - 7.72 dBm
+        - 7.91 dBm
+      * - PAE, worst corner (slow_cold)
+        - 17.6%
+        - 18.5%
+      * - PAE over 30 samples, slow corners
+        - 16.6%
+        - 17.3%
+      * - PAE 6 dB below the OP1dB drive (stretch)
+        - 6.25%
+        - 6.58%
+      * - Gain, 26 to 30 GHz, least and most
+        - 11.97 and 15.11 dB
+        - 11.47 and 14.54 dB
+      * - Rollett K and K over 30 samples
+        - 1.76 and 1.28
+        - 1.91 and 1.39
+      * - Peak Vcb and lower Vce, vswr bench
+        - 3.02 and 1.30 V
+        - 3.05 and 1.31 V
+      * - cb shift, vswr bench
+        - 29.4 mV
+        - 32.7 mV
+      * - Model agreement, and over 30 samples
+        - 0.43 and 0.44 dB
+        - 0.45 and 0.497 dB
+      * - EVM at fast_cold, and over 30 samples
+        - -32.0 and -31.1 dB
+        - -30.2 and -29.5 dB
+      * - Bias loop overshoot
+        - 5.1%
+        - 5.2%
+
 Ruggedness
 ----------
 

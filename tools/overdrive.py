@@ -525,7 +525,11 @@ def main():
         for key in keys:
             notes.append(f"bracket +{drive_db:g} dB, worst point {worst[key][1]} at {worst[key][3]} "
                          f"degrees, steps {counts}: {checks[key]['note']}")
-        if not keys:
+        skipped = [key for key in sorted(worst) if key[0] == drive_db and key not in checks]
+        for key in skipped:
+            notes.append(f"bracket +{drive_db:g} dB, worst point {worst[key][1]} at {worst[key][3]} degrees: "
+                         f"not rerun at finer steps")
+        if not keys and not skipped:
             notes.append(f"bracket +{drive_db:g} dB: no measured point to rerun")
     notes.append(f"rating: {how}")
     if rated is None:

@@ -579,7 +579,9 @@ this design's values.
        lower-Vce point apart from the worst Vcb point, were not built,
        because each adds a 35-minute T/3200 round.
      - ``make overdrive`` (runs/overdrive.csv, its bracket lines); the
-       maximum input power in the datasheet.
+       maximum input power in the datasheet. The recorded run stopped its
+       finer-step runs unfinished for lack of machine time, so this is not
+       yet shown and stays on the pending list (``overdrive_record``).
    * - U2
      - The two-halving rule accepts moves that do not shrink. In the
        stand-in the cb shift grew by 10, 9 and 6 mV a halving, so T/800

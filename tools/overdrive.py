@@ -507,15 +507,14 @@ def main():
     if args.skip_converge:
         commands, refined, checks = [], [], {}
         args.note.append("the finer-step reruns of the bracket points were skipped (--skip-converge)")
+        rated = None
+        how = ("no drive of the sweep passes" if largest is None else
+               f"+{largest:g} dB passes at the bench's step, but the finer-step reruns were skipped, so no drive is rated")
     else:
         calls = convergence_calls(worst, out, args.periods, steps, args.cores)
         commands, refined = run_stage("converge", calls, args.settle_periods)
         checks = converge_checks(worst, refined, steps)
-    rated, how = rating(largest, drives, checks)
-    if args.skip_converge:
-        rated = None
-        how = ("no drive of the sweep passes" if largest is None else
-               f"+{largest:g} dB passes at the bench's step, but the finer-step reruns were skipped, so no drive is rated")
+        rated, how = rating(largest, drives, checks)
 
     # record
     notes = [f"phases {', '.join(f'{phase:g}' for phase in phases)}: {origin}", *args.note]

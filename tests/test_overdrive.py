@@ -384,3 +384,65 @@ def test_skipped_reruns_rate_no_drive(monkeypatch, tmp_path):
     text = output.read_text()
     assert "+1.5 dB passes at the bench's step, but the finer-step reruns were skipped" in text
     assert "rating at 3.6:1: none" in text
+
+
+def test_widened_phases_join_the_sweep_and_can_move_the_worst_point(monkeypatch, tmp_path):
+    swept = [row(corner, drive, phase, 3.3 if drive < 2 else 3.6, 1.3)
+             for corner in CORNERS for drive in DRIVES for phase in (0, 282.5)]
+    # the added phase reads higher at +1.5 dB at fast_hot, above the limit, so the rating falls to +1 dB
+    added = [row(corner, drive, 277.5, 3.55 if (corner, drive) == ("fast_hot", 1.5) else 3.2, 1.3,
+                 stage="sweep, widened") for corner in CORNERS for drive in DRIVES]
+    calls = []
+
+    def stage(name, stage_calls, *rest, **options):
+        calls.append((name, stage_calls))
+        return ["command"], {"sweep": swept, "sweep, widened": added}[name]
+    monkeypatch.setattr(overdrive, "run_stage", stage)
+    output = tmp_path / "overdrive.csv"
+    monkeypatch.setattr(sys, "argv", ["overdrive", "--phases", "0,282.5", "--steps", "800", "--reuse-sweep",
+                                      "--widen", "277.5,282.5", "--skip-converge", "--output", str(output)])
+    assert overdrive.main() == 1
+    (_, widen_calls), = [call for call in calls if call[0] == "sweep, widened"]
+    assert [settings["phase"] for _, _, settings, _ in widen_calls] == [[277.5]]
+    text = output.read_text()
+    assert "phases 0, 277.5, 282.5" in text and "widened by 277.5 (--widen)" in text
+    assert "+1 dB passes at the bench's step" in text
+    assert text.count("sweep, widened") == len(added)
+
+
+def test_widened_run_missing_stops_its_drive(monkeypatch, tmp_path):
+    swept = [row(corner, drive, phase, 3.3, 1.3) for corner in CORNERS for drive in DRIVES for phase in (0, 282.5)]
+    added = [row(corner, drive, 277.5, 3.2, 1.3, stage="sweep, widened")
+             for corner in CORNERS for drive in DRIVES if (corner, drive) != ("fast_cold", 0.5)]
+    monkeypatch.setattr(overdrive, "run_stage", lambda name, *rest, **options:
+                        (["command"], {"sweep": swept, "sweep, widened": added}[name]))
+    output = tmp_path / "overdrive.csv"
+    monkeypatch.setattr(sys, "argv", ["overdrive", "--phases", "0,282.5", "--steps", "800", "--reuse-sweep",
+                                      "--widen", "277.5", "--skip-converge", "--output", str(output)])
+    assert overdrive.main() == 1
+    assert "no drive of the sweep passes" in output.read_text()
+
+
+def test_rows_read_in_parallel_match_the_serial_read(monkeypatch, tmp_path):
+    garbled = tmp_path / "fast_cold_periods_840_phase_280"
+    folders = [COLD, SHORT, GARBLED, garbled, HOT]
+    assert overdrive.rows_of("sweep", folders, workers=3) == overdrive.rows_of("sweep", folders)
+
+
+def test_each_widened_phase_runs_in_a_folder_of_its_own(monkeypatch, tmp_path):
+    (tmp_path / "widen-277.5").mkdir()
+    swept = [row(corner, drive, phase, 3.3, 1.3) for corner in CORNERS for drive in DRIVES for phase in (0, 282.5)]
+    calls = []
+
+    def stage(name, stage_calls, settle, reuse=False, workers=None):
+        calls.append((name, [(folder.name, settings["phase"], cores) for folder, _, settings, cores in stage_calls],
+                      reuse))
+        return ["command"], [] if name == "sweep, widened" else swept
+    monkeypatch.setattr(overdrive, "run_stage", stage)
+    monkeypatch.setattr(sys, "argv", ["overdrive", "--phases", "0,282.5", "--steps", "800", "--reuse-sweep",
+                                      "--out", str(tmp_path), "--widen", "277.5,272.5", "--reuse-widen", "--cores", "8",
+                                      "--skip-converge", "--output", str(tmp_path / "overdrive.csv")])
+    overdrive.main()
+    assert [call for call in calls if call[0] == "sweep, widened"] == [
+        ("sweep, widened", [("widen-277.5", [277.5], 1)], True),
+        ("sweep, widened", [("widen-272.5", [272.5], 8)], False)]

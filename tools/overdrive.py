@@ -7,16 +7,25 @@ or 77 minutes as 11 rounds of 7 runs. The convergence calls add up to 6 runs,
 three at T/1600 (about 14 CPU-minutes each) and three at T/3200 (about 30),
 about 130 CPU-minutes and 30 minutes on 6 workers. The whole is about 1 hour
 50 minutes on an otherwise idle machine, longer where other jobs share it.
+
+Cost of --widen: 2 corners x 6 drives = 12 runs an added phase. The sweep's
+56 reruns took 98 minutes on 8 workers, about 14 CPU-minutes a run with 8
+sharing the machine, so one phase is 12 x 14 / 8, about 21 minutes (277.5
+degrees took 33 minutes beside three other jobs). With one phase run and one
+reused, and the six finer-step runs that follow (about 35 minutes, set by one
+T/3200 run), the call takes about 56 minutes.
 """
 
 import argparse
 import csv
 import math
+import os
 import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from itertools import repeat
 from pathlib import Path
 from typing import NamedTuple
 
@@ -44,6 +53,7 @@ CONVERGE_MV = 20
 VCB_LIMIT = 3.5
 VCE_LIMIT = 1.5
 OUTPUT = Path("build/overdrive")
+PARSERS = min(8, os.cpu_count() or 1)
 FIGURES = ["vcb_peak_v", "vce_lower_peak_v", "cb_shift_mv", "ib_upper_ua"]
 
 
@@ -194,24 +204,28 @@ MEASURED = ["pin_dbm", *FIGURES, "vcb_peak_drift_mv", "vce_lower_peak_drift_mv",
 COLUMNS = ["stage", "corner", "drive_db", "phase_deg", *MEASURED, "ngspice", "measurement"]
 
 
-def rows_of(stage, folders, settle_periods=None):
-    rows = []
-    for folder in folders:
-        point = point_of(folder)
-        if point is None:
-            rows.append([stage, "", "", "", *[""] * len(MEASURED), "", f"run folder {folder.name} not understood"])
-            continue
-        status = ngspice_status(folder)
-        try:
-            figures = measure_point(folder, point.phase, settle_periods)
-            measured = "ok"
-        except MeasureError as error:
-            figures, measured = {}, str(error)
-        if "steps" not in figures and point.steps is not None:
-            figures["steps"] = point.steps
-        values = [f"{figures[name]:.6g}" if name in figures else "" for name in MEASURED]
-        rows.append([stage, point.corner, f"{point.drive_db:g}", f"{point.phase:g}", *values, status, measured])
-    return rows
+def row_of(stage, folder, settle_periods=None):
+    point = point_of(folder)
+    if point is None:
+        return [stage, "", "", "", *[""] * len(MEASURED), "", f"run folder {folder.name} not understood"]
+    status = ngspice_status(folder)
+    try:
+        figures = measure_point(folder, point.phase, settle_periods)
+        measured = "ok"
+    except MeasureError as error:
+        figures, measured = {}, str(error)
+    if "steps" not in figures and point.steps is not None:
+        figures["steps"] = point.steps
+    values = [f"{figures[name]:.6g}" if name in figures else "" for name in MEASURED]
+    return [stage, point.corner, f"{point.drive_db:g}", f"{point.phase:g}", *values, status, measured]
+
+
+def rows_of(stage, folders, settle_periods=None, workers=1):
+    """A row for every run folder, read by workers processes at once (an 840-period waveform takes about 7 s)."""
+    if workers > 1 and len(folders) > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            return list(pool.map(row_of, repeat(stage), folders, repeat(settle_periods)))
+    return [row_of(stage, folder, settle_periods) for folder in folders]
 
 
 def missing_row(stage, found, expected):
@@ -373,7 +387,7 @@ def run_stage(stage, calls, settle_periods, reuse=False, workers=None):
     header, rows = [], []
     for (_, corners, settings, _), (command, netlist, folders) in zip(calls, results):
         header += [command, netlist]
-        found = rows_of(stage, folders, settle_periods)
+        found = rows_of(stage, folders, settle_periods, PARSERS)
         expected = len(corners) * math.prod(len(values) for values in settings.values())
         if len(found) != expected:
             found.append(missing_row(stage, len(found), expected))
@@ -407,6 +421,12 @@ def replace_failed(rows, reruns):
 def order(row):
     """Corner, drive, phase and steps, with the rows of missing runs last."""
     return (not row[1], row[1], *(float(row[index] or "inf") for index in (2, 3, COLUMNS.index("steps"))))
+
+
+def widen_calls(out, corners, settings, added, cores):
+    """One call an added phase, in a folder of its own, so that a later call can reuse the phases already run."""
+    share = max(1, cores // max(len(added), 1))
+    return [(out / f"widen-{phase:g}", corners, dict(settings, phase=[phase]), share) for phase in added]
 
 
 def convergence_calls(worst, out, periods, steps, cores):
@@ -462,6 +482,10 @@ def main():
     parser.add_argument("--reuse-reruns", action="store_true",
                         help="with --rerun-failed, read the reruns of an earlier call instead of running them again")
     parser.add_argument("--note", action="append", default=[], help="a comment line for the record")
+    parser.add_argument("--widen", help="load phases added to the sweep at every corner and drive, in a call of "
+                        "their own, where the worst point sits at the edge of the window")
+    parser.add_argument("--reuse-widen", action="store_true",
+                        help="with --widen, read the runs of each added phase whose folder an earlier call left")
     parser.add_argument("--skip-converge", action="store_true",
                         help="leave out the finer-step reruns, so that no drive is rated")
     args = parser.parse_args()
@@ -499,6 +523,21 @@ def main():
         header += commands
         rows, superseded = replace_failed(rows, reruns)
         rows = sorted(rows, key=order)
+    if args.widen:
+        added = sorted({wrap(float(phase)) for phase in args.widen.split(",")} - set(phases))
+        kept = [phase for phase in added if args.reuse_widen and (out / f"widen-{phase:g}").is_dir()]
+        new = [phase for phase in added if phase not in kept]
+        calls = widen_calls(out, corners, settings, kept, 1) + widen_calls(out, corners, settings, new, args.cores)
+        kept = calls[:len(kept)]
+        for reuse, chosen in ((True, kept), (False, [call for call in calls if call not in kept])):
+            if chosen:
+                commands, more = run_stage("sweep, widened", chosen, args.settle_periods, reuse,
+                                           workers=len(chosen))
+                header += commands
+                rows += more
+        rows = sorted(rows, key=order)
+        phases = sorted(phases + added)
+        origin += f", widened by {', '.join(f'{phase:g}' for phase in added)} (--widen)"
     summary = drive_summary(rows, corners, drives, phases)
     largest = largest_drive(summary, corners, drives)
 

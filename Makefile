@@ -7,13 +7,14 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: signoff test pytest sim rugged-long crossed sweep linearity model-basis plots clean layout extract \
-	layout-png saturation-step overdrive convergence reference
+	layout-png saturation-step overdrive convergence reference layout-bias-gen
 
 # drawn core and its extracted netlist
 # The kit's PCell library writes and deletes fixed file names in TMPDIR, so
 # two KLayout runs started together (signoff builds faults in parallel) need
 # folders of their own.
-KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/pa_core.py; status=$$?; rm -rf $$tmp; exit $$status
+KLAYOUT_SCRIPT = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
+KLAYOUT_RUN = $(call KLAYOUT_SCRIPT,layout/pa_core.py)
 
 layout:
 	@$(KLAYOUT_RUN)
@@ -26,13 +27,20 @@ extract: build/layout/pa_core.extracted.spice
 build/layout/pa_core.extracted.spice: build/layout/pa_core.gds layout/extract_core.py spice/pa_core.spice
 	$(PYTHON) layout/extract_core.py build/layout/pa_core.gds spice/pa_core.spice $@
 
+# drawn bias generator, extracted by signoff itself
+layout-bias-gen:
+	@$(call KLAYOUT_SCRIPT,layout/bias_gen.py)
+
+build/layout/bias_gen.gds: layout/bias_gen.py
+	@$(call KLAYOUT_SCRIPT,layout/bias_gen.py)
+
 # doc/pa_core_layout.png is drawn by
 #   python3 layout/render_core.py build/layout/pa_core.gds doc/pa_core_layout.png
 layout-png: build/layout/pa_core.gds
 	$(PYTHON) layout/render_core.py build/layout/pa_core.gds doc/pa_core_layout.png
 
 # whole sign-off on every configuration
-signoff: build/layout/pa_core.extracted.spice
+signoff: build/layout/pa_core.extracted.spice build/layout/bias_gen.gds
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

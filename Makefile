@@ -7,24 +7,31 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: signoff test pytest sim rugged-long crossed sweep linearity model-basis plots clean layout extract \
-	layout-png saturation-step overdrive convergence reference
+	layout-png saturation-step overdrive convergence reference layout-current-multiplier
 
 # drawn core and its extracted netlist
 # The kit's PCell library writes and deletes fixed file names in TMPDIR, so
 # two KLayout runs started together (signoff builds faults in parallel) need
 # folders of their own.
-KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/pa_core.py; status=$$?; rm -rf $$tmp; exit $$status
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 layout:
-	@$(KLAYOUT_RUN)
+	@$(call KLAYOUT_RUN,layout/pa_core.py)
 
 build/layout/pa_core.gds: layout/pa_core.py
-	@$(KLAYOUT_RUN)
+	@$(call KLAYOUT_RUN,$<)
 
 extract: build/layout/pa_core.extracted.spice
 
 build/layout/pa_core.extracted.spice: build/layout/pa_core.gds layout/extract_core.py spice/pa_core.spice
 	$(PYTHON) layout/extract_core.py build/layout/pa_core.gds spice/pa_core.spice $@
+
+# drawn bias blocks
+layout-current-multiplier:
+	@$(call KLAYOUT_RUN,layout/current_multiplier.py)
+
+build/layout/current_multiplier.gds: layout/current_multiplier.py
+	@$(call KLAYOUT_RUN,$<)
 
 # doc/pa_core_layout.png is drawn by
 #   python3 layout/render_core.py build/layout/pa_core.gds doc/pa_core_layout.png

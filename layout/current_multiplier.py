@@ -83,19 +83,24 @@ def strips(width):
     return [0.15 + i * step for i in range(5)]
 
 
-# rows, as (unit, x) from the left
+# units of a row as (device, x), centred on x = 0, a dummy at each end
+def row(devices, pitch, width):
+    x0 = -((len(devices) + 1) * pitch + width) / 2
+    return [(device, x0 + i * pitch) for i, device in enumerate(["dummy"] + devices + ["dummy"])]
+
+
 # Every unit is placed in the same orientation, and the single unit of each
-# mirror stands amid its multiples, so that a gradient along the row moves
-# both sides of the mirror alike. Each row ends in a dummy.
-def row(kinds, pitch, width):
-    x0 = -((len(kinds) + 1) * pitch + width) / 2
-    return [(kind, x0 + i * pitch) for i, kind in enumerate(["dummy"] + kinds + ["dummy"])]
+# mirror stands amid its multiples, so that a gradient along the row moves both
+# sides alike. The shorted dummies give the end units the same neighbours as
+# the inner ones.
+sink = ["XMn1"] * (SINK_UNITS // 2) + ["XMn2"] + ["XMn1"] * (SINK_UNITS - SINK_UNITS // 2)
 
-
-sink = ["A"] * (SINK_UNITS // 2) + ["B"] + ["A"] * (SINK_UNITS - SINK_UNITS // 2)
-half = (MIRROR_UNITS + 1) // 2
-mirror_low = ["A"] * ((half - 1) // 2) + ["B"] + ["A"] * (half - 1 - (half - 1) // 2)
-mirror_high = ["A"] * (MIRROR_UNITS - (half - 1))
+# XMp1 in the middle of the lower pmos row, the rest of XMp2 in the upper row.
+# Two rows keep the block short, at the cost of XMp1 sitting about 9 um below
+# the centroid of XMp2.
+per_row = (MIRROR_UNITS + 1) // 2
+mirror_low = ["XMp2"] * ((per_row - 1) // 2) + ["XMp1"] + ["XMp2"] * (per_row - 1 - (per_row - 1) // 2)
+mirror_high = ["XMp2"] * (MIRROR_UNITS - (per_row - 1))
 NMOS_Y = 0.0
 PMOS_Y = [NMOS_Y + ROW_PITCH + 2.0, NMOS_Y + 2 * ROW_PITCH + 2.0]
 
@@ -112,7 +117,7 @@ BUS = (HEIGHT + 1.3, HEIGHT + 2.5)
 
 def draw_row(units, pitch, width, pcell, params, y, diode, nwell):
     ends = (units[0][1], units[-1][1] + width)
-    inner = [(kind, x) for kind, x in units if kind != "dummy"]
+    inner = [(device, x) for device, x in units if device != "dummy"]
     gate_left, gate_right = inner[0][1], inner[-1][1] + width
 
     # thick oxide over the whole row, so that the units' own boxes merge (TGO.e)
@@ -124,12 +129,12 @@ def draw_row(units, pitch, width, pcell, params, y, diode, nwell):
     place(tap, {"w": "%.2fu" % (ends[1] - ends[0]), "l": "1u"}, ends[0], y + TAP[0])
     rect("Metal1", ends[0] - 1.0, y + RAIL[0], ends[1] + 1.0, y + RAIL[1])
 
-    for kind, x in units:
+    for device, x in units:
         place(pcell, params, x, y)
         centres = [x + offset for offset in strips(width)]
         fingers = [(centres[i] + 0.19, centres[i + 1] - 0.19) for i in range(4)]
 
-        if kind == "dummy":
+        if device == "dummy":
             # gates, sources and drains all on the rail, so LVS drops it
             rect("GatPoly", fingers[0][0], y - 0.80, fingers[-1][1], y - 0.10)
             for left, right in fingers:
@@ -149,7 +154,7 @@ def draw_row(units, pitch, width, pcell, params, y, diode, nwell):
         for centre in centres[1::2]:
             rect("Metal1", centre - 0.145, y, centre + 0.145, y + HEIGHT)
             via_array("Via1", centre - 0.145, y, centre + 0.145, y + HEIGHT)
-            if kind == diode:
+            if device == diode:
                 rect("Metal2", centre - 0.2, y, centre + 0.2, y + GATE_STRAP[1])
                 via_array("Via1", centre - 0.145, y + GATE_STRAP[0], centre + 0.145, y + GATE_STRAP[1])
             else:
@@ -160,17 +165,17 @@ def draw_row(units, pitch, width, pcell, params, y, diode, nwell):
     return ends, (gate_left, gate_right)
 
 
-# nmos sink: XMn1 units (A) are diodes on iref, XMn2 (B) drives pgate
+# nmos sink, XMn1 the diode on iref
 nmos_units = row(sink, NMOS_PITCH, NMOS_WIDTH)
-nmos_ends, nmos_gates = draw_row(nmos_units, NMOS_PITCH, NMOS_WIDTH, "nmosHV", NMOS, NMOS_Y, "A", False)
+nmos_ends, nmos_gates = draw_row(nmos_units, NMOS_PITCH, NMOS_WIDTH, "nmosHV", NMOS, NMOS_Y, "XMn1", False)
 label("Metal1", "gnd", nmos_ends[0], NMOS_Y + (RAIL[0] + RAIL[1]) / 2)
 label("Metal1", "iref", nmos_gates[0] + 1.0, NMOS_Y + (GATE_STRAP[0] + GATE_STRAP[1]) / 2)
 
-# pmos mirror: XMp1 (B) is the diode on pgate, XMp2 (A) drives out
+# pmos mirror, XMp1 the diode on pgate
 pmos_ends = []
-for kinds, y in zip([mirror_low, mirror_high], PMOS_Y):
-    units = row(kinds, PMOS_PITCH, PMOS_WIDTH)
-    ends, gates = draw_row(units, PMOS_PITCH, PMOS_WIDTH, "pmosHV", PMOS, y, "B", True)
+for devices, y in zip([mirror_low, mirror_high], PMOS_Y):
+    units = row(devices, PMOS_PITCH, PMOS_WIDTH)
+    ends, gates = draw_row(units, PMOS_PITCH, PMOS_WIDTH, "pmosHV", PMOS, y, "XMp1", True)
     pmos_ends.append(ends)
     rect("Metal3", gates[0], y + BUS[0], ends[1] + 2.0, y + BUS[1])
 left = min(ends[0] for ends in pmos_ends) - 1.0
@@ -189,10 +194,10 @@ label("Metal3", "out", out_x - 0.5, PMOS_Y[1] + BUS[1] - 0.5)
 
 # pgate: the sink's XMn2 bus up a Metal4 trunk to both pmos gate straps, in
 # the gap left of XMp1
-mirror_b = [x for kind, x in row(mirror_low, PMOS_PITCH, PMOS_WIDTH) if kind == "B"][0]
-trunk = mirror_b - (PMOS_PITCH - PMOS_WIDTH) / 2
-sink_b = [x for kind, x in nmos_units if kind == "B"][0]
-rect("Metal3", min(trunk - 0.5, sink_b + 4.0), NMOS_Y + BUS[0], max(trunk + 0.5, sink_b + NMOS_WIDTH - 4.0), NMOS_Y + BUS[1])
+diode_x = [x for device, x in row(mirror_low, PMOS_PITCH, PMOS_WIDTH) if device == "XMp1"][0]
+trunk = diode_x - (PMOS_PITCH - PMOS_WIDTH) / 2
+output_x = [x for device, x in nmos_units if device == "XMn2"][0]
+rect("Metal3", min(trunk - 0.5, output_x + 4.0), NMOS_Y + BUS[0], max(trunk + 0.5, output_x + NMOS_WIDTH - 4.0), NMOS_Y + BUS[1])
 via_array("Via3", trunk - 0.5, NMOS_Y + BUS[0], trunk + 0.5, NMOS_Y + BUS[1])
 for y in PMOS_Y:
     stack(trunk - 0.4, y + GATE_STRAP[0], trunk + 0.4, y + GATE_STRAP[1])

@@ -39,6 +39,14 @@ layout-current-multiplier:
 build/layout/current_multiplier.gds: layout/current_multiplier.py
 	@$(call KLAYOUT_RUN,$<)
 
+# Magic writes each of the multiplier's 164 fingers as a device, which made the
+# amplifier's benches about five times slower, so the simulated netlist has the
+# parallel fingers merged and the shorted dummies dropped.
+build/layout/current_multiplier.extracted.spice: build/layout/current_multiplier.gds layout/merge_fingers.py \
+		spice/current_multiplier.spice
+	signoff extract -D merged= signoff/current_multiplier.toml current_multiplier
+	$(PYTHON) layout/merge_fingers.py build/extracted/current_multiplier.spice $@
+
 # doc/pa_core_layout.png is drawn by
 #   python3 layout/render_core.py build/layout/pa_core.gds doc/pa_core_layout.png
 layout-png: build/layout/pa_core.gds

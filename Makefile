@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: signoff test pytest sim rugged-long crossed sweep linearity model-basis plots clean layout extract \
-	layout-png saturation-step overdrive convergence reference
+	layout-png saturation-step overdrive convergence reference layout-cascode-bias
 
 # drawn core and its extracted netlist
 # The kit's PCell library writes and deletes fixed file names in TMPDIR, so
@@ -21,6 +21,15 @@ layout:
 build/layout/pa_core.gds: layout/pa_core.py
 	@$(KLAYOUT_RUN)
 
+# drawn cascode base divider
+CASCODE_BIAS_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/cascode_bias.py; status=$$?; rm -rf $$tmp; exit $$status
+
+layout-cascode-bias:
+	@$(CASCODE_BIAS_RUN)
+
+build/layout/cascode_bias.gds: layout/cascode_bias.py
+	@$(CASCODE_BIAS_RUN)
+
 extract: build/layout/pa_core.extracted.spice
 
 build/layout/pa_core.extracted.spice: build/layout/pa_core.gds layout/extract_core.py spice/pa_core.spice
@@ -32,7 +41,7 @@ layout-png: build/layout/pa_core.gds
 	$(PYTHON) layout/render_core.py build/layout/pa_core.gds doc/pa_core_layout.png
 
 # whole sign-off on every configuration
-signoff: build/layout/pa_core.extracted.spice
+signoff: build/layout/pa_core.extracted.spice build/layout/cascode_bias.gds
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

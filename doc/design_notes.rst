@@ -1388,6 +1388,120 @@ Lower device split in three
    Metal1 with one stack per unit gave 30.6 fF on the base, probably
    through the link's coupling to the plane fingers 0.235 um away.
 
+Drawn bias blocks
+-----------------
+
+The three bias blocks are drawn by their own scripts, ``layout/bias_gen.py``,
+``layout/current_multiplier.py`` and ``layout/cascode_bias.py``, from the
+kit's PCells in the manner of the core. Each has its own configuration of
+kind analog with one row at the four corners, and the amplifier's
+configuration simulates all four drawn blocks. Every figure below is from
+``signoff run`` on the block's configuration (extracted layout) unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Devices matched by LVS
+     - Wiring (Magic)
+     - Row, extracted, tt / slow_hot / slow_cold / fast_cold
+   * - bias_gen
+     - 107.0 um by 54.6 um (5,842 um2)
+     - 26, and 4 shorted dummies dropped
+     - 115.2 fF
+     - quiescent collector current 4.626 / 4.609 / 4.590 / 4.652 mA
+   * - current_multiplier
+     - 190.1 um by 51.2 um (9,735 um2)
+     - 4 (140 fingers), and 24 shorted dummy fingers dropped
+     - 572.5 fF
+     - ratio 7.287 / 7.261 / 7.241 / 7.318
+   * - cascode_bias
+     - 24.4 um by 11.6 um (284 um2)
+     - 11 (9 units), and 2 shorted dummies dropped
+     - 20.4 fF
+     - cb ratio 0.7763 / 0.7739 / 0.7759 / 0.7772
+
+Reference row
+   The eight Nx = 1 references stand in one row of ten at a 7.2 um pitch,
+   all the same way up, with a dummy npn13G2 at each end whose collector,
+   base and emitter are strapped to gnd. Each column, dummies included, has
+   the same 2 um by 1.4 um rsil ballast under its emitter, reached by a
+   Metal2 strap, so every reference sees the same neighbours and the same
+   emitter path. The Nx = 8 cascode stands at the row's end and takes
+   refmid from a Metal2 bar over the reference collectors. The helper, its
+   resistors and the three MIMs sit to the right and above, out of the row.
+   Signoff accepted the shorted dummy npn and rsil and dropped them in LVS.
+   The first drawing passed DRC and LVS, with the ballasts 0.31 um below the
+   row's pSD and 0.5 um between the PCells' pSD edges.
+
+   The inner nets (bias, refbase, refmid, helper, rfgnd) are labelled in
+   the layout, so the benches' probes such as ``xpa.xbias.bias`` keep
+   working on the extraction. The kit's rsil PCell gives 9.38 ohm for the
+   2 um by 1.4 um ballast, where the schematic's comment said 9 ohm.
+
+Placement of the bias against the core
+   The references and the core's lower devices set the quiescent current
+   by their ratio, so a gradient that moves one side must move the other.
+   The reference row is meant to stand beside the core's row of lower
+   devices, at the core's emitter density, with its long axis along the
+   core's row and within about 100 um of it, and away from the output
+   transformer's hot end. No top-level layout has been drawn yet, so this
+   placement is not checked by any run.
+
+Multiplier pairs
+   The nmos row reads dummy XMn1 XMn1 XMn2 XMn1 XMn1 dummy, with the single
+   unit amid its multiples. The pmos mirror takes two rows, a dummy, seven
+   XMp2, XMp1, seven XMp2 and a dummy below, and a dummy, fifteen XMp2 and a
+   dummy above. Every unit has the same orientation, and the dummies are
+   shorted to their rail. XMp1 sits about 9 um below the centroid of XMp2,
+   because two rows balance a gradient along the row only. The unit counts
+   are constants at the top of the script, so the planted sink-units fault
+   draws seven units in the layout as it does in the schematic.
+
+   The first run failed TGO.e in 12 places. The row-wide ThickGateOx box
+   reached 0.27 um past the nmos Activ, while the nmosHV PCell draws its own
+   0.52 um out, which left notches 0.66 um wide and 0.25 um deep between
+   the units. The row box now reaches 0.52 um past the nmos Activ and
+   0.62 um around the pmos row, as the PCells draw them.
+
+Merged multiplier fingers
+   Magic writes each of the multiplier's 164 fingers as a device, 24 of them
+   dummies. With that netlist in the amplifier, a nominal quiescent run took
+   14.7 s against 2.6 s with the schematic (a scratch copy of signoff's deck
+   with only the multiplier swapped), and the quiescent bench with 30
+   samples went from 1 min 18 s to 7 min 15 s at tt. That would have put a
+   whole CI run well past an hour. The multiplier is therefore simulated
+   from a netlist of our own, ``build/layout/current_multiplier.extracted.spice``,
+   which ``layout/merge_fingers.py`` makes from Magic's netlist (``signoff
+   extract -D merged=``). Fingers with the same nets, model and size become
+   one device with m equal to their count and the mean junction areas, and
+   dummies whose four terminals share one net are dropped. Magic's wiring
+   capacitance is kept whole. The kit scales the MOS mismatch as one over
+   the square root of m w l, so a merged device draws the spread of its
+   fingers taken together. LVS matches the merged netlist against the
+   schematic (4 devices), and the ratio is unchanged to five digits.
+
+Divider from one unit
+   The divider is now nine equal rppd units of 2 um by 1.725 um (about
+   258 ohm), two above cb and seven below, in one row D B B T B B B T B B D
+   with a shorted dummy at each end. The two top units at positions 3 and 7
+   give both resistors the same centroid. Two over seven is the only split
+   of nine units or fewer that keeps the ratio within 0.5% of 0.78. It gives
+   516 ohm over 1,806 ohm, 401 ohm Thevenin and a ratio of 7/9 = 0.778,
+   against 514 ohm over 1,820 ohm before. The unit divider holds 0.7778
+   unloaded at every corner, where the earlier pair moved from 0.7785 to
+   0.7812, because its two resistors had different shares of contact
+   resistance, whose temperature coefficient differs from the body's. In
+   the amplifier the cb ratio fell by 0.0007 to 0.0034 against the earlier
+   divider, cb at tt from 1.8682 V to 1.8631 V, and at fast_cold the
+   settled VSWR peak Vcb rose by 4.4 mV to 3.055 V while the lower Vce gave
+   back 1.9 mV (vswr bench, fast_cold, schematic divider against drawn).
+   The first drawing passed DRC, LVS and extraction. Magic gives each rppd
+   body a floating node of about 0.34 fF, counted twice with the kit's own
+   body capacitance, which is negligible here.
+
 Crossed corners
 ---------------
 

@@ -80,15 +80,18 @@ def plane(left, right, bottom, top):
 
 # reference row
 # Eight Nx = 1 references in one row, every one the same way up, with a dummy
-# at each end, so that each reference has a neighbour on both sides and sees
-# the same surroundings. The dummies' collector, base and emitter go to gnd.
+# at each end, so that each reference has a transistor on both sides and the
+# same ballast below it. The dummies' collector, base and emitter go to gnd.
+# Above the row the surroundings differ: XRfeed stands over the first
+# reference, XRiso over the third, and the refbase stack between the fourth
+# and fifth.
 columns = [k * PITCH for k in range(10)]
 dummies = [columns[0], columns[-1]]
 references = columns[1:-1]
 for x in columns:
     place("npn13G2", {"Nx": 1}, x, 0)
 
-# Each column, dummies included, has the same 9 ohm rsil right under its
+# Each column, dummies included, has the same 9.4 ohm rsil right under its
 # emitter, so the ballasts and their heads match from end to end.
 for x in columns:
     place("rsil", {"w": "2u", "l": "1.4u"}, x - 1.0, BALLAST_Y)

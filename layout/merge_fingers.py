@@ -46,9 +46,9 @@ def merged(devices):
     count = sum(number(device[3].get("m", "1")) for device in devices)
     out = OrderedDict((key, value) for key, value in params.items() if key not in AREAS and key != "m")
     for key in AREAS:
-        values = [number(device[3][key]) for device in devices if key in device[3]]
+        values = [(number(device[3][key]), number(device[3].get("m", "1"))) for device in devices if key in device[3]]
         if len(values) == len(devices):
-            out[key] = f"{sum(values) / len(values):.6g}"
+            out[key] = f"{sum(value * weight for value, weight in values) / count:.6g}"
     out["m"] = f"{count:g}"
     return " ".join([name, drain, gate, source, bulk, model, *(f"{key}={value}" for key, value in out.items())])
 
@@ -71,6 +71,9 @@ def merge(text):
     first_line = {}
     kept = []
     dropped = fingers = 0
+    subcircuits = [number for number, line in enumerate(lines, start=1) if line.lower().startswith(".subckt")]
+    if len(subcircuits) > 1:
+        raise NetlistError(f"line {subcircuits[1]}: a second .subckt; the netlist must be one flat cell")
     for line_number, line in enumerate(lines, start=1):
         fields = line.split()
         device = parse_mos(fields, line_number) if fields and fields[0][0] in "Xx" else None

@@ -47,6 +47,12 @@ def test_fingers_on_other_nets_or_sizes_stay_apart(order):
     assert counts == ["1", "1", "1", "4"]
 
 
+def test_junction_mean_weighs_each_line_by_its_m():
+    text, _ = merge_fingers.merge("X0 a g b gnd sg13_hv_nmos w=10u l=4u ad=1p\nX1 a g b gnd sg13_hv_nmos w=10u l=4u ad=2p m=3")
+    merged = params(devices(text)["X0"])
+    assert merged["m"] == "4" and float(merged["ad"]) == pytest.approx(1.75e-12)
+
+
 def test_other_elements_pass_unchanged():
     lines = ["Xq c b e gnd npn13G2 Nx=2", "Xr a b gnd rsil w=2e-6 l=1.4e-6", "X0 a g b gnd sg13_lv_nmos w=1u l=0.13u"]
     text, note = merge_fingers.merge("\n".join(lines))
@@ -60,6 +66,7 @@ def test_other_elements_pass_unchanged():
     ("X0 a g b gnd sg13_hv_nmos w=10u l=4u ad", "is no name=value"),
     ("X0 a g b gnd sg13_hv_nmos w=10u\n+ l=4u", "continuation"),
     ("Cw0 a gnd 1f\n", "no MOS device"),
+    (".subckt a x\nX0 x g b gnd sg13_hv_nmos w=1u l=1u\n.ends\n.subckt b y\n.ends", "second .subckt"),
     ("", "no MOS device"),
 ])
 def test_garbled_or_empty_netlist_fails(text, words):

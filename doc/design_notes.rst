@@ -1478,10 +1478,12 @@ Merged multiplier fingers
    extract -D merged=``). Fingers with the same nets, model and size become
    one device with m equal to their count and the mean junction areas, and
    dummies whose four terminals share one net are dropped. Magic's wiring
-   capacitance is kept whole. The kit scales the MOS mismatch as one over
-   the square root of m w l, so a merged device draws the spread of its
-   fingers taken together. LVS matches the merged netlist against the
-   schematic (4 devices), and the ratio is unchanged to five digits.
+   capacitance is kept whole. LVS matches the merged netlist against the
+   schematic (4 devices), and the ratio is unchanged to five digits. The kit
+   divides the threshold and mobility mismatch by the square root of m w l,
+   but draws the width and length mismatch once an instance, so a merged
+   device spreads somewhat more than its fingers would (design review L3).
+   The mismatch rows are then judged on the harder case.
 
 Divider from one unit
    The divider is now nine equal rppd units of 2 um by 1.725 um (about

@@ -34,6 +34,13 @@ and the changed plan. That reader worked by hand and on a stand-in of its
 own (four cascode units of npn13G2 and rsil at the bcs corners, with no
 bias blocks or transformer), so its figures show how a rule behaves, not
 this design's values.
+Row P1 comes from the review of the plan for the drawn bias and the
+EM-solved passives. Rows L1 to L5 come from a review of the drawn bias
+blocks by a reader who had only the requirements, the changed plan and the
+project's files (layouts, schematics, configurations and benches). That
+reader built the layouts, read the drawn instances back from the GDS, and
+ran the block configurations, scratch decks of the multiplier alone and the
+patched multiplier in the amplifier at slow_cold and slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -633,3 +640,79 @@ this design's values.
      - No change to the sweep. Its cost is planned in the tool and its
        measured wall time is given in the design notes.
      - ``make overdrive``; the design notes (records and their cost).
+   * - P1
+     - The planted model fault multiplier_sink_units patched only the
+       multiplier's schematic. Once the multiplier has a layout key the
+       amplifier simulates its extraction, which keeps four sink units, so
+       the fault would no longer move the EVM and the faults check would
+       fail.
+     - high
+     - The patch draws seven units in ``layout/current_multiplier.py`` as
+       well, and its build step rebuilds the layout and the merged netlist.
+       In the patched copy the quiescent current falls from 4.63 to
+       2.60 mA at tt and the EVM row fails.
+     - faults check of ``signoff run signoff/anglefeed.toml``
+       (multiplier_sink_units, fails spec:evm with a figure at every
+       corner).
+   * - L1
+     - The rows of the three block configurations repeat the schematic.
+       Extraction is capacitance only, so once LVS matches, a DC row cannot
+       differ from the schematic's figure, and an LVS-clean but badly
+       placed drawing passes them. bias_icq read 4.589 to 4.652 mA and
+       cb_ratio 0.7739 to 0.7772 both extracted and with
+       ``--schematic``, and the multiplier ratio 7.2866 at tt on the
+       schematic, the merged netlist and Magic's full netlist alike.
+     - medium
+     - Not fixed. The rows guard LVS, DRC and the simulated extraction in
+       the amplifier, and the placement rests on the scripts' comments and
+       this review's reading. A placement measurement that reads each GDS
+       for the centroids of the matched groups, with its own tests and a
+       planted misplacement, stays on the pending list.
+     - ``signoff/pending`` (bias_placement_check)
+   * - L2
+     - XMp1 is not on the centroid of XMp2. It sits in the middle of the
+       lower pmos row, with 14 units of XMp2 beside it and 15 in the upper
+       row, so the centroid of XMp2 is 8.79 um above it (instance boxes
+       read from the GDS). A vertical threshold gradient of g mV/um
+       offsets the mirror by about 8.8 g mV, which no simulation here can
+       show, because the models carry no gradient.
+     - low
+     - Not fixed in this round. Drawing XMp1 as two ng = 2 halves, one in
+       the middle of each row, would put its centroid 0.29 um from XMp2's,
+       and LVS would merge the halves.
+     - ``signoff/pending`` (bias_placement_check)
+   * - L3
+     - The merged multiplier netlist does not draw the same spread as its
+       fingers. The kit divides the threshold and mobility mismatch by
+       sqrt(m w l), but draws the 3 nm width and length mismatch once an
+       instance whatever m, so one merged XMp2 takes a draw that 116
+       fingers would average. One merged device's l raised by 3 nm moved
+       the ratio by 0.166% (XMp2), 0.165% (XMp1), 0.071% (XMn1) and 0.072%
+       (XMn2), 0.255% in quadrature against 0.093% for the fingers (DC deck
+       of the multiplier alone, tt). Over 30 samples at tt the multiplier's
+       ratio spread 0.597% merged against 0.463% on Magic's full netlist,
+       which is within the sampling noise of 30 samples.
+     - low
+     - The error adds spread, so the mismatch rows are judged on the
+       harder case. The design notes now say so in place of the claim that
+       the merged device draws its fingers' spread.
+     - ``multiplier_spread`` row, 30 samples at tt, on the merged netlist
+   * - L4
+     - ``layout/merge_fingers.py`` averaged the junction areas per line and
+       ignored an m already on a line, and it would have grouped devices
+       across subcircuits. Merging ad=1p with ad=2p m=3 gave 1.5p in place
+       of 1.75p. Both were latent, because Magic writes one flat subckt
+       with no m.
+     - low
+     - The mean is weighted by each line's m, and a second .subckt is
+       refused.
+     - ``tests/test_merge_fingers.py``
+   * - L5
+     - The bias generator's comment said every reference sees the same
+       surroundings, but XRfeed stands over the first reference, XRiso over
+       the third, and the refbase stack between the fourth and fifth
+       (instance boxes read from the GDS).
+     - low
+     - The comment now says where the surroundings differ. Moving the two
+       resistors off the row was not done in this round.
+     - reading of ``layout/bias_gen.py``

@@ -32,4 +32,6 @@ view.set_config("grid-visible", "false")
 view.set_config("background-color", "#ffffff")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1000, 730)
+# a wide row of blocks gets a short picture
+height = max(200, min(730, round(1100 * top.dbbox().height() / top.dbbox().width())))
+view.save_image(png, 1000, height)

@@ -22,15 +22,16 @@ about 4.6 mA at every corner, and it spreads by about 5% over mismatch.
 
 The core (the four units with their upper base resistors, one cb bypass MIM
 at each unit, the base stabilising network, the collector trim, the vcc
-decoupling and the clamp) is drawn from the kit's PCells by
-`layout/pa_core.py` and signed on its extracted netlist. The other blocks are
-schematics: the transformer and the inductors are lumped models, because the
-kit has no inductor.
+decoupling and the clamp) and the three bias blocks are drawn from the kit's
+PCells, each by its own script in `layout/`, and the amplifier is signed on
+their extracted netlists. The transformer and the inductors are lumped
+models, because the kit has no inductor.
 
 ![The drawn core](doc/pa_core_layout.png)
 
-The picture is drawn by `make layout-png`
-(`python3 layout/render_core.py build/layout/pa_core.gds doc/pa_core_layout.png`).
+![The drawn bias blocks: bias_gen, current_multiplier and cascode_bias](doc/bias_layout.png)
+
+Both pictures are drawn by `make layout-png` (`layout/render.py`).
 
 ```
  rfin ──[input_match]──┬── base ──[pa_core: 4 cascode units]── col ──[out_transformer]── rfout
@@ -130,6 +131,21 @@ The drawn core, in `signoff run signoff/pa_core.toml`:
 | OP1dB on the extracted core (core_op1db) | 8.30 dBm at slow_cold, at least 7 dBm, met |
 | Planted faults | one unit's emitter strap left off the plane, and the clamp's vcc via stack left out, both caught by LVS |
 
+The drawn bias blocks, each in `signoff run signoff/BLOCK.toml` with the
+other blocks as schematics:
+
+| Block | Area | Devices (LVS) | Wiring (Magic) | Row, extracted, at the four corners | DRC, LVS, extraction |
+|---|---|---|---|---|---|
+| bias_gen | 5,842 um2 (107.0 um by 54.6 um) | 26, and 4 shorted dummies | 115.2 fF | quiescent collector current 4.59 to 4.65 mA, within 4.2 to 5.1 mA | clean |
+| current_multiplier | 9,735 um2 (190.1 um by 51.2 um) | 4 (140 fingers), and 24 shorted dummy fingers | 572.5 fF | ratio 7.24 to 7.32, within 7.03 to 7.47 | clean |
+| cascode_bias | 284 um2 (24.4 um by 11.6 um) | 11 (nine units), and 2 shorted dummies | 20.4 fF | cb ratio 0.774 to 0.777, within 0.764 to 0.796 | clean |
+
+The planted layout fault of the bias blocks, one reference emitter strap
+left out in bias_gen, is caught by LVS. These rows are DC figures on a
+capacitance-only extraction, so they read as the schematic does. They guard
+the match of layout and schematic and the netlist that the amplifier
+simulates, not the placement (design review L1).
+
 The amplifier's two planted circuit faults are caught in the same run. With
 the upper base resistors drawn in rppd (schematic and layout), the stability
 row fails with K at -0.23 at fast_cold. With seven units in the current
@@ -173,8 +189,10 @@ lists these with their reasons.
 | `make test` | the test command: measurement tests (pytest), then the drawn core and its netlist, then `signoff run` on every configuration in `signoff/` |
 | `make signoff` | `signoff run` on every configuration |
 | `make layout` | draws the core, `build/layout/pa_core.gds` |
+| `make layout-bias-gen`, `make layout-current-multiplier`, `make layout-cascode-bias` | draw each bias block into `build/layout/` |
+| `make build/layout/current_multiplier.extracted.spice` | the multiplier's netlist that the amplifier simulates: Magic's (`signoff extract -D merged=`) with its parallel fingers merged by `layout/merge_fingers.py` |
 | `make extract` | the core's netlist, `build/layout/pa_core.extracted.spice`: Magic's capacitance-only extraction plus the clamp diode, which Magic does not extract |
-| `make layout-png` | redraws `doc/pa_core_layout.png` |
+| `make layout-png` | redraws `doc/pa_core_layout.png` and `doc/bias_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
 | `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase (45-degree sweep refined near the worst phase), tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv`; `--benches power` reruns one bench and keeps the other's rows (about 290 CPU-minutes in full, 50 minutes on 7 workers) |
 | `make overdrive` | settled peak Vcb and lower Vce at 3.6:1 at the worst phases of `runs/rugged-long.csv` (10 degrees either side of the worst Vcb phase in 5-degree steps, and the worst lower-Vce phase), 0.5 to 3 dB above the OP1dB drive at fast_cold and fast_hot (ff, 2.5 V, 85 C), 840 periods, with the worst point of the two drives that bracket the rating rerun at T/1600 and T/3200, written to `runs/overdrive.csv` with the maximum input power (72 runs and six finer ones, over two hours on 8 workers; `--reuse-sweep`, `--rerun-failed` and `--skip-converge` finish a record from runs already made) |
@@ -197,7 +215,7 @@ The project needs these tools:
   failed is on the pending list.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout, with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile),
-  and Magic, for the drawn core.
+  and Magic, for the drawn blocks.
 - Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and klayout.
   All six were served by PyPI. The behavioural model uses numpy, scipy and
   scikit-rf, the pictures matplotlib, and the extraction step klayout.
@@ -209,10 +227,10 @@ The project needs these tools:
 | `spice/` | one block a file; `anglefeed.spice` holds the top cell only |
 | `bench/` | ngspice testbenches, one a bench |
 | `measure/` | waveform measurements run after the power and vswr decks, and the reader of the drive sweep |
-| `layout/` | the KLayout script that draws the core, the extraction step and the picture |
+| `layout/` | one KLayout script a drawn block, the core's extraction step, the multiplier's finger merge and the pictures |
 | `model/` | the behavioural model, its EVM and linearity estimates, and the model bench that characterises the transistors |
 | `tools/` | the long records (30 ns runs, overdrive, convergence, drive sweep, crossed corners, reference current, model linearity) and the datasheet's pictures |
-| `signoff/` | the two sign-off configurations, the locked limits (unchanged copies) and the pending list |
+| `signoff/` | the sign-off configurations (the amplifier, the core and each bias block), the locked limits (unchanged copies) and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its pictures, the design notes and the design review table |
 | `runs/` | recorded results of make targets too long for CI |

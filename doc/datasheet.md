@@ -355,6 +355,22 @@ removed. With C12 the load is 59.8 + j5.5 ohm at 28 GHz and 5.3 - j30.6 ohm
 
 The drawn core, 206.1 um by 181.7 um (`make layout-png`).
 
+![The drawn bias blocks](bias_layout.png)
+
+The drawn bias blocks, left to right bias_gen, current_multiplier and
+cascode_bias (`make layout-png`).
+
+| Block | Area | Devices | Wiring |
+|---|---|---|---|
+| pa_core | 37,451 um2 | 31 | 299.8 fF |
+| bias_gen | 5,842 um2 | 26 | 115.2 fF |
+| current_multiplier | 9,735 um2 | 4 (140 fingers) | 572.5 fF |
+| cascode_bias | 284 um2 | 11 | 20.4 fF |
+
+Devices are those that LVS matches, shorted dummies left out. Wiring is
+Magic's capacitance-only extraction. Every figure is from `signoff run` on
+the block's own configuration (extracted).
+
 Every picture above is redrawn by `make plots` from the records in `runs/`
 and the S-parameter files that `make sweep` leaves in `build/sweep/`.
 

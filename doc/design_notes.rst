@@ -154,7 +154,14 @@ Bias over mismatch
    agreement at most 0.20 dB (model bench, extracted core, T/200, the
    even-power model). With the cascode below, 30 samples read
    5.03% in the CI run, against the 5% target, and 100 samples read 4.72%
-   (signoff sim), close to the 4.6% of the instance count. A longer base
+   (signoff sim), close to the 4.6% of the instance count. With the bias
+   blocks drawn, the same seed draws other samples, because the netlist's
+   devices changed: 30 samples read 4.53% and 100 read 4.41% at tt
+   (quiescent bench, extracted core and bias blocks, signoff sim). A sigma
+   from 100 samples is good to about 7%, so 4.41% and the earlier 4.72% do
+   not differ, and neither does the design. The spread sits between 4.4%
+   and 4.7%, under the 5% target, and the row is met on the signed draw. A
+   longer base
    feed is no lever at fast_cold, where beta is high: 63, 150 and 300 ohm in
    XRiso gave -29.1, -29.2 and -29.2 dB.
 

@@ -17,9 +17,12 @@ Every figure below names its source:
 - **extracted**: transistor simulation in ngspice with the drawn core
   (pa_core: the four cascode units, their upper base resistors and bypass,
   the base stabilising network, the collector trim, the vcc decoupling and
-  the output clamp) as its own extracted netlist, and the other blocks as
-  schematics. The transformer and the inductors are lumped models, because
-  the kit has no inductor.
+  the output clamp) and the three drawn bias blocks as their extracted
+  netlists. The transformer and the inductors are lumped models, because
+  the kit has no inductor. The records in `runs/`, made outside CI before
+  the bias blocks were drawn, have the bias blocks as schematics. The drawn
+  bias gives the same operating point to five digits, except that the
+  divider built from one unit length sits 5 mV lower on cb at tt.
 - **model**: the behavioural model, fitted at that corner on the extracted
   core.
 

@@ -634,6 +634,53 @@ Overdrive record
    OP1dB drive was not shown, and the earlier scratch runs there wandered
    by 70 mV.
 
+   The record was then finished from the runs already made. Phase 277.5 was
+   added at both corners and every drive (``--widen``), and at fast_cold it
+   read higher than 282.5 at four drives, so 272.5 was added too: 24 runs,
+   33 minutes for 277.5 and 35 minutes for 272.5, each beside other jobs. At fast_hot the peak Vcb is highest at 282.5 or 287.5 at every
+   drive up to +2.5 dB, with 277.5 and 272.5 below it, so the window holds
+   its maximum there. At fast_cold +1.5 and +2 dB peak at 272.5 (3.330 and
+   3.379 V), still rising by about 12 mV each 5 degrees, 120 mV or more
+   below 3.5 V. Reading the 140 run folders took 7 s each on one core, so
+   the tool now reads them in parallel.
+
+   The finer-step runs of the bracket gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - T/800
+        - T/1600
+        - T/3200
+      * - fast_cold, +1.5 dB, 272.5 degrees
+        - 3.330 V, 57.5 mV
+        - 3.308 V, 48.8 mV
+        - 3.293 V, 42.8 mV
+      * - fast_hot, +1.5 dB, 282.5 degrees
+        - 3.467 V, 158.8 mV
+        - 3.471 V, 161.0 mV
+        - stopped at 80.9 ps
+      * - fast_hot, +2 dB, 287.5 degrees
+        - 3.575 V, 194.0 mV
+        - 3.586 V, 199.6 mV
+        - stopped at 81.1 ps
+
+   Each cell gives the settled peak Vcb and the cb shift (runs/overdrive.csv,
+   extracted core). The fast_cold point moves down by 22.0 mV in its first
+   halving, more than the 20 mV allowed, though in the safe direction. The
+   fast_hot runs at T/3200 stop with 'timestep too small' on a lower
+   device's emitter node (``q.xpa.xcore.x28.qnpn13g2#emitter``) in the
+   second period, the failure of design review T1 that vntol=1e-5 cured at
+   fast_cold. By the record's rule +1.5 dB is not shown converged, and the
+   rating falls to +1 dB, whose worst points were not run at finer steps.
+   The finer runs took 44 minutes, set by the one T/3200 run that finished.
+
+   A scratch copy of the fast_hot T/3200 deck cut to 5 periods stops at
+   80.9 ps as the record did, and runs through with vntol=1e-4. That is the
+   next step, but it changes the Newton test of every vswr run, so the
+   convergence table and the sweep would have to be made again on it.
+
 Drive sweep
 -----------
 

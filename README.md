@@ -145,13 +145,16 @@ extracted). With 200 uA into iref the settled peak at the worst phase
 (292.5 degrees) is 3.125 V at T/800 (`make convergence`). Two of its three
 settled power runs are still missing and stay on the pending list.
 
-`make overdrive` (runs/overdrive.csv, extracted, 840 periods at T/800) puts
-the maximum input power at 3.6:1 at 1.5 dB above the OP1dB drive, -4.96 dBm
-at fast_cold and -2.91 dBm at fast_hot (ff, 2.5 V, 85 C), where the settled
-peak Vcb reads 3.467 V. At +2 dB fast_hot reads 3.575 V. The rating rests
-on T/800 alone, because the finer-step runs of its worst points were not
-completed, and its worst phase lies at the edge of the swept window, so the
-datasheet gives it as provisional and the pending list keeps both.
+`make overdrive` (runs/overdrive.csv, extracted core, 840 periods at T/800,
+phases 272.5 to 302.5 degrees and 0) rates the maximum input power at 3.6:1
+at 1 dB above the OP1dB drive, -5.46 dBm at fast_cold and -3.41 dBm at
+fast_hot (ff, 2.5 V, 85 C). At T/800 the settled peak Vcb stays within
+3.5 V up to +1.5 dB at both corners (3.467 V at fast_hot) and crosses it at
++2 dB (3.575 V). The record's rule then needs the worst points of +1.5 dB to
+converge over two halvings. At fast_cold the first halving lowers the peak
+by 22 mV, and at fast_hot the T/3200 runs stop with 'timestep too small' in
+the second period, so the rating falls to +1 dB, whose points were not run
+at finer steps. The pending list keeps the record open.
 
 `make crossed` (runs/crossed-corners.csv) meets every gating row at all five
 crossed corners on today's bias, with the worst EVM -28.3 dB at fast_hot

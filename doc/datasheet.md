@@ -67,6 +67,7 @@ the make target that made them.
 | Temperature | -20 to 85 C |
 | Reference current | 200 uA into the iref pin |
 | Source and load | 50 ohm, load VSWR up to 3.6:1 |
+| Input power into a 3.6:1 load | at most 1 dB above the OP1dB drive (-5.46 dBm at fast_cold, -3.41 dBm at fast_hot, see Ruggedness) |
 
 The sign-off corners are tt (2.4 V, 27 C), slow_hot (ss, resistors,
 capacitors and bipolars wcs, 2.3 V, 85 C), slow_cold (the same at -20 C)
@@ -299,29 +300,43 @@ T/800 and 3.097 V at T/3200 (`make convergence`).
 
 `make overdrive` drives the 3.6:1 load from 0.5 to 3 dB above each corner's
 OP1dB drive at fast_cold and at fast_hot (ff, bcs, 2.5 V, 85 C), over the
-load phases 282.5 to 302.5 degrees in 5-degree steps and 0 degrees (the
-worst phases of the rugged-long record), for 840 periods at T/800, and
-records the settled peaks in `runs/overdrive.csv` (extracted). Every one of
-the 72 points settled within 5 mV.
+load phases 272.5 to 302.5 degrees in 5-degree steps and 0 degrees, for 840
+periods at T/800, and records the settled peaks in `runs/overdrive.csv`
+(extracted core, bias blocks as schematics). Every one of the 96 points
+settled within 5 mV.
 
 | Drive above the OP1dB drive | fast_cold input | fast_cold peak Vcb | fast_cold lower Vce | fast_hot input | fast_hot peak Vcb | fast_hot lower Vce |
 |---|---|---|---|---|---|---|
 | +0.5 dB | -5.96 dBm | 3.207 V (282.5) | 1.297 V | -3.91 dBm | 3.270 V (282.5) | 1.401 V |
-| +1.0 dB | -5.46 dBm | 3.258 V (282.5) | 1.306 V | -3.41 dBm | 3.365 V (287.5) | 1.384 V |
-| +1.5 dB | -4.96 dBm | 3.308 V (282.5) | 1.314 V | -2.91 dBm | 3.467 V (282.5) | 1.381 V |
-| +2.0 dB | -4.46 dBm | 3.376 V (282.5) | 1.322 V | -2.41 dBm | 3.575 V (287.5) | 1.384 V |
-| +2.5 dB | -3.96 dBm | 3.457 V (282.5) | 1.337 V | -1.91 dBm | 3.690 V (287.5) | 1.388 V |
-| +3.0 dB | -3.46 dBm | 3.496 V (282.5) | 1.348 V | -1.41 dBm | 3.778 V (287.5) | 1.400 V |
+| +1.0 dB | -5.46 dBm | 3.273 V (277.5) | 1.306 V | -3.41 dBm | 3.365 V (287.5) | 1.384 V |
+| +1.5 dB | -4.96 dBm | 3.330 V (272.5) | 1.314 V | -2.91 dBm | 3.467 V (282.5) | 1.381 V |
+| +2.0 dB | -4.46 dBm | 3.379 V (272.5) | 1.322 V | -2.41 dBm | 3.575 V (287.5) | 1.384 V |
+| +2.5 dB | -3.96 dBm | 3.457 V (277.5) | 1.337 V | -1.91 dBm | 3.690 V (287.5) | 1.388 V |
+| +3.0 dB | -3.46 dBm | 3.533 V (277.5) | 1.348 V | -1.41 dBm | 3.804 V (277.5) | 1.400 V |
 
-Inputs are available power. fast_hot sets the rating. The peak Vcb there
-crosses 3.5 V between +1.5 and +2.0 dB, while the lower Vce stays below
-1.41 V at every drive. The maximum input power at 3.6:1 is therefore
-1.5 dB above each corner's OP1dB drive: -4.96 dBm of available power at
-fast_cold and -2.91 dBm at fast_hot, with 33 mV of margin to 3.5 V at
-fast_hot. This rating is provisional. It rests on T/800 alone, because the
-finer-step runs of its worst points were not completed, and the worst
-phase lies at the low edge of the swept window, so a phase below 282.5
-degrees may read higher (see the open items).
+Inputs are available power, and the phase of each peak Vcb is given in
+degrees. At T/800 the peak Vcb crosses 3.5 V between +1.5 and +2.0 dB at
+fast_hot, while the lower Vce stays below 1.41 V at every drive.
+
+The worst points of +1.5 and +2 dB were run again at T/1600 and T/3200:
+
+| Point | T/800 | T/1600 | T/3200 |
+|---|---|---|---|
+| fast_cold, +1.5 dB, 272.5 degrees | 3.330 V | 3.308 V | 3.293 V |
+| fast_hot, +1.5 dB, 282.5 degrees | 3.467 V | 3.471 V | stopped at 81 ps |
+| fast_hot, +2.0 dB, 287.5 degrees | 3.575 V | 3.586 V | stopped at 81 ps |
+
+At fast_cold the first halving lowers the peak by 22 mV, more than the
+20 mV that the record allows, so T/800 reads high there. At fast_hot the
+T/3200 runs stop with 'timestep too small' in the second period, on a lower
+device's emitter node, so +1.5 dB is not shown converged. By the record's
+rule the maximum input power at 3.6:1 is therefore 1 dB above each corner's
+OP1dB drive: **-5.46 dBm of available power at fast_cold and -3.41 dBm at
+fast_hot**, with 135 mV of margin to 3.5 V at fast_hot at T/800. The +1 dB
+points themselves were not run at finer steps. At +1.5 dB every finished
+run stays within the limits, with 29 mV of margin at fast_hot at T/1600,
+so the rating is likely to rise once T/3200 runs there (see the open
+items).
 
 ## Curves
 
@@ -371,8 +386,11 @@ These stay on the pending list with their reasons:
   slow_cold), and the model's EVM is within 1 dB of the lookup table only
   at fast_cold. The settled cb sag misses the plan's 50 mV aim at tt and
   slow_hot in the earlier record.
-- The maximum input power rests on T/800 alone, and the worst phase of the
-  overdrive record lies at the low edge of its window.
+- The maximum input power of +1 dB follows the record's rule: +1.5 dB
+  passes at T/800 but was not shown converged, because at fast_hot its
+  T/3200 run stops in the second period, and +1 dB was not run at finer
+  steps. At fast_cold the worst phase at +1.5 and +2 dB is 272.5 degrees,
+  the low edge of the widened window, 120 mV or more below 3.5 V.
 - Two settled power runs of `make rugged-long` are missing, the convergence
   table covers one load phase, and the drive sweep, the model's basis
   choice, its linearity records and the curves were made with the earlier

@@ -180,7 +180,7 @@ lists these with their reasons.
 | `make layout-png` | redraws `doc/pa_core_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
 | `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase (45-degree sweep refined near the worst phase), tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv`; `--benches power` reruns one bench and keeps the other's rows (about 290 CPU-minutes in full, 50 minutes on 7 workers) |
-| `make overdrive` | settled peak Vcb and lower Vce at 3.6:1 at the worst phases of `runs/rugged-long.csv` (10 degrees either side of the worst Vcb phase in 5-degree steps, and the worst lower-Vce phase), 0.5 to 3 dB above the OP1dB drive at fast_cold and fast_hot (ff, 2.5 V, 85 C), 840 periods, with the worst point of the two drives that bracket the rating rerun at T/1600 and T/3200, written to `runs/overdrive.csv` with the maximum input power (72 runs and six finer ones, over two hours on 8 workers; `--reuse-sweep`, `--rerun-failed` and `--skip-converge` finish a record from runs already made) |
+| `make overdrive` | settled peak Vcb and lower Vce at 3.6:1 at the worst phases of `runs/rugged-long.csv` (10 degrees either side of the worst Vcb phase in 5-degree steps, and the worst lower-Vce phase), 0.5 to 3 dB above the OP1dB drive at fast_cold and fast_hot (ff, 2.5 V, 85 C), 840 periods, with the worst point of the two drives that bracket the rating rerun at T/1600 and T/3200, written to `runs/overdrive.csv` with the maximum input power (72 runs and six finer ones, over two hours on 8 workers; `--widen` adds phases at every corner and drive, 12 runs each, and `--reuse-sweep`, `--rerun-failed`, `--reuse-widen` and `--skip-converge` finish a record from runs already made) |
 | `make convergence` | the vswr bench settled at fast_cold at its worst phase and the power bench, each at T/400, T/800, T/1600 and T/3200, with the coarsest step that converges over two halvings, written to `runs/convergence.csv` (35 minutes, set by the T/3200 run) |
 | `make reference` | quiescent current and power, gain at 28 GHz, output power and PAE at the OP1dB drive and EVM at 150, 200 and 250 uA into iref at tt and fast_cold, and the supply draw with iref at zero, written to `runs/reference-current.csv` (26 runs) |
 | `make saturation-step` | one saturated cascode unit at five steps with one VBIC term of its upper device off at a time, written to `runs/saturation-step.csv` |

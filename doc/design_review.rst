@@ -514,9 +514,12 @@ this design's values.
        ground while the device turned off, with qco at zero and
        self-heating on, and no other solver setting moved it (design notes,
        runs below T/800). The two-halving table was repeated on today's
-       core.
+       core. Above the OP1dB drive at fast_hot the same stop returns at
+       T/3200 in the second period (overdrive record, +1.5 and +2 dB), so
+       that corner's overdrive is not shown converged. A 5-period scratch
+       run there goes through with vntol=1e-4, not yet adopted.
      - ``make convergence`` (runs/convergence.csv); the step table in the
-       design notes.
+       design notes; ``make overdrive`` (runs/overdrive.csv) for fast_hot.
    * - T2
      - The overdrive record as built needed 11 to 14 CPU-hours, so it was
        never run and the datasheet gave no maximum input power.

@@ -582,9 +582,10 @@ this design's values.
        lower-Vce point apart from the worst Vcb point, were not built,
        because each adds a 35-minute T/3200 round.
      - ``make overdrive`` (runs/overdrive.csv, its bracket lines); the
-       maximum input power in the datasheet. The recorded run stopped its
-       finer-step runs unfinished for lack of machine time, so this is not
-       yet shown and stays on the pending list (``overdrive_record``).
+       maximum input power in the datasheet. In the recorded run the
+       fallback happened: +1.5 dB did not converge (22 mV at fast_cold, a
+       stopped T/3200 run at fast_hot), so the rating is +1 dB, stated as
+       not rerun, and stays on the pending list (``overdrive_record``).
    * - U2
      - The two-halving rule accepts moves that do not shrink. In the
        stand-in the cb shift grew by 10, 9 and 6 mV a halving, so T/800

@@ -521,9 +521,12 @@ patched multiplier in the amplifier at slow_cold and slow_hot.
        ground while the device turned off, with qco at zero and
        self-heating on, and no other solver setting moved it (design notes,
        runs below T/800). The two-halving table was repeated on today's
-       core.
+       core. Above the OP1dB drive at fast_hot the same stop returns at
+       T/3200 in the second period (overdrive record, +1.5 and +2 dB), so
+       that corner's overdrive is not shown converged. A 5-period scratch
+       run there goes through with vntol=1e-4, not yet adopted.
      - ``make convergence`` (runs/convergence.csv); the step table in the
-       design notes.
+       design notes; ``make overdrive`` (runs/overdrive.csv) for fast_hot.
    * - T2
      - The overdrive record as built needed 11 to 14 CPU-hours, so it was
        never run and the datasheet gave no maximum input power.
@@ -586,9 +589,10 @@ patched multiplier in the amplifier at slow_cold and slow_hot.
        lower-Vce point apart from the worst Vcb point, were not built,
        because each adds a 35-minute T/3200 round.
      - ``make overdrive`` (runs/overdrive.csv, its bracket lines); the
-       maximum input power in the datasheet. The recorded run stopped its
-       finer-step runs unfinished for lack of machine time, so this is not
-       yet shown and stays on the pending list (``overdrive_record``).
+       maximum input power in the datasheet. In the recorded run the
+       fallback happened: +1.5 dB did not converge (22 mV at fast_cold, a
+       stopped T/3200 run at fast_hot), so the rating is +1 dB, stated as
+       not rerun, and stays on the pending list (``overdrive_record``).
    * - U2
      - The two-halving rule accepts moves that do not shrink. In the
        stand-in the cb shift grew by 10, 9 and 6 mV a halving, so T/800

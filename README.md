@@ -161,13 +161,16 @@ extracted). With 200 uA into iref the settled peak at the worst phase
 (292.5 degrees) is 3.125 V at T/800 (`make convergence`). Two of its three
 settled power runs are still missing and stay on the pending list.
 
-`make overdrive` (runs/overdrive.csv, extracted, 840 periods at T/800) puts
-the maximum input power at 3.6:1 at 1.5 dB above the OP1dB drive, -4.96 dBm
-at fast_cold and -2.91 dBm at fast_hot (ff, 2.5 V, 85 C), where the settled
-peak Vcb reads 3.467 V. At +2 dB fast_hot reads 3.575 V. The rating rests
-on T/800 alone, because the finer-step runs of its worst points were not
-completed, and its worst phase lies at the edge of the swept window, so the
-datasheet gives it as provisional and the pending list keeps both.
+`make overdrive` (runs/overdrive.csv, extracted core, 840 periods at T/800,
+phases 272.5 to 302.5 degrees and 0) rates the maximum input power at 3.6:1
+at 1 dB above the OP1dB drive, -5.46 dBm at fast_cold and -3.41 dBm at
+fast_hot (ff, 2.5 V, 85 C). At T/800 the settled peak Vcb stays within
+3.5 V up to +1.5 dB at both corners (3.467 V at fast_hot) and crosses it at
++2 dB (3.575 V). The record's rule then needs the worst points of +1.5 dB to
+converge over two halvings. At fast_cold the first halving lowers the peak
+by 22 mV, and at fast_hot the T/3200 runs stop with 'timestep too small' in
+the second period, so the rating falls to +1 dB, whose points were not run
+at finer steps. The pending list keeps the record open.
 
 `make crossed` (runs/crossed-corners.csv) meets every gating row at all five
 crossed corners on today's bias, with the worst EVM -28.3 dB at fast_hot
@@ -195,7 +198,7 @@ lists these with their reasons.
 | `make layout-png` | redraws `doc/pa_core_layout.png` and `doc/bias_layout.png` |
 | `make sim BENCH=power CORNER=slow_hot` | one bench at one corner while designing |
 | `make rugged-long` | 30 ns runs at the OP1dB drive and over the VSWR load phase (45-degree sweep refined near the worst phase), tt, slow_hot and fast_cold, at T/800, written to `runs/rugged-long.csv`; `--benches power` reruns one bench and keeps the other's rows (about 290 CPU-minutes in full, 50 minutes on 7 workers) |
-| `make overdrive` | settled peak Vcb and lower Vce at 3.6:1 at the worst phases of `runs/rugged-long.csv` (10 degrees either side of the worst Vcb phase in 5-degree steps, and the worst lower-Vce phase), 0.5 to 3 dB above the OP1dB drive at fast_cold and fast_hot (ff, 2.5 V, 85 C), 840 periods, with the worst point of the two drives that bracket the rating rerun at T/1600 and T/3200, written to `runs/overdrive.csv` with the maximum input power (72 runs and six finer ones, over two hours on 8 workers; `--reuse-sweep`, `--rerun-failed` and `--skip-converge` finish a record from runs already made) |
+| `make overdrive` | settled peak Vcb and lower Vce at 3.6:1 at the worst phases of `runs/rugged-long.csv` (10 degrees either side of the worst Vcb phase in 5-degree steps, and the worst lower-Vce phase), 0.5 to 3 dB above the OP1dB drive at fast_cold and fast_hot (ff, 2.5 V, 85 C), 840 periods, with the worst point of the two drives that bracket the rating rerun at T/1600 and T/3200, written to `runs/overdrive.csv` with the maximum input power (72 runs and six finer ones, over two hours on 8 workers; `--widen` adds phases at every corner and drive, 12 runs each, and `--reuse-sweep`, `--rerun-failed`, `--reuse-widen` and `--skip-converge` finish a record from runs already made) |
 | `make convergence` | the vswr bench settled at fast_cold at its worst phase and the power bench, each at T/400, T/800, T/1600 and T/3200, with the coarsest step that converges over two halvings, written to `runs/convergence.csv` (35 minutes, set by the T/3200 run) |
 | `make reference` | quiescent current and power, gain at 28 GHz, output power and PAE at the OP1dB drive and EVM at 150, 200 and 250 uA into iref at tt and fast_cold, and the supply draw with iref at zero, written to `runs/reference-current.csv` (26 runs) |
 | `make saturation-step` | one saturated cascode unit at five steps with one VBIC term of its upper device off at a time, written to `runs/saturation-step.csv` |

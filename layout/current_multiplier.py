@@ -4,7 +4,7 @@ import os
 import pya
 
 SINK_UNITS = 4          # XMn1
-MIRROR_UNITS = 29       # XMp2
+MIRROR_UNITS = 31       # XMp2
 
 # one unit of each device, as in spice/current_multiplier.spice
 NMOS = {"w": "40u", "l": "4u", "ng": "4"}
@@ -98,9 +98,11 @@ sink = ["XMn1"] * (SINK_UNITS // 2) + ["XMn2"] + ["XMn1"] * (SINK_UNITS - SINK_U
 # XMp1 in the middle of the lower pmos row, the rest of XMp2 in the upper row.
 # Two rows keep the block short, at the cost of XMp1 sitting about 9 um below
 # the centroid of XMp2.
-per_row = (MIRROR_UNITS + 1) // 2
-mirror_low = ["XMp2"] * ((per_row - 1) // 2) + ["XMp1"] + ["XMp2"] * (per_row - 1 - (per_row - 1) // 2)
-mirror_high = ["XMp2"] * (MIRROR_UNITS - (per_row - 1))
+# The lower row takes an even number of XMp2 units, so that XMp1 stands in
+# its middle, and the upper row the rest.
+beside = 2 * (MIRROR_UNITS // 4)
+mirror_low = ["XMp2"] * (beside // 2) + ["XMp1"] + ["XMp2"] * (beside // 2)
+mirror_high = ["XMp2"] * (MIRROR_UNITS - beside)
 NMOS_Y = 0.0
 PMOS_Y = [NMOS_Y + ROW_PITCH + 2.0, NMOS_Y + 2 * ROW_PITCH + 2.0]
 
@@ -182,13 +184,18 @@ left = min(ends[0] for ends in pmos_ends) - 1.0
 right = max(ends[1] for ends in pmos_ends) + 1.0
 rect("NWell", left - 1.0, PMOS_Y[0] + TAP[0] - 1.0, right + 1.0, PMOS_Y[1] + HEIGHT + 1.0)
 
-# vccb rails joined at both ends of the pmos rows
+# vccb rails run out to the longer row's ends and joined there
+for ends, y in zip(pmos_ends, PMOS_Y):
+    rect("Metal1", left - 1.0, y + RAIL[0], right + 1.0, y + RAIL[1])
 for x in (left - 1.0, right - 0.5):
     rect("Metal1", x, PMOS_Y[0] + RAIL[0], x + 1.5, PMOS_Y[1] + RAIL[1])
 label("Metal1", "vccb", left - 0.5, PMOS_Y[0] + (RAIL[0] + RAIL[1]) / 2)
 
-# out buses joined beyond the right dummies
+# out buses joined beyond the right dummies, the shorter row's bus run out
+# to the longer row's end
 out_x = right + 1.0
+for ends, y in zip(pmos_ends, PMOS_Y):
+    rect("Metal3", ends[1], y + BUS[0], out_x, y + BUS[1])
 rect("Metal3", out_x - 1.0, PMOS_Y[0] + BUS[0], out_x, PMOS_Y[1] + BUS[1])
 label("Metal3", "out", out_x - 0.5, PMOS_Y[1] + BUS[1] - 0.5)
 

@@ -80,3 +80,14 @@ def test_garbled_earlier_record_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SystemExit):
         rugged_long.carried_rows(path, ["vswr"])
+
+
+def test_rerun_bench_keeps_its_rows_at_the_other_corners(tmp_path):
+    path = tmp_path / "rugged-long.csv"
+    path.write_text(RECORD.replace("power,tt,,pout_dbm,9.2,ok,ok",
+                                   "power,tt,,,,ok,drive.txt: missing vdd_v\npower,fast_cold,,pout_dbm,10.2,ok,ok"))
+    comments, rows = rugged_long.carried_rows(path, [], ["power"], ["tt"])
+    assert rows == [["power", "fast_cold", "", "pout_dbm", "10.2", "ok", "ok"]]
+    assert " power " in comments[0]
+    comments, rows = rugged_long.carried_rows(path, ["vswr"], ["power"], ["fast_cold"])
+    assert [row[:2] for row in rows] == [["power", "tt"], ["vswr", "tt"], ["vswr", "tt"]]

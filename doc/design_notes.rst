@@ -1558,6 +1558,41 @@ Divider from one unit
    body a floating node of about 0.34 fF, counted twice with the kit's own
    body capacitance, which is negligible here.
 
+Agreement over mismatch on the drawn bias
+   With the three bias blocks drawn, the same seed draws other samples,
+   because the netlist's devices changed. On that draw the model's agreement
+   over 30 samples at slow_cold reached 0.514 dB (sample 27), and two
+   samples missed the 0.5 dB row, which the schematic's draw had met by
+   3 mdB (model bench, slow_cold and fast_cold, 30 samples, extracted core
+   and bias, signoff sim). The nominal figure did not move (0.444 dB), and
+   the EVM over the samples at fast_cold was -28.5 dB, so the draw only
+   showed how thin the margin was.
+
+   The agreement misses at the slow corners because the gain at the OP1dB
+   drive sits 0.5 dB above the straight line through the two fit points, a
+   class-AB expansion that shrinks with more quiescent current. Driving iref
+   at 180, 200, 220 and 240 uA in the same configuration gave 0.503, 0.444,
+   0.367 and 0.291 dB at slow_cold (nominal). The multiplier now has 31
+   pmos units in XMp2 where it had 29, 7% more reference current for the
+   same 200 uA into the pin. Run as 213.8 uA into the x29 multiplier, which
+   gives the same reference current, the agreement over the 30 samples was
+   at most 0.479 dB (sample 27), 21 mdB inside the row. The quiescent
+   current at tt rose from 4.63 to 4.96 mA and the quiescent power from
+   18.1 to 19.1 mW (quiescent bench, extracted core and bias), inside the
+   20 mW target. Two more units would take the agreement near 0.45 dB over
+   the samples, but the quiescent power to about 19.7 mW and the PAE at
+   slow_cold near its 17% target, so 31 was kept.
+
+   The lower pmos row keeps XMp1 amid 14 units of XMp2 and the upper row
+   takes the other 17, two more than before. The first drawing of that
+   failed LVS twice: the longer row's ends left the shorter row's out bus
+   and vccb rail short of the joining bars at the block's ends, so the
+   lower row's drains were open and its sources reached vccb only through
+   the well. Both now run out to the longer row's ends. The block grew to
+   10,864 um2 with 604.2 fF of wiring, and its ratio reads 7.82 at worst
+   against 31/4 = 7.75 (``signoff run signoff/current_multiplier.toml``,
+   row window now 7.52 to 7.98).
+
 Crossed corners
 ---------------
 

@@ -20,9 +20,12 @@ Every figure below names its source:
   the output clamp) and the three drawn bias blocks as their extracted
   netlists. The transformer and the inductors are lumped models, because
   the kit has no inductor. The records in `runs/`, made outside CI before
-  the bias blocks were drawn, have the bias blocks as schematics. The drawn
-  bias gives the same operating point to five digits, except that the
-  divider built from one unit length sits 5 mV lower on cb at tt.
+  the bias blocks were drawn, have the bias blocks as schematics and the
+  earlier x29 current multiplier, so their figures (the ruggedness records,
+  the maximum input power, the drive sweep, the crossed corners and the
+  reference-current table) describe a reference current 7% lower than
+  today's x31 multiplier gives (4.63 against 4.96 mA of quiescent current
+  at tt). The figures of the CI run are today's.
 - **model**: the behavioural model, fitted at that corner on the extracted
   core.
 

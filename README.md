@@ -13,7 +13,7 @@ discharges of either sign go to ground through the winding.
 The bias generator is a beta-helper mirror. Eight single-emitter reference
 transistors, cascoded on the core's cb, run at the core's emitter density
 against the core's 24 lower emitters, and a current multiplier (hv nmos and
-pmos mirrors) turns the 200 uA into the iref pin into the 1.45 mA that they
+pmos mirrors) turns the 200 uA into the iref pin into the 1.56 mA that they
 need.
 The kit gives every npn13G2 instance its own area spread, so the ratio
 rests on many instances on both sides: each unit's lower device is three

@@ -47,7 +47,7 @@ the make target that made them.
 | Block | Content |
 |---|---|
 | input_match | L-section, shunt inductor at the pad (DC path to gnd) and series inductor, Q of 15 |
-| current_multiplier | hv nmos sink at the iref pin and hv pmos mirror, 29/4 of the current into the pin (1.56 mA) into the reference |
+| current_multiplier | hv nmos sink at the iref pin and hv pmos mirror, 31/4 of the current into the pin (1.56 mA at tt) into the reference |
 | bias_gen | beta-helper mirror: eight Nx = 1 reference instances cascoded on cb against the core's 12 lower instances (ratio 3 by emitter count), helper follower with a 0.16 mA standing current, 63 ohm to the RF bypass and 100 ohm feed to the base |
 | cascode_bias | rppd divider, 400 ohm Thevenin, ratio 0.78 |
 | pa_core | four cascode units, each a lower device split into three Nx = 2 instances under an Nx = 6 upper device, 10 ohm upper base resistors, one 1 pF cb bypass at each unit, diodevdd_2kv clamp from rfout to vcc |

@@ -1450,8 +1450,9 @@ The three bias blocks are drawn by their own scripts, ``layout/bias_gen.py``,
 kit's PCells in the manner of the core. Each has its own configuration of
 kind analog with one row at the four corners, and the amplifier's
 configuration simulates all four drawn blocks. Every figure below is from
-``signoff run`` on the block's configuration (extracted layout) unless
-another run is named.
+``signoff run`` on the block's configuration (extracted layout) with the
+first drawings and the x29 multiplier, unless another run is named. The
+README gives the figures of the CI run with the x31 multiplier.
 
 .. list-table::
    :header-rows: 1

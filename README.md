@@ -137,7 +137,7 @@ other blocks as schematics:
 | Block | Area | Devices (LVS) | Wiring (Magic) | Row, extracted, at the four corners | DRC, LVS, extraction |
 |---|---|---|---|---|---|
 | bias_gen | 5,842 um2 (107.0 um by 54.6 um) | 26, and 4 shorted dummies | 115.2 fF | quiescent collector current 4.59 to 4.65 mA, within 4.2 to 5.1 mA | clean |
-| current_multiplier | 9,735 um2 (190.1 um by 51.2 um) | 4 (140 fingers), and 24 shorted dummy fingers | 572.5 fF | ratio 7.24 to 7.32, within 7.03 to 7.47 | clean |
+| current_multiplier | 10,864 um2 | 4 (148 fingers), and 24 shorted dummy fingers | 604.2 fF | ratio 7.74 to 7.82, within 7.52 to 7.98 | clean |
 | cascode_bias | 284 um2 (24.4 um by 11.6 um) | 11 (nine units), and 2 shorted dummies | 20.4 fF | cb ratio 0.774 to 0.777, within 0.764 to 0.796 | clean |
 
 The planted layout fault of the bias blocks, one reference emitter strap

@@ -385,7 +385,7 @@ cascode_bias (`make layout-png`).
 |---|---|---|---|
 | pa_core | 37,451 um2 | 31 | 299.8 fF |
 | bias_gen | 5,842 um2 | 26 | 115.2 fF |
-| current_multiplier | 9,735 um2 | 4 (140 fingers) | 572.5 fF |
+| current_multiplier | 10,864 um2 | 4 (148 fingers) | 604.2 fF |
 | cascode_bias | 284 um2 | 11 | 20.4 fF |
 
 Devices are those that LVS matches, shorted dummies left out. Wiring is

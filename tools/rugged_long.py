@@ -1,9 +1,11 @@
 """Settled figures at the OP1dB drive and over the VSWR load-phase sweep, from 30 ns runs.
 
-Cost at T/800: a 30 ns power run (two transients) takes about 14 CPU-minutes
-and a 30 ns vswr load about 7, so the 3 power runs and the 36 vswr runs take
-about 290 CPU-minutes. The benches run one after the other on every worker,
-about 50 minutes on 7 workers.
+Cost at T/800: a 30 ns power run is two transients of 17 CPU-minutes each
+(tt, alone on the machine), about 34 minutes, more than signoff's 30-minute
+run limit, and a 30 ns vswr load about 7, so the 3 power runs and the 36 vswr
+runs take about 350 CPU-minutes. The benches run one after the other on
+every worker, about 50 minutes on 7 workers once the power bench's run limit
+is raised.
 """
 
 import argparse

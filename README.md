@@ -53,72 +53,77 @@ Both pictures are drawn by `make layout-png` (`layout/render.py`).
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the curves, the
 drive sweep, the behavioural model at each corner, the linearity records and
 the settled ruggedness figures. The figures below come from the CI run,
-`signoff run` on both configurations in `signoff/`, with the core simulated
-as its own extracted netlist and the other blocks as schematics ("extracted"
-below), or from the behavioural model fitted at each corner on that netlist
-("model"). The corners are tt (2.4 V, 27 C), slow_hot (ss, 2.3 V, 85 C),
+`signoff run` on every configuration in `signoff/`, with the core and the
+three bias blocks simulated as their extracted netlists and the input match
+and the transformer as lumped models ("extracted" below), or from the
+behavioural model fitted at each corner on that netlist ("model"). The corners are tt (2.4 V, 27 C), slow_hot (ss, 2.3 V, 85 C),
 slow_cold (ss, 2.3 V, -20 C) and fast_cold (ff, 2.5 V, -20 C), and each
 figure is the worst over the corners that its row names. Mismatch rows run
 30 fixed-seed samples (8 for the typical-corner OP1dB row), and their worst
-sample is given. Every bench feeds exactly 200 uA into iref. The amplifier's
-run ends in `SIGNOFF OPEN`, because one design target of the project's own,
-the quiescent current's spread, is missed by 0.04 points and stands on the
-pending list. signoff's own table
-marks every row of the amplifier "on the schematic" because the blocks
-other than the core are schematics, and its netlist log shows the core as
-the project's extraction.
+sample is given. Every bench feeds exactly 200 uA into iref. Every
+configuration's run ends in `SIGNOFF PASS`. signoff's own table marks every
+row of the amplifier "on the schematic" because the input match and the
+transformer are schematics, and its netlist log shows the drawn blocks as
+their extractions.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 9.31 dBm | tt | extracted | met |
-| OP1dB at 28 GHz | at least 7 dBm | 8.30 dBm | slow_cold | extracted | met |
-| OP1dB over mismatch, tt, 8 samples | at least 7 dBm | 8.91 dBm | tt, sample 5 | extracted | met |
-| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.91 dBm | slow_cold, sample 11 | extracted | met |
-| PAE at the OP1dB drive | at least 15% | 18.5% | slow_cold | extracted | met |
-| PAE over mismatch, slow corners, 30 samples | at least 15% | 17.3% | slow_cold, sample 11 | extracted | met |
-| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.47 dB | slow_hot | extracted | met |
-| Rollett K, 1 to 60 GHz | above 1 | 1.91 | slow_hot | extracted | met |
-| Rollett K over mismatch, slow_hot, 30 samples | above 1 | 1.39 | sample 5 | extracted | met |
+| Output power at the OP1dB drive, tt (function_tt) | at least 7 dBm | 9.01 dBm | tt | extracted | met |
+| OP1dB at 28 GHz | at least 7 dBm | 8.05 dBm | slow_cold | extracted | met |
+| OP1dB over mismatch, tt, 8 samples | at least 7 dBm | 8.90 dBm | tt, sample 2 | extracted | met |
+| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.82 dBm | slow_cold, sample 25 | extracted | met |
+| PAE at the OP1dB drive | at least 15% | 17.6% | slow_cold | extracted | met |
+| PAE over mismatch, slow corners, 30 samples | at least 15% | 16.9% | slow_cold, sample 25 | extracted | met |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.97 dB | slow_hot | extracted | met |
+| Rollett K, 1 to 60 GHz | above 1 | 1.76 | slow_hot | extracted | met |
+| Rollett K over mismatch, slow_hot, 30 samples | above 1 | 1.37 | sample 9 | extracted | met |
 | Start-up, collector current error 2 us after the ramp | at most 5% | 0.0% | every corner | extracted | met |
-| Peak Vcb, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.05 V | fast_cold | extracted | met |
-| Peak lower Vce, 3.6:1 VSWR, 16 load phases | at most 1.5 V | 1.31 V | fast_cold | extracted | met |
-| Quiescent power | at most 30 mW | 18.1 mW | tt | extracted | met |
-| Model against transistors at the OP1dB drive | at most 0.5 dB | 0.45 dB | slow_cold | model and extracted | met |
-| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.50 dB (0.497) | slow_cold, sample 15 | model and extracted | met |
-| 64-QAM EVM, 6 dB below the output at the OP1dB drive | at most -25 dB | -30.2 dB | fast_cold, the corner of largest AM-PM | model | met |
-| 64-QAM EVM over mismatch, fast_cold, 30 samples | at most -25 dB | -29.5 dB | sample 15 | model | met |
-| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.63 dB | slow_cold | extracted | met |
-| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 6.58% | slow_cold | extracted | missed |
+| Peak Vcb, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.03 V | fast_cold | extracted | met |
+| Peak lower Vce, 3.6:1 VSWR, 16 load phases | at most 1.5 V | 1.30 V | fast_cold | extracted | met |
+| Quiescent power | at most 30 mW | 19.1 mW | tt | extracted | met |
+| Model against transistors at the OP1dB drive | at most 0.5 dB | 0.44 dB | slow_hot | model and extracted | met |
+| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.48 dB | slow_cold, sample 27 | model and extracted | met |
+| 64-QAM EVM, 6 dB below the output at the OP1dB drive | at most -25 dB | -31.7 dB | fast_cold, the corner of largest AM-PM | model | met |
+| 64-QAM EVM over mismatch, fast_cold, 30 samples | at most -25 dB | -29.9 dB | sample 27 | model | met |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.27 dB | slow_cold | extracted | met |
+| PAE 6 dB below the OP1dB drive (stretch) | at least 8% | 6.32% | fast_cold | extracted | missed |
 
 The project's own rows, from the design review and the plan's targets, in
 the same run (extracted, except the transformer, which is a lumped model):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Quiescent current spread, sigma over mean, 30 samples | at most 5% | 5.04% | tt | missed, pending |
-| EVM over mismatch with margin, 30 samples | at most -27 dB | -29.5 dB | fast_cold, sample 15 | met |
-| PAE at the OP1dB drive, design target | at least 17% | 18.5% | slow_cold | met |
-| Quiescent power, design target | at most 20 mW | 18.1 mW | tt | met |
-| Current multiplier ratio spread, sigma over mean, 30 samples | at most 1% | 0.55% | tt | met |
+| Quiescent current spread, sigma over mean, 30 samples | at most 5% | 4.51% | tt | met |
+| EVM over mismatch with margin, 30 samples | at most -27 dB | -29.9 dB | fast_cold, sample 27 | met |
+| PAE at the OP1dB drive, design target | at least 17% | 17.6% | slow_cold | met |
+| Quiescent power, design target | at most 20 mW | 19.1 mW | tt | met |
+| Current multiplier ratio spread, sigma over mean, 30 samples | at most 1% | 0.60% | tt | met |
 | Multiplier headroom (supply less the reference node) | at least 0.45 V | 0.58 V | slow_cold | met |
-| Bias loop overshoot after a 20 uA load step | at most 25% | 5.2% | tt | met |
-| Clamp conduction current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold | met |
+| Bias loop overshoot after a 20 uA load step | at most 25% | 6.3% | tt | met |
+| Clamp conduction current, OP1dB drive into 50 ohm | at most 1 uA | 3.4 pA | fast_cold | met |
 | Clamp conduction current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold | met |
-| Base bias droop at the OP1dB drive | at most 20 mV | 6.1 mV | slow_hot | met |
-| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 32.7 mV | fast_cold | met |
+| Base bias droop at the OP1dB drive | at most 20 mV | 5.5 mV | slow_hot | met |
+| cb shift over the last ten periods, 3.6:1 VSWR | at most 50 mV | 30.0 mV | fast_cold | met |
 | Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold | met |
 | Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner | met |
-| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.5 dB | fast_cold | met |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 15.0 dB | fast_cold | met |
 | iref headroom | at least 0.35 V | 1.32 V | slow_cold | met |
 | Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner | met |
 
-The quiescent current is 4.59 to 4.65 mA over the corners with 200 uA into
-iref (the quiescent bench and `make reference`). With the earlier feed of
-about 215 uA it was 4.90 to 5.04 mA, and its spread over 100 samples at tt
-was 4.72%, close to the 4.6% that 12 core and 8 reference instances give by
-hand. The model's agreement over mismatch moved from 0.44 to 0.497 dB at
-slow_cold with the exact 200 uA, so it now holds the 0.5 dB row by 3 mdB.
-The design notes record the attempts.
+The quiescent current is 4.92 to 4.99 mA over the corners with 200 uA into
+iref (quiescent bench). The multiplier went from 29 to 31 pmos units in this
+round. With the bias blocks drawn, the same seed draws other mismatch
+samples, and on that draw the model's agreement over mismatch at slow_cold
+reached 0.514 dB with the x29 multiplier, past the 0.5 dB row that the
+earlier draw had met by 3 mdB. The gain at the OP1dB drive of the slow
+corners sits about 0.5 dB above the line through the model's fit points, an
+expansion that shrinks with more quiescent current, so 7% more reference
+current brings the agreement to 0.478 dB over the samples, at the cost of
+0.25 dB of output power and 0.9 points of PAE at slow_cold and 1 mW of
+quiescent power. The quiescent current's spread reads 4.51% over these 30
+samples and 4.41% over 100 (signoff sim, x29 multiplier), against 4.72% over
+100 on the schematic draw, so it sits under the 5% target whichever draw is
+taken. The design notes record the attempts.
 
 The drawn core, in `signoff run signoff/pa_core.toml`:
 
@@ -128,7 +133,7 @@ The drawn core, in `signoff run signoff/pa_core.toml`:
 | LVS, the kit's KLayout deck (it extracts the ESD diode) | 31 devices and 6 ports match |
 | Extraction (the project's netlist, `make extract`) | 299.8 fF of wiring, accepted |
 | Area | 37,451 um2 (206.1 um by 181.7 um) |
-| OP1dB on the extracted core (core_op1db) | 8.30 dBm at slow_cold, at least 7 dBm, met |
+| OP1dB on the extracted core (core_op1db) | 8.05 dBm at slow_cold, at least 7 dBm, met |
 | Planted faults | one unit's emitter strap left off the plane, and the clamp's vcc via stack left out, both caught by LVS |
 
 The drawn bias blocks, each in `signoff run signoff/BLOCK.toml` with the
@@ -136,9 +141,9 @@ other blocks as schematics:
 
 | Block | Area | Devices (LVS) | Wiring (Magic) | Row, extracted, at the four corners | DRC, LVS, extraction |
 |---|---|---|---|---|---|
-| bias_gen | 5,842 um2 (107.0 um by 54.6 um) | 26, and 4 shorted dummies | 115.2 fF | quiescent collector current 4.59 to 4.65 mA, within 4.2 to 5.1 mA | clean |
+| bias_gen | 5,842 um2 (107.0 um by 54.6 um) | 26, and 4 shorted dummies | 115.2 fF | quiescent collector current 4.92 to 4.99 mA, within 4.2 to 5.1 mA | clean |
 | current_multiplier | 10,864 um2 | 4 (148 fingers), and 24 shorted dummy fingers | 604.2 fF | ratio 7.74 to 7.82, within 7.52 to 7.98 | clean |
-| cascode_bias | 284 um2 (24.4 um by 11.6 um) | 11 (nine units), and 2 shorted dummies | 20.4 fF | cb ratio 0.774 to 0.777, within 0.764 to 0.796 | clean |
+| cascode_bias | 284 um2 (24.4 um by 11.6 um) | 11 (nine units), and 2 shorted dummies | 20.4 fF | cb ratio 0.7736 to 0.7772, within 0.764 to 0.796 | clean |
 
 The planted layout fault of the bias blocks, one reference emitter strap
 left out in bias_gen, is caught by LVS. These rows are DC figures on a
@@ -148,10 +153,11 @@ simulates, not the placement (design review L1).
 
 The amplifier's two planted circuit faults are caught in the same run. With
 the upper base resistors drawn in rppd (schematic and layout), the stability
-row fails with K at -0.23 at fast_cold. With seven units in the current
-multiplier's iref sink where four are meant, the quiescent current falls by
-44% and the EVM row fails at all four corners, at worst -21.2 dB at
-slow_hot, with a figure at every corner.
+row fails with K at -0.26 at fast_cold. With seven units in the current
+multiplier's iref sink where four are meant, drawn in the schematic and in
+the layout, the quiescent current falls by 44% and the EVM row fails at
+three of the four corners, at worst -22.2 dB at fast_cold, with a figure at
+every corner (-25.9 to -22.2 dB).
 
 `make rugged-long` repeats the OP1dB drive and the VSWR case for 30 ns at
 T/800, where the cb node and self-heating have settled. Its vswr part, made

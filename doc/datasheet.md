@@ -8,7 +8,7 @@ inter-winding capacitance C12 and its leakage inductance form a trap at
 load at the second harmonic that the antenna cannot disturb. It delivers
 8.0 dBm or more at the OP1dB drive with 17.6% PAE or more, and it holds its
 device voltages into a 3.6:1 VSWR. A beta-helper mirror with a current
-multiplier sets the quiescent current to about 4.6 mA at every corner with
+multiplier sets the quiescent current to about 5.0 mA at every corner with
 200 uA into the reference pin, and the rows hold over 30 mismatch samples. A behavioural AM-AM and AM-PM model, fitted
 at each corner, gives the 64-QAM EVM.
 
@@ -27,14 +27,12 @@ Every figure below names its source:
   today's x31 multiplier gives (4.63 against 4.96 mA of quiescent current
   at tt). The figures of the CI run are today's.
 - **model**: the behavioural model, fitted at that corner on the extracted
-  core.
+  netlists.
 
-The electrical table comes from the CI run of `signoff run` on
-`signoff/anglefeed.toml` and `signoff/pa_core.toml`. The amplifier's run
-ends in `SIGNOFF OPEN`, because the project's own target for the spread of
-the quiescent current (5%) is missed by 0.04 points and stands on the
-pending list, and the core's ends in `SIGNOFF PASS`. The other tables name
-the make target that made them.
+The electrical table comes from the CI run of `signoff run` on every
+configuration in `signoff/` (the amplifier, the core and each bias block),
+each of which ends in `SIGNOFF PASS`. The other tables name the make target
+that made them.
 
 ## Block diagram
 
@@ -94,54 +92,53 @@ row).
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Output power at the OP1dB drive, 28 GHz, typical | at least 7 dBm | 9.31 dBm | tt | extracted |
-| OP1dB at 28 GHz (output power at the OP1dB drive) | at least 7 dBm | 8.30 dBm | slow_cold | extracted |
-| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.91 dBm | tt, sample 5 | extracted |
-| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.91 dBm | slow_cold, sample 11 | extracted |
-| PAE at the OP1dB drive, transformer loss and bias included | at least 15% | 18.5% | slow_cold | extracted |
-| PAE over mismatch, slow corners, 30 samples | at least 15% | 17.3% | slow_cold, sample 11 | extracted |
-| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.47 dB | slow_hot | extracted |
-| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 14.54 dB | fast_cold | extracted |
-| Rollett K, 1 to 60 GHz | above 1 | 1.91 | slow_hot | extracted |
-| Rollett K over mismatch, 30 samples | above 1 | 1.39 | slow_hot, sample 5 | extracted |
+| Output power at the OP1dB drive, 28 GHz, typical | at least 7 dBm | 9.01 dBm | tt | extracted |
+| OP1dB at 28 GHz (output power at the OP1dB drive) | at least 7 dBm | 8.05 dBm | slow_cold | extracted |
+| OP1dB over mismatch, 8 samples | at least 7 dBm | 8.90 dBm | tt, sample 2 | extracted |
+| OP1dB over mismatch, slow corners, 30 samples | at least 7 dBm | 7.82 dBm | slow_cold, sample 25 | extracted |
+| PAE at the OP1dB drive, transformer loss and bias included | at least 15% | 17.6% | slow_cold | extracted |
+| PAE over mismatch, slow corners, 30 samples | at least 15% | 16.9% | slow_cold, sample 25 | extracted |
+| Small-signal gain, 26 to 30 GHz | at least 7 dB | 11.97 dB | slow_hot | extracted |
+| Largest small-signal gain, 26 to 30 GHz | at most 17 dB | 15.03 dB | fast_cold | extracted |
+| Rollett K, 1 to 60 GHz | above 1 | 1.76 | slow_hot | extracted |
+| Rollett K over mismatch, 30 samples | above 1 | 1.37 | slow_hot, sample 9 | extracted |
 | Edwards-Sinsky mu, 1 to 60 GHz | at least 1 | 1.026 | every corner | extracted |
 | Collector ring-down 1 ns after a 1 ps kick | at least 20 dB | 64.6 dB | fast_cold | extracted |
 | Start-up, collector current 2 us after a 1 us ramp | within 5% | 0.0% | every corner | extracted |
-| Peak Vcb of every device, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.05 V | fast_cold | extracted |
-| Peak Vce of every lower device, same case | at most 1.5 V | 1.31 V | fast_cold | extracted |
-| cb shift over the last ten periods, same case | at most 50 mV | 32.7 mV | fast_cold | extracted |
-| Clamp current, OP1dB drive into 50 ohm | at most 1 uA | 3.5 pA | fast_cold | extracted |
+| Peak Vcb of every device, 3.6:1 VSWR, 16 load phases | at most 3.5 V | 3.03 V | fast_cold | extracted |
+| Peak Vce of every lower device, same case | at most 1.5 V | 1.30 V | fast_cold | extracted |
+| cb shift over the last ten periods, same case | at most 50 mV | 30.0 mV | fast_cold | extracted |
+| Clamp current, OP1dB drive into 50 ohm | at most 1 uA | 3.4 pA | fast_cold | extracted |
 | Clamp current, 3.6:1 VSWR | at most 1 uA | 4.2 pA | fast_cold | extracted |
-| Base bias droop at the OP1dB drive | at most 20 mV | 6.1 mV | slow_hot | extracted |
-| Quiescent power, bias included | at most 30 mW | 18.1 mW | tt | extracted |
-| Quiescent current spread over 30 samples (project target) | at most 5% | 5.04% (missed) | tt | extracted |
-| Current multiplier ratio spread over 30 samples | at most 1% | 0.55% | tt | extracted |
+| Base bias droop at the OP1dB drive | at most 20 mV | 5.5 mV | slow_hot | extracted |
+| Quiescent power, bias included | at most 30 mW | 19.1 mW | tt | extracted |
+| Quiescent current spread over 30 samples (project target) | at most 5% | 4.51% | tt | extracted |
+| Current multiplier ratio spread over 30 samples | at most 1% | 0.60% | tt | extracted |
 | Multiplier headroom (supply less the reference node) | at least 0.45 V | 0.58 V | slow_cold | extracted |
-| Bias loop overshoot after a 20 uA load step | at most 25% | 5.2% | tt | extracted |
+| Bias loop overshoot after a 20 uA load step | at most 25% | 6.3% | tt | extracted |
 | iref headroom (supply less the iref pin) | at least 0.35 V | 1.32 V | slow_cold | extracted |
 | Transformer dissipative loss at 28 GHz | at most 1.5 dB | 1.36 dB | every corner | lumped model |
-| Model against transistors, output power at the OP1dB drive | at most 0.5 dB | 0.45 dB | slow_cold | model and extracted |
-| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.497 dB | slow_cold, sample 15 | model and extracted |
-| 64-QAM EVM, RRC 0.35, 6 dB below the output at the OP1dB drive | at most -25 dB | -30.2 dB | fast_cold | model |
-| 64-QAM EVM over mismatch, 30 samples | at most -25 dB | -29.5 dB | fast_cold, sample 15 | model |
-| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.63 dB | slow_cold | extracted |
-| PAE 6 dB below the OP1dB drive (stretch, missed) | at least 8% | 6.58% | slow_cold | extracted |
+| Model against transistors, output power at the OP1dB drive | at most 0.5 dB | 0.44 dB | slow_hot | model and extracted |
+| Model against transistors over mismatch, 30 samples | at most 0.5 dB | 0.478 dB | slow_cold, sample 27 | model and extracted |
+| 64-QAM EVM, RRC 0.35, 6 dB below the output at the OP1dB drive | at most -25 dB | -31.7 dB | fast_cold | model |
+| 64-QAM EVM over mismatch, 30 samples | at most -25 dB | -29.9 dB | fast_cold, sample 27 | model |
+| S11, 26 to 30 GHz (stretch) | at most -10 dB | -11.27 dB | slow_cold | extracted |
+| PAE 6 dB below the OP1dB drive (stretch, missed) | at least 8% | 6.32% | fast_cold | extracted |
 
 The core alone, in `signoff run signoff/pa_core.toml`: the kit's DRC deck
 finds no violation, the kit's KLayout LVS deck matches 31 devices and
 6 ports, the extracted wiring is 299.8 fF, the output power at the OP1dB
-drive is 8.30 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
+drive is 8.05 dBm at slow_cold, and the core measures 206.1 um by 181.7 um
 (37,451 um2).
 
 | Corner | Gain at 28 GHz | Quiescent current | Output power | PAE | PAE 6 dB back | K | S11 (26 to 30 GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 13.42 dB | 4.63 mA | 9.31 dBm | 20.3% | 6.70% | 2.14 | -14.2 dB |
-| slow_hot | 11.98 dB | 4.61 mA | 8.79 dBm | 19.1% | 6.63% | 1.91 | -11.8 dB |
-| slow_cold | 14.00 dB | 4.59 mA | 8.30 dBm | 18.5% | 6.58% | 1.99 | -11.6 dB |
-| fast_cold | 14.46 dB | 4.65 mA | 9.84 dBm | 21.0% | 6.64% | 2.77 | -16.4 dB |
+| tt | 13.92 dB | 4.96 mA | 9.01 dBm | 19.3% | 6.39% | 2.00 | -13.7 dB |
+| slow_hot | 12.49 dB | 4.94 mA | 8.51 dBm | 18.2% | 6.34% | 1.76 | -11.3 dB |
+| slow_cold | 14.45 dB | 4.92 mA | 8.05 dBm | 17.6% | 6.32% | 1.87 | -11.3 dB |
+| fast_cold | 14.95 dB | 4.99 mA | 9.52 dBm | 19.9% | 6.32% | 2.62 | -16.0 dB |
 
-Gain at 28 GHz is from the model bench's S-parameter run (`make reference`
-at 200 uA, the same bench as in CI), the rest from the
+Gain at 28 GHz is the power bench's small-signal gain, the rest from the
 quiescent, power and sparam benches, all in the CI run (extracted).
 
 ## Reference current
@@ -152,7 +149,11 @@ improves the EVM, but it also lowers the output power and PAE at the OP1dB
 drive, so each row has its own hard end. `make reference` runs the
 quiescent, sparam, power and model benches at 150, 200 and 250 uA at every
 sign-off corner, and the quiescent bench with iref at zero
-(`runs/reference-current.csv`, extracted core, model for the EVM).
+(`runs/reference-current.csv`, extracted core, model for the EVM). The
+record was made with the earlier x29 multiplier and the bias blocks as
+schematics. Today's x31 multiplier gives the reference the current that
+the x29 one gave at 7% more current into the pin, so its 200 uA rows sit
+near the table's 214 uA.
 
 | Corner | iref | Quiescent current | Quiescent power | Gain at 28 GHz | Output power at the OP1dB drive | PAE | EVM |
 |---|---|---|---|---|---|---|---|
@@ -229,16 +230,17 @@ drive, where the fit has no support.
 
 | Corner | c1 | c2 | AM-AM at the OP1dB drive, model | Agreement | AM-PM, model | AM-PM, transistors | Largest EVM sample | EVM |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.285 + j0.061 | -0.173 - j0.137 | +0.94 dB | 0.38 dB | -3.9 deg | -0.7 deg | +0.73 dB | -34.3 dB |
-| slow_hot | 0.116 + j0.128 | -0.073 - j0.145 | +0.36 dB | 0.43 dB | -1.0 deg | +0.7 deg | +0.50 dB | -43.1 dB |
-| slow_cold | -0.057 + j0.006 | 0.040 - j0.044 | -0.14 dB | 0.45 dB | -2.2 deg | +0.7 deg | +0.32 dB | -44.9 dB |
-| fast_cold | 0.460 + j0.039 | -0.279 - j0.164 | +1.49 dB | 0.35 dB | -6.0 deg | -1.7 deg | +0.92 dB | -30.2 dB |
+| tt | 0.191 + j0.022 | -0.115 - j0.099 | +0.66 dB | 0.35 dB | -4.1 deg | -0.7 deg | +0.64 dB | -36.3 dB |
+| slow_hot | 0.030 + j0.069 | -0.022 - j0.098 | +0.07 dB | 0.44 dB | -1.7 deg | +0.4 deg | +0.39 dB | -47.8 dB |
+| slow_cold | -0.107 - j0.024 | 0.068 - j0.017 | -0.34 dB | 0.39 dB | -2.5 deg | +0.3 deg | +0.23 dB | -41.8 dB |
+| fast_cold | 0.349 + j0.012 | -0.206 - j0.128 | +1.20 dB | 0.32 dB | -5.8 deg | -1.6 deg | +0.84 dB | -31.7 dB |
 
 All from the model bench in the CI run (model fitted on the extracted core).
 The corner of largest AM-PM is fast_cold, which also has the worst EVM, and
 the fitted output rises over the whole support at every corner. Over 30
-mismatch samples the EVM at fast_cold runs from -33.0 to -29.5 dB, and the
-agreement reaches 0.497 dB at slow_cold, 3 mdB inside the 0.5 dB row. At the slow corners the gain is
+mismatch samples the EVM at fast_cold runs from -33.5 to -29.9 dB, and the
+agreement reaches 0.478 dB at slow_cold, 22 mdB inside the 0.5 dB row. At
+the slow corners the gain is
 within 0.05 dB of S21 at both fit points and about 0.5 dB above it at the
 OP1dB drive, which no two-term form fitted at those points can follow, so
 the agreement stays near 0.4 dB there. The model also overstates AM-PM at
@@ -399,13 +401,15 @@ and the S-parameter files that `make sweep` leaves in `build/sweep/`.
 
 These stay on the pending list with their reasons:
 
-- The quiescent current spreads by 5.04% over 30 samples at tt against the
-  project's 5% target. The specification's mismatch rows are all met,
-  the model's agreement over mismatch by 3 mdB.
+- Every record in `runs/` was made before the bias blocks were drawn and
+  before the multiplier went to 31 units, so the ruggedness records, the
+  maximum input power, the drive sweep and its curves, the crossed corners
+  and the reference-current table describe 7% less reference current than
+  the signed design.
 - PAE 6 dB below the OP1dB drive is a stretch row and is missed at every
-  corner (6.58% at slow_cold against 8%).
-- The plan's aim of 0.3 dB for the model's agreement is missed (0.45 dB at
-  slow_cold), and the model's EVM is within 1 dB of the lookup table only
+  corner (6.32% at fast_cold against 8%).
+- The plan's aim of 0.3 dB for the model's agreement is missed (0.44 dB at
+  slow_hot), and the model's EVM is within 1 dB of the lookup table only
   at fast_cold. The settled cb sag misses the plan's 50 mV aim at tt and
   slow_hot in the earlier record.
 - The maximum input power of +1 dB follows the record's rule: +1.5 dB
@@ -413,7 +417,8 @@ These stay on the pending list with their reasons:
   T/3200 run stops in the second period, and +1 dB was not run at finer
   steps. At fast_cold the worst phase at +1.5 and +2 dB is 272.5 degrees,
   the low edge of the widened window, 120 mV or more below 3.5 V.
-- Two settled power runs of `make rugged-long` are missing, the convergence
-  table covers one load phase, and the drive sweep, the model's basis
-  choice, its linearity records and the curves were made with the earlier
-  feed of about 215 uA into iref.
+- The settled power run of `make rugged-long` at tt is missing, because one
+  840-period power run takes longer than signoff's 30-minute run limit, and
+  the convergence table covers one load phase.
+- No check reads the bias blocks' placement from their layouts (design
+  review L1 and L2).

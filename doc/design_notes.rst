@@ -1594,6 +1594,52 @@ Agreement over mismatch on the drawn bias
    against 31/4 = 7.75 (``signoff run signoff/current_multiplier.toml``,
    row window now 7.52 to 7.98).
 
+What the drawn bias moved
+   The table sets the CI run on the schematics (commit 8cf7dc9, x29
+   multiplier) against the drawn blocks, first with the same x29 multiplier
+   (signoff sim on the merged blocks, this round) and then as signed with
+   x31 (fresh-clone CI run). Mismatch figures are over the 30 locked
+   samples, which the drawn netlist draws differently.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Schematics, x29
+        - Drawn, x29
+        - Drawn, x31 (signed)
+      * - Quiescent current at tt
+        - 4.63 mA
+        - 4.63 mA
+        - 4.96 mA
+      * - Its spread, sigma over mean
+        - 5.04%
+        - 4.53% (4.41% over 100)
+        - 4.51%
+      * - Bias loop overshoot, worst corner
+        - 5.2%
+        - 5.9% (bias_gen alone drawn, tt)
+        - 6.3%
+      * - EVM over mismatch, fast_cold
+        - -29.5 dB
+        - -28.5 dB
+        - -29.9 dB
+      * - Agreement over mismatch, worst
+        - 0.497 dB
+        - 0.514 dB (missed)
+        - 0.478 dB
+      * - Quiescent power at tt
+        - 18.1 mW
+        - 18.1 mW
+        - 19.1 mW
+
+   The drawn blocks leave every DC figure within a few parts in 10^4,
+   because the extraction adds capacitance only. The cb ratio fell from
+   0.778 to 0.776 at tt with the unit divider. The overshoot grew by about
+   one point with the reference row's wiring capacitance. The mismatch
+   figures moved with the new draw, not with the layout, and the agreement
+   row's miss on that draw is what moved the multiplier to 31 units.
+
 Crossed corners
 ---------------
 

@@ -195,7 +195,7 @@ lists these with their reasons.
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: measurement tests (pytest), then the drawn core and its netlist, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the test command: measurement tests (pytest), then the drawn blocks and their netlists, then `signoff run` on every configuration in `signoff/` |
 | `make signoff` | `signoff run` on every configuration |
 | `make layout` | draws the core, `build/layout/pa_core.gds` |
 | `make layout-bias-gen`, `make layout-current-multiplier`, `make layout-cascode-bias` | draw each bias block into `build/layout/` |

@@ -446,3 +446,19 @@ def test_each_widened_phase_runs_in_a_folder_of_its_own(monkeypatch, tmp_path):
     assert [call for call in calls if call[0] == "sweep, widened"] == [
         ("sweep, widened", [("widen-277.5", [277.5], 1)], True),
         ("sweep, widened", [("widen-272.5", [272.5], 8)], False)]
+
+
+def test_stage_reads_every_call_in_one_pool_and_marks_missing_runs(monkeypatch):
+    folders = {"a": [COLD, SHORT], "b": [HOT]}
+    monkeypatch.setattr(overdrive, "simulate", lambda out, corners, settings, cores, reuse=False:
+                        (f"command {out}", "netlist", folders[out]))
+    reads = []
+    monkeypatch.setattr(overdrive, "rows_of", lambda stage, found, settle, workers:
+                        reads.append(list(found)) or [[stage, folder.name] for folder in found])
+    monkeypatch.setattr(overdrive, "order", lambda row: row[1])
+    calls = [("a", ["fast_cold"], {"drive_db": [0.0, 1.0]}, 1), ("b", ["fast_cold", "fast_hot"], {"drive_db": [3.0]}, 1)]
+    header, rows = overdrive.run_stage("sweep", calls, 140)
+    assert reads == [[COLD, SHORT, HOT]]
+    assert header == ["command a", "netlist", "command b", "netlist"]
+    assert [row[1] for row in rows] == sorted([COLD.name, SHORT.name, HOT.name, ""])
+    assert [row for row in rows if row[1] == ""][0][-1] == "1 of 2 runs found"

@@ -384,10 +384,13 @@ def run_stage(stage, calls, settle_periods, reuse=False, workers=None):
     """signoff sim calls run at once (or workers at a time), the command lines and a row for every run, failed or missing ones too."""
     with ThreadPoolExecutor(max_workers=workers or max(len(calls), 1)) as pool:
         results = list(pool.map(lambda call: simulate(*call, reuse=reuse), calls))
+    # The folders of every call are read in one pool, because the reruns are
+    # many calls of one folder each.
+    read = iter(rows_of(stage, [folder for _, _, folders in results for folder in folders], settle_periods, PARSERS))
     header, rows = [], []
     for (_, corners, settings, _), (command, netlist, folders) in zip(calls, results):
         header += [command, netlist]
-        found = rows_of(stage, folders, settle_periods, PARSERS)
+        found = [next(read) for _ in folders]
         expected = len(corners) * math.prod(len(values) for values in settings.values())
         if len(found) != expected:
             found.append(missing_row(stage, len(found), expected))
@@ -527,9 +530,8 @@ def main():
         added = sorted({wrap(float(phase)) for phase in args.widen.split(",")} - set(phases))
         kept = [phase for phase in added if args.reuse_widen and (out / f"widen-{phase:g}").is_dir()]
         new = [phase for phase in added if phase not in kept]
-        calls = widen_calls(out, corners, settings, kept, 1) + widen_calls(out, corners, settings, new, args.cores)
-        kept = calls[:len(kept)]
-        for reuse, chosen in ((True, kept), (False, [call for call in calls if call not in kept])):
+        for reuse, chosen in ((True, widen_calls(out, corners, settings, kept, 1)),
+                              (False, widen_calls(out, corners, settings, new, args.cores))):
             if chosen:
                 commands, more = run_stage("sweep, widened", chosen, args.settle_periods, reuse,
                                            workers=len(chosen))
